@@ -1,0 +1,6 @@
+* Dattwin read access time, CLK to the last Q bit, normal mode
+.include spice/dattwin.sp
+.include bench/macro_harness.sp
+.include bench/stim/access_mode0.sp
+.tran 10p {t_stop} 0 50p
+.end

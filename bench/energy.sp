@@ -1,0 +1,6 @@
+* Dattwin energy per 16-bit read, normal mode
+.include spice/dattwin.sp
+.include bench/macro_harness.sp
+.include bench/stim/energy_mode0.sp
+.tran 10p {t_stop} 0 50p
+.end

@@ -1,0 +1,16 @@
+* Dattwin checkerboard and inverse over every word, whole macro
+.include spice/dattwin.sp
+.include bench/macro_harness.sp
+.param mode=0
+.csparam run_mode={mode}
+
+.if (mode == 0)
+.include bench/stim/pattern_mode0.sp
+.elseif (mode == 1)
+.include bench/stim/pattern_mode1.sp
+.else
+.include bench/stim/pattern_mode2.sp
+.endif
+
+.tran 20p {t_stop} 0 100p
+.end

@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn, by reviewers who had only
+the specification and the plan and who worked concrete cases through it by hand. A second
+round of cases came later from a reading of the plan and the specification alone. Each
+finding below is a case that failed on the plan, the fix as it is built now, and the bench
+and figure that covers it. Findings on parts that are not built yet say so.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - O1
+     - A butterfly forced through the exposed X port misses the read bump on the accessed
+       row at fs, 1.08 V, 70 C: the low-side tie stays off, the partner's loop stays
+       closed and the lobe reads near the hold SNM.
+     - high
+     - The bit cell is two half cells (``bitcell7t_half``) and a tie (``bitcell7t_tie``),
+       so the snm bench opens the loop at all four inverter inputs with series sources.
+     - snm: ``snm_mv`` with the ties on, ``snm_ties_off_mv`` beside it
+   * - O2
+     - The SNM target leaned on the tie doubling the cell ratio, but the pMOS tie is off at
+       the low node and adds only 10 to 15 mV.
+     - medium
+     - The 6T cell alone is sized for the SNM target, and the tie counts as margin only.
+     - snm, ties off beside ties on, every process corner
+   * - O3
+     - During a write the open isolation gate lets a sense node fall to the trip point of
+       an SR output latch, so Q could take the write data.
+     - medium
+     - ISOB stays high for the whole of a write, and the output latch is clocked by SAE.
+     - cycle: Q is checked after every write, every corner
+   * - O4
+     - A slow wordline edge against a 50 to 120 ps bitline delay cuts the high-speed
+       speedup to about 30 %.
+     - medium
+     - Equal WLA and WLB drivers sized for a VDD/2 to 90 % edge under 30 ps.
+     - bitline: ``wl_edge_hs_ps`` beside ``speedup_pct``
+   * - O5
+     - Benches that set equal Q on both rows split every pair, since row 2k+1 has its
+       bitlines swapped, and the leakage reads 10,000 times high.
+     - medium
+     - Every initial state is written by one function (``tools/array_state.py``), which
+       applies the pair rule, and the leakage bench checks every node before it measures.
+     - leakage: no figure unless all 512 nodes hold their state; unit tests of the rule
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - CTRL raised while pairs hold different bits splits each pair, which then draws
+       20 to 40 uA per bit.
+     - high
+     - Ties are driven per pair: CTRLB(k) is low only while CTRL is high and pair k's flag
+       is set by its first 14T write. CTRL is low at power-up.
+     - pattern and cycle check every CTRLB line after every cycle
+   * - L2
+     - A decoder that loses the write term writes only row 2k+1 in dependable mode, and
+       dependable reads never see the stale row 2k.
+     - high
+     - Every 14T run of pattern and cycle lowers CTRL at the end and reads all rows in
+       normal mode.
+     - pattern and cycle, modes 1 and 2
+   * - L3
+     - A one-shot reset held low while the chain runs back drops an edge that follows a
+       write closely.
+     - high
+     - The one-shot reset is a pulse released a few gate delays after the access ends.
+       The cycle is at least 10 ns with CLK high and low at least 2 ns.
+     - cycle: back-to-back accesses at 10 ns with CLK high for 2 ns, every corner
+   * - L4
+     - The 14T modes never ran at sf, and HSM high in normal mode could pick the early tap.
+     - medium
+     - The short cycle bench runs every mode at all five corners, the access and bitline
+       rows run at 0 and 70 C, and the tap select is gated by CTRL.
+     - function, read_access, hs_bitline_speedup; cycle mode 0 runs with HSM high
+   * - L5
+     - An open tie passes March C- in every mode, since 14T writes raise both rows, and a
+       die ships a dependable bit at 7T margin.
+     - medium
+     - Open. A tie screen belongs with the screens that later work adds.
+     - none yet
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - B1
+     - With 22 kit flip-flops the macro counted about 3,400 devices, and the 64-cycle
+       checkerboard took over 23 CPU minutes.
+     - high
+     - Write-data latches replace data flip-flops, and the checkerboard runs at tt alone.
+     - pattern at tt; its CPU time is in the README
+   * - B2
+     - The rows as first written asked for about 4.6 CPU hours.
+     - high
+     - The every-corner function row uses the short cycle bench, and the bitline row runs
+       on a slice of the array.
+     - the CI run's wall and CPU time, in the README
+   * - B3
+     - The energy budget left out the flip-flops' clocking, the control lines and the
+       sense nodes.
+     - medium
+     - Write-data latches are clocked only on writes, and the energy bench reports each
+       block group from its own supply probe.
+     - energy: ``energy_pj`` and one figure per block group
+   * - B4
+     - The leakage count left out the off pull-ups and the column circuits on the
+       precharged bitlines.
+     - medium
+     - The leakage bench holds the array and 16 complete columns, each group behind its
+       own probe, and reports the periphery beside them.
+     - leakage at ff, 70 C, checkerboard (both polarities in every column)
+   * - B5
+     - The offset budget counted only the nMOS threshold term.
+     - medium
+     - Input pair L of at least 0.5 um and pMOS pair W x L of at least 0.3 um2.
+     - offset at all five corners, 30 samples each
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - If a pair flag never sets, every row still passes: 14T writes raise both rows and
+       the normal-mode read-back finds both rows right, so the macro could ship with no
+       working 14T cell.
+     - high
+     - pattern and cycle sample CTRLB0 to CTRLB7 at the array after every cycle: low for
+       each pair written since CTRL rose, high for the others.
+     - pattern and cycle, ``errors`` counts CTRLB misses
+   * - 2
+     - Every rising CLK edge starts an access, so an "idle cycle" read as WE low is a read,
+       and CTRL rising during it can overwrite row 2k+1 from a discharged bitline.
+     - high
+     - An idle cycle is one without a rising CLK edge, and the user must stop the clock
+       around a change of CTRL or HSM (README, pins and timing). Every bench stops the
+       clock for one period on each side of a mode change. The model is to report any
+       change that breaks the rule; the model is not built yet.
+     - unit test of the stimuli (no edge within one period of a change); model pending
+   * - 3
+     - The write-trip bench describes a tied pair, but a pair's first 14T write meets two
+       untied cells, so the weaker cell sets the margin.
+     - medium
+     - wtp runs each sample with the ties on and with them off (both rows flipped) and
+       reports the lower figure.
+     - wtp: ``wtp_tied_mv``, ``wtp_untied_mv`` and ``wtp_mv``

@@ -1,0 +1,104 @@
+# Dattwin
+
+Dattwin is a 16 x 16 SRAM macro on IHP SG13G2 for a wearable SoC that scales its supply.
+Each bit cell is a 6T cell plus one sg13_lv pMOS that ties its storage node to the cell on
+the paired row, after "A Dependable SRAM with 7T/14T Memory Cells" (Fujiwara et al.,
+IEICE Transactions on Electronics, 2009, section 3.2). With CTRL low the macro holds sixteen
+16-bit words in 7T cells. With CTRL high rows 2k and 2k+1 form one 14T bit, read through both
+wordlines in high-speed mode or through row 2k+1 alone in dependable mode. Every circuit is
+hand-written SPICE on the kit's devices and standard cells, and every figure below comes from
+ngspice on those transistors.
+
+```
+   CLK A0-A3 D0-D15 WE                CTRL HSM
+    |     |     |    |                  |   |
+  +-v-----v-----v----v------------------v---v-+
+  | ctrl: address flops, write-data latches,  |
+  | one-shot access pulse, two sense taps     |
+  +--+--------+--------+--------------+-------+
+   X0-X3   WLEN WR   PCHB ISOB SAE    DL0-DL15 WEN
+     |        |        |                  |
+  +--v--------v--+  +--v------------------v-------------+
+  | rowdec       |  | 16 x precharge and wdriver        |
+  | decoder, WL  |  +-----------------------------------+
+  | selector and |==> array7t, 16 x 16 7T cells         |
+  | drivers, 8   |  |  WLA0-7 on rows 2k, WLB0-7 on     |
+  | pair flags   |  |  rows 2k+1, CTRLB0-7 on the ties  |
+  +--------------+  +-----------------------------------+
+                    | 16 x senseamp with output latch   |
+                    +-----------------+-----------------+
+                                      Q0-Q15
+```
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the build machine and is the
+project's sign-off. It runs every bench of `signoff/dattwin.toml` at the corners and mismatch
+samples that the locked limits name, and holds each figure to its limit. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which CI prints.
+
+Set up and run the main job (the whole macro writing and reading a checkerboard and its
+inverse, here in dependable mode at the typical corner), then the tests:
+
+```
+make sim CORNER=tt MODE=dep
+make test
+```
+
+`make test` runs the unit tests of the project's own measurements and then `signoff run
+signoff/dattwin.toml`. CI (`.ci/run`) calls `make test`. `make corners` runs the checkerboard
+at every corner, mode and temperature end, and `make mc` runs 300 mismatch samples of the cell
+and sense-amplifier margins. Both keep their output in `runs/`, failures too.
+
+The machine must have ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` and Python 3.
+
+## Modes
+
+| Mode | CTRL | HSM | Words | Address | Rows on a read | Rows on a write |
+|---|---|---|---|---|---|---|
+| Normal | 0 | x | 16 | A3-A0 | row A | row A |
+| High-speed | 1 | 1 | 8 | A3-A1 (A0 ignored) | 2k and 2k+1 | 2k and 2k+1 |
+| Dependable | 1 | 0 | 8 | A3-A1 (A0 ignored) | 2k+1 | 2k and 2k+1 |
+
+The ties of pair k turn on only after the pair's first write with CTRL high, and all ties
+turn off while CTRL is low, so a pair never ties two rows that hold different bits. Until its
+first 14T write a pair reads as row 2k+1 in dependable mode and is undefined in high-speed mode.
+Data written in a 14T mode reads back from both rows in normal mode.
+
+## Pins and timing
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| CLK | in | A rising edge starts one access. |
+| A0-A3 | in | Word address, set up before the rising edge. A0 is ignored in the 14T modes. |
+| D0-D15 | in | Write data, set up before the rising edge and held until CLK falls. |
+| WE | in | 1 writes, 0 reads. |
+| CTRL | in | 1 pairs the rows (14T modes). Must be low at power-up. |
+| HSM | in | 1 selects high-speed mode while CTRL is 1. |
+| Q0-Q15 | out | Read data, held through later writes until the next read completes. |
+| VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C. |
+
+| Rule | Value |
+|---|---|
+| Clock period | 10 ns or more |
+| CLK high, CLK low | 2 ns or more each |
+| D hold | until CLK falls, on a write (the write-data latches are open while CLK is high) |
+| Mode change | CTRL and HSM change only with one idle cycle before and after |
+
+An idle cycle is a cycle with no rising CLK edge. Every rising edge starts an access (a read
+when WE is low), so the clock must be stopped around a change of CTRL or HSM: a change during a
+read moves the wordline from one row to the other while the bitline is discharged.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block per file, and the top level dattwin.sp |
+| bench/ | ngspice decks, one per bench; bench/stim holds generated stimuli and initial states |
+| tools/ | stimulus and initial-state generators, the array generator, and the figures of the benches |
+| tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design notes (doc/notes) |
