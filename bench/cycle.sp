@@ -12,5 +12,5 @@
 .include bench/stim/cycle_mode2.sp
 .endif
 
-.tran 20p {t_stop} 0 100p
+.tran 20p {mode == 0 ? t_stop_mode0 : (mode == 1 ? t_stop_mode1 : t_stop_mode2)} 0 100p
 .end

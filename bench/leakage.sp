@@ -15,7 +15,6 @@ Vctrl vdd_ctrl vdd_periphery 0
 * point: with them in it, the operating point took minutes of source stepping.
 Vperiphery vdd_periphery 0 pwl(0 0 1n {vdd})
 Vs_periphery_high periphery_high_src 0 pwl(0 0 1n {vdd})
-Xb_periphery_low periphery_low low_src vdd_periphery 0 sg13g2_buf_2
 Xb_periphery_high periphery_high periphery_high_src vdd_periphery 0 sg13g2_buf_2
 
 * standby levels: precharge on, sense and write off, wordlines low, ties on
@@ -99,10 +98,10 @@ Xwd15 low low bl15 blb15 vdd_wdriver 0 wdriver
 Xl_q15 qload15 q15 vdd 0 sg13g2_inv_1
 
 * periphery, idle in dependable mode, reported beside the array
-Xdec periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_high periphery_low
+Xdec low low low low low low periphery_high low
 + wla0 wla1 wla2 wla3 wla4 wla5 wla6 wla7 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7
 + ctrlb0 ctrlb1 ctrlb2 ctrlb3 ctrlb4 ctrlb5 ctrlb6 ctrlb7 vdd_rowdec 0 rowdec
-Xctl periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_low periphery_high periphery_low
+Xctl low low low low low low low low low low low low low low low low low low low low low low periphery_high low
 + x0 x1 x2 x3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 
 + wr wlen pchb isob sae wen vdd_ctrl 0 ctrl
 

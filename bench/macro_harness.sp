@@ -75,6 +75,7 @@ Cl_q15 q15 0 10f
 
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

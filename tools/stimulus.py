@@ -120,8 +120,10 @@ class Sequence:
             lines.append(f"Vs_{pin} {pin}_src 0 pwl({points[0]}")
             lines += [f"+ {point}" for point in points[1:]]
             lines.append("+ )")
-        # the run goes 1 ns past the last cycle, so every window ends inside it
-        lines.append(f".param t_stop={self.end_ns() + 1.0:.3f}n")
+        # The run goes 1 ns past the last cycle, so every window ends inside it.
+        # The name carries the mode because ngspice defines every .param of a
+        # deck, including those in the branches of .if that it leaves out.
+        lines.append(f".param t_stop_mode{self.mode}={self.end_ns() + 1.0:.3f}n")
         return "\n".join(lines) + "\n"
 
     def expectations(self, title):
