@@ -34,6 +34,7 @@ Xspare 0 0 0 0 0 spare 0 0 bitcell7t
 * row's flip is the first fold of every sweep (the idle row holds about twice
 * the margin), so a restart can only come after the figure is taken.
 .option itl2=500
+.save v(q1) v(x1)
 .csparam vsupply={vdd}
 
 .control

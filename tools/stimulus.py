@@ -194,9 +194,8 @@ def cycle(mode):
     seq.write(1, 0x3CA5)        # Q must hold 0xA5C3 across this write
     seq.read(0)
     seq.read(2)
-    readback_normal_rows = [0, 1, 2, 3]
-    seq.set_mode(0, 0)
-    for row in readback_normal_rows:
+    seq.set_mode(0, 0)          # both rows of both pairs read back in normal mode
+    for row in range(4):
         seq.read(row)
     return seq
 
