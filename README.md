@@ -33,26 +33,26 @@ ngspice on those transistors.
 ## Results
 
 Every figure below is from the schematic netlists (no block is drawn yet), with junction areas
-from the kit and estimated wire loads. Run A is the `signoff run` of the CI on commit 737c741
-(8 cores, 27.6 minutes, 196 CPU minutes). Run B is `signoff sim` of one bench, made after the
-fixes of the leakage bench and of the pattern bench's run length that followed run A.
+from the kit and estimated wire loads. All come from one CI run, `.ci/run` on a clean clone of
+commit b4ecb4a with an empty HOME, on an 8-core machine: 25.3 minutes of wall time and
+183 CPU minutes. A 2-core machine would take about 95 minutes, an estimate from the CPU time (no 2-core run was made).
 
-| Row | Limit | Worst measured | Where | Netlist | Run | Status |
-|---|---|---|---|---|---|---|
-| function_tt: checkerboard and inverse, errors, modes 0, 1, 2 | 0 | RUN_C_PATTERN | tt | schematic | C | RUN_C_STATUS |
-| function: back-to-back cycles, errors, modes 0, 1, 2 | 0 | 0 | all 15 corner and mode runs | schematic | A | met |
-| read_access: CLK to last Q, normal mode | 5 ns | 2.17 ns | ss, 70 C | schematic (the array is not drawn yet) | A | met |
-| hs_bitline_speedup | 30 % | 49.8 % | tt, 0 C | schematic | A | met |
-| hs_bitline_speedup_stretch | 45 % | 49.8 % | tt, 0 C | schematic | A | met (stretch) |
-| dep_read_snm, mean - 3 sigma of 30 samples | 70 mV | 142.8 mV | ff, 1.08 V, 70 C | schematic | A | met |
-| hs_write_margin, mean - 3 sigma of 30 samples | 100 mV | 279.1 mV | sf, 1.08 V, 0 C | schematic | A | met |
-| sa_offset_sigma, 30 samples | 12 mV | 5.40 mV | ss | schematic | A | met |
-| dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | schematic | A | met (stretch) |
-| standby_leakage per stored bit | 2.5 nA | 2.31 nA | ff, 1.32 V, 70 C | schematic | B | met |
-| read_energy per 16-bit read | 3 pJ | 3.18 pJ | tt, 1.2 V | schematic | A | missed, pending |
-| model_agreement | 15 % | not built | | | | pending |
-| bist_bench, bist_reset | 0 | not built | | | | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | | pending |
+| Row | Limit | Worst measured | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt: checkerboard and inverse, errors, modes 0, 1, 2 | 0 | 0 in every mode | tt | schematic | met |
+| function: back-to-back cycles, errors, modes 0, 1, 2 | 0 | 0 | all 15 corner and mode runs | schematic | met |
+| read_access: CLK to last Q, normal mode | 5 ns | 2.17 ns | ss, 70 C | schematic (the array is not drawn yet) | met |
+| hs_bitline_speedup | 30 % | 49.8 % | tt, 0 C | schematic | met |
+| hs_bitline_speedup_stretch | 45 % | 49.8 % | tt, 0 C | schematic | met (stretch) |
+| dep_read_snm, mean - 3 sigma of 30 samples | 70 mV | 142.8 mV | ff, 1.08 V, 70 C | schematic | met |
+| hs_write_margin, mean - 3 sigma of 30 samples | 100 mV | 279.1 mV | sf, 1.08 V, 0 C | schematic | met |
+| sa_offset_sigma, 30 samples | 12 mV | 5.40 mV | ss | schematic | met |
+| dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | schematic | met (stretch) |
+| standby_leakage per stored bit | 2.5 nA | 2.31 nA | ff, 1.32 V, 70 C | schematic | met |
+| read_energy per 16-bit read | 3 pJ | 3.18 pJ | tt, 1.2 V | schematic | missed, pending |
+| model_agreement | 15 % | not built | | | pending |
+| bist_bench, bist_reset | 0 | not built | | | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
 
 The snm and wtp benches hold their bitlines and wordlines with ideal sources, because the SNM
 and the write-trip voltage are defined at fixed bitline and wordline levels. Every other bench
@@ -60,14 +60,16 @@ drives its inputs through kit buffers with real edges and loads each block with 
 
 Figures printed beside the rows:
 
-| Figure | Value | Where | Run |
-|---|---|---|---|
-| Wordline edge, VDD/2 to 90 %, high-speed read | 14.7 to 24.6 ps | ff 0 C to ss 70 C | A |
-| Bitline delay to 100 mV, normal / high-speed | 48.9 / 24.5 ps at tt, 94.5 / 45.8 ps at ss | | A |
-| Read access at tt | 1.34 to 1.37 ns | 0 and 70 C | A |
-| Energy per read by block group | columns 1.55, ctrl 1.21, rowdec 0.42 pJ | tt | A |
-| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 138 / 158 / 1,014 nA | ff, 70 C | B |
-| Transistors in the macro | 3,104 (array 1,792, columns 384, rowdec 286, ctrl 642) against the plan's 3,000 | | `make count` |
+| Figure | Value | Where |
+|---|---|---|
+| Wordline edge, VDD/2 to 90 %, high-speed read | 14.7 to 24.6 ps | ff 0 C to ss 70 C |
+| Bitline delay to 100 mV, normal / high-speed | 48.9 / 24.5 ps at tt, 94.5 / 45.8 ps at ss | |
+| Read access at tt | 1.34 to 1.37 ns | 0 and 70 C |
+| Energy per read by block group | columns 1.55, ctrl 1.21, rowdec 0.42 pJ | tt |
+| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 138 / 158 / 1,014 nA | ff, 70 C |
+| Transistors in the macro | 3,104 (array 1,792, columns 384, rowdec 286, ctrl 642) against the plan's 3,000 | `make count` |
+| CPU time of the checkerboard (pattern bench) | 22.6 min (normal), 17.1 min (high-speed), 17.2 min (dependable) | tt, one thread each |
+| CPU time of the 15 cycle-bench runs | 52 min in all | every corner and mode |
 
 ## Sign-off
 
