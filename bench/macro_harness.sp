@@ -1,7 +1,10 @@
 * Whole-macro harness: supply, input buffers, the macro and its output loads
 
 * supply ramps from zero, so the operating point is trivial and every latch settles
-VDD vdd 0 pwl(0 0 1n {vdd})
+* The ramp is cut into 50 ps pieces because ngspice limits its step at each PWL
+* corner. The decks give TMAX 1 ns so that the idle part of a cycle costs few
+* points, and a plain 1 ns ramp then stops with 'timestep too small'.
+VDD vdd 0 pwl(0.00n {0.00*vdd} 0.05n {0.05*vdd} 0.10n {0.10*vdd} 0.15n {0.15*vdd} 0.20n {0.20*vdd} 0.25n {0.25*vdd} 0.30n {0.30*vdd} 0.35n {0.35*vdd} 0.40n {0.40*vdd} 0.45n {0.45*vdd} 0.50n {0.50*vdd} 0.55n {0.55*vdd} 0.60n {0.60*vdd} 0.65n {0.65*vdd} 0.70n {0.70*vdd} 0.75n {0.75*vdd} 0.80n {0.80*vdd} 0.85n {0.85*vdd} 0.90n {0.90*vdd} 0.95n {0.95*vdd} 1.00n {1.00*vdd})
 Vdut vdd_dut vdd 0
 
 * input pins through kit buffers

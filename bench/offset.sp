@@ -103,56 +103,65 @@ let level = 0
 let held = 0
 let decided = 1
 let bracket = 1
+let lo_tried = 0
+let hi_tried = 0
 
-* a trial reads at vin_mv, takes Q at 4.95 ns, before SAE falls, and checks
+* A trial reads at vin_mv, takes Q at 4.95 ns, before SAE falls, and checks
 * at 6 ns that Q still holds after ISOB and PCHB have restored the sense nodes
-* (linearize puts the samples on the 5 ps grid)
-alterparam vin_mv = 40
-reset
-tran 5p 6n 0 20p
-linearize v(q)
-let level = v(q)[990] / vdd_cs
-let held = v(q)[1200] / vdd_cs
-if (level < 0.9) | (held < 0.9)
-  let bracket = 0
-end
-destroy all
-
-alterparam vin_mv = -40
-reset
-tran 5p 6n 0 20p
-linearize v(q)
-let level = v(q)[990] / vdd_cs
-let held = v(q)[1200] / vdd_cs
-if (level > 0.1) | (held > 0.1)
-  let bracket = 0
-end
-destroy all
-
-if bracket = 0
-  echo "offset search: no flip between -40 and +40 mV, no figure"
-  quit
-end
-
-* binary search to 0.5 mV; a trial still undecided when SAE falls sits on the flip
+* (linearize puts the samples on the 5 ps grid). The binary search runs to
+* 0.5 mV, and a trial still undecided when SAE falls sits on the flip.
 while (hi - lo > 0.5) & (decided = 1)
   let mid = (lo + hi) / 2
   alterparam vin_mv = $&mid
   reset
-  tran 5p 6n 0 20p
+  tran 5p 6n 0 100p
   linearize v(q)
   let level = v(q)[990] / vdd_cs
   let held = v(q)[1200] / vdd_cs
   if (level > 0.9) & (held > 0.9)
     let hi = mid
+    let hi_tried = 1
   else
     if (level < 0.1) & (held < 0.1)
       let lo = mid
+      let lo_tried = 1
     else
       let decided = 0
     end
   end
   destroy all
+end
+
+* An end of the +-40 mV range that no trial reached is read now, so a flip
+* outside the range gives no figure.
+if (decided = 1) & (hi_tried = 0)
+  alterparam vin_mv = $&hi
+  reset
+  tran 5p 6n 0 100p
+  linearize v(q)
+  let level = v(q)[990] / vdd_cs
+  let held = v(q)[1200] / vdd_cs
+  if (level < 0.9) | (held < 0.9)
+    let bracket = 0
+  end
+  destroy all
+end
+if (decided = 1) & (lo_tried = 0)
+  alterparam vin_mv = $&lo
+  reset
+  tran 5p 6n 0 100p
+  linearize v(q)
+  let level = v(q)[990] / vdd_cs
+  let held = v(q)[1200] / vdd_cs
+  if (level > 0.1) | (held > 0.1)
+    let bracket = 0
+  end
+  destroy all
+end
+
+if bracket = 0
+  echo "offset search: no flip between -40 and +40 mV, no figure"
+  quit
 end
 
 if decided = 1

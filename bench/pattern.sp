@@ -1,6 +1,12 @@
 * Dattwin checkerboard and inverse over every word, whole macro
 .include spice/dattwin.sp
 .include bench/macro_harness.sp
+
+* This bench reads logic levels only, so it trades some timing accuracy for
+* fewer time points with a looser reltol. The access and energy benches keep
+* the sign-off default. trtol = 10 as well stopped the cycle bench at sf with
+* 'timestep too small' 0.2 ns after an input change.
+.option reltol=2e-3
 .param mode=0
 .csparam run_mode={mode}
 
@@ -12,5 +18,5 @@
 .include bench/stim/pattern_mode2.sp
 .endif
 
-.tran 20p {mode == 0 ? t_stop_mode0 : (mode == 1 ? t_stop_mode1 : t_stop_mode2)} 0 100p
+.tran 20p {mode == 0 ? t_stop_mode0 : (mode == 1 ? t_stop_mode1 : t_stop_mode2)} 0 1n
 .end
