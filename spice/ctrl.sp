@@ -44,7 +44,7 @@ XACT ACT CLK VDD RSTB VDD VSS sg13g2_dfrbpq_2 $ fast clock to ACT
 XAGB ACTGB ACT RSTB VDD VSS sg13g2_nand2_2 $ five gate loads
 XAG ACTG ACTGB VDD VSS sg13g2_inv_2 $ ISOB read term
 XAGP ACTGP ACT RSTB VDD VSS sg13g2_nand2_2 $ PCHB alone, sharp edge
-XPCH PCHB ACTGP VDD VSS sg13g2_inv_4 $ 60 fF precharge line
+XPCH PCHB ACTGP VDD VSS sg13g2_inv_2 $ 40 fF precharge line
 XWEN WEN ACTGB WRN VDD VSS sg13g2_nor2_2 $ 30 fF write enable
 XWEF WEN ACTGB WRN VDD VSS sg13g2_nor2_2 $ WEN ahead of WLEN
 
@@ -54,7 +54,7 @@ XDW WON ACT VDD VSS sg13g2_buf_1 $ covers flops and predecode
 * after WLEN at ss, so it sits a buffer behind the slower delay cell.
 XDE TEA WON VDD VSS sg13g2_dlygate4sd2_1 $ early tap
 XDF TE TEA VDD VSS sg13g2_buf_1 $ early tap, 0.2 ns after WL at ss
-XDT TL TE VDD VSS sg13g2_dlygate4sd1_1 $ late tap
+XDT TL TE VDD VSS sg13g2_buf_1 $ late tap, after the wordline falls
 
 * tap select, early only for a high-speed read
 XIWR WRN WR VDD VSS sg13g2_inv_1 $ small load
@@ -64,7 +64,7 @@ XMUX TAP TE TL SELB VDD VSS sg13g2_mux2_1 $ four gate loads
 * sense enable, ended one gate after ACTGB
 XSAN TAPRB TAP WRN VDD VSS sg13g2_nand2_1 $ reads only
 * Two NOR2 cells in parallel drive SAE (and WEN below), because the kit has
-* no stronger NOR2 and a slow SAE edge delays the end of WLEN.
+* no stronger NOR2. With one cell SAE rose 45 ps later, after ISOB.
 XSAE SAE ACTGB TAPRB VDD VSS sg13g2_nor2_2 $ 40 fF sense enable
 XSAF SAE ACTGB TAPRB VDD VSS sg13g2_nor2_2 $ 40 fF sense enable
 
@@ -77,11 +77,15 @@ XIRD TAPI TAP VDD VSS sg13g2_buf_1 $ ISOB rises with SAE
 XIRN ISOR TAPI ACTG VDD VSS sg13g2_nand2_1 $ read term
 XISO ISOB ISOW ISOR VDD VSS sg13g2_nand2_2 $ 40 fF isolation line
 
-* wordline enable, ended by SAE on a read and by the delayed tap on a write
+* wordline enable, ended by the early tap on a read and by the delayed tap on a write
+* The wordline falls shortly before SAE rises on a normal or dependable read,
+* and about with it on a high-speed read. The split then stops growing before
+* the sense point, but the bitline swings only a few hundred mV instead of
+* nearly all of VDD. Open isolation gates keep the split on the sense nodes.
 XWNB WONB WON VDD VSS sg13g2_inv_1 $ small load
 XTD TAPD TAP VDD VSS sg13g2_dlygate4sd1_1 $ write wordline width
-XTWR TWR TAPD WR VDD VSS sg13g2_and2_1 $ small load
-XWL WLEN TWR SAE WONB VDD VSS sg13g2_nor3_2 $ rowdec enable inputs
+XEND WEND TE TAPD WR VDD VSS sg13g2_mux2_1 $ read or write end
+XWL WLEN WEND WONB VDD VSS sg13g2_nor2_2 $ rowdec enable inputs
 
 * one-shot reset, a pulse released a few gates after ACT falls
 * The reset must not stay low while the chain runs back, or a clock edge
