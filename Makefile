@@ -9,29 +9,50 @@ MODE_hs := 1
 MODE_dep := 2
 MODE_NUMBER = $(or $(MODE_$(MODE)),$(error MODE must be normal, hs or dep))
 PYTHON ?= python3
-CORNERS := tt ss ff sf fs
+JOBS ?= 8
 
-.PHONY: sim corners mc test unit signoff stimuli array count layout model bist datasheet clean
+.PHONY: sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
 
 # whole macro, checkerboard and inverse, one corner and mode
 sim:
 	signoff sim $(CONFIG) pattern --corner $(CORNER) --at mode=$(MODE_NUMBER)
 
-# full checkerboard at every corner, mode and temperature end; results kept, failures too
+# full checkerboard at the five locked corners in every mode; results kept, failures too
 corners:
 	@mkdir -p runs
-	@for corner in $(CORNERS); do for mode in 0 1 2; do for temp in 0 70; do \
-	  echo "== pattern $$corner mode=$$mode temp=$$temp"; \
-	  signoff sim $(CONFIG) pattern --corner $$corner --at mode=$$mode,temp=$$temp 2>&1 | tail -n 3; \
-	done; done; done | tee runs/corners.txt
+	signoff sim $(CONFIG) pattern --corner tt,ss,ff,sf,fs --at mode=0,1,2 -j $(JOBS) \
+	  --out runs/corners > runs/corners.txt 2>&1; status=$$?; cat runs/corners.txt; exit $$status
 
 # long mismatch runs of the cell and sense-amplifier margins; results kept, failures too
 mc:
 	@mkdir -p runs
-	@for bench in snm wtp offset; do for corner in $(CORNERS); do \
-	  echo "== $$bench $$corner, 300 samples"; \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 300 2>&1 | tail -n 3; \
-	done; done | tee runs/mc.txt
+	signoff sim $(CONFIG) snm wtp offset --corner tt,ss,ff,sf,fs --samples 300 -j $(JOBS) \
+	  --out runs/mc > runs/mc.txt 2>&1; status=$$?; cat runs/mc.txt; exit $$status
+
+# shortest bench of each block, nominal, at the supply and temperature ends that the
+# locked corners leave out; one call per crossing, run together with make -j4 crossings
+CROSSING_BENCHES := cycle snm wtp offset bitline
+crossings: crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold
+
+crossing-ff-low-hot:
+	@mkdir -p runs
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.08 --at temp=70 --samples 0 \
+	  -j 2 --out runs/$@ > runs/$@.txt 2>&1; status=$$?; cat runs/$@.txt; exit $$status
+
+crossing-ff-high-cold:
+	@mkdir -p runs
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.32 --at temp=0 --samples 0 \
+	  -j 2 --out runs/$@ > runs/$@.txt 2>&1; status=$$?; cat runs/$@.txt; exit $$status
+
+crossing-sf-hot:
+	@mkdir -p runs
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner sf --at vdd=1.08 --at temp=70 --samples 0 \
+	  -j 2 --out runs/$@ > runs/$@.txt 2>&1; status=$$?; cat runs/$@.txt; exit $$status
+
+crossing-fs-cold:
+	@mkdir -p runs
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fs --at vdd=1.08 --at temp=0 --samples 0 \
+	  -j 2 --out runs/$@ > runs/$@.txt 2>&1; status=$$?; cat runs/$@.txt; exit $$status
 
 test: unit signoff
 
