@@ -179,3 +179,66 @@ Second round
      - wtp runs each sample with the ties on and with them off (both rows flipped) and
        reports the lower figure.
      - wtp: ``wtp_tied_mv``, ``wtp_untied_mv`` and ``wtp_mv``
+
+Plan review, second round
+-------------------------
+
+The revised plan, with its sections on the model, the logic, the layout and the CI budget, was
+worked through a second time from the specification and the plan alone, by hand and with three
+small trial runs (an Icarus race, an ngspice start-up time and a numeric fit). Only M4 concerns
+what is built now. M1, M2 and M5 come with the model and M3 with the drawn array, so their fixes
+are in the plan and their tests are not written yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every deck of one sign-off run draws the same mismatch, so a model fit that takes "each
+       sample's" minimum voltage inside one run sees one cell ten times and gets a sigma of
+       zero. A minimum voltage extrapolated from one sample's figures at two supplies is also
+       ill-conditioned (a 1 mV step moves it by about 0.09 V).
+     - high
+     - Planned for the model: the fit sets its own written-down seed per sample, takes mean and
+       sigma over ten samples at two low supplies, and fails when the mean does not fall with
+       the supply.
+     - not built yet: comes with the model (unit tests of the fit, rebuilt parameters)
+   * - M2
+     - A model that puts X on Q at the rising edge, where the March sequencer compares the
+       previous read, either fails every compare or passes an X, so a timing violation could
+       never pull PASS low.
+     - medium
+     - Planned for the model: Q holds the old word until the corner's earliest output change,
+       is X until the access time on reads only, and the bench compares with ``!==``.
+     - not built yet: comes with the model and the self-test bench (fault-free runs and the
+       9.5 ns cycle)
+   * - M3
+     - An odd row mirrored about the pair's shared edge keeps its BL pin on the column's BL,
+       while the schematic swaps it onto BLB, so LVS fails on all 128 odd cells and the ties
+       join b to not b.
+     - high
+     - Planned for the layout: row 2k+1 is row 2k rotated by 180 degrees about the middle of
+       the shared edge.
+     - not built yet: comes with the drawn array (LVS, and the leakage bench's state check on
+       the extraction)
+   * - M4
+     - The CI budget did not fit: 183 CPU minutes for the first cut, 276 on another machine,
+       plus the model, layout and logic, against CI's 120 minutes on a machine that may have
+       only 2 cores. The normal-mode checkerboard alone took 33 minutes there, and its 100 ps
+       TMAX forced 6,600 of its 11,000 time points.
+     - high
+     - The whole-macro benches run with TMAX 1 ns and a supply ramp in 50 ps steps, the offset
+       search needs no bracket trials, and the budget is set in CPU time (170 minutes for the
+       finished macro, about 120 for the benches that exist now), with no run over 15 minutes.
+     - the CI run's wall and CPU time, and each bench's CPU time, in the README
+   * - M5
+     - The model bench's cell list lacked rowdec and wdriver, which the top netlist
+       instantiates, so its reference macro would stop on an unknown subcircuit.
+     - medium
+     - Planned for the model: its cell list holds every leaf block of the macro.
+     - not built yet: comes with the model (model_agreement at every corner)
