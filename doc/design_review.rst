@@ -242,3 +242,48 @@ are in the plan and their tests are not written yet.
      - medium
      - Planned for the model: its cell list holds every leaf block of the macro.
      - not built yet: comes with the model (model_agreement at every corner)
+
+Read timing change
+------------------
+
+Ending the wordline at the early tap, before SAE, changes the plan's read sequence, in which
+WLEN fell shortly after SAE. The change was reviewed from the specification, the plan and a
+description of the change alone, by hand and with small scratch runs on the kit (a chain of
+the kit's cells, one cell discharging 37 fF, and the precharge devices). It found one fault of
+low severity and none elsewhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - WLEN now falls at the early tap in every mode, but a high-speed read also senses at the
+       early tap, one buffer (68 ps at tt, 86 ps at sf, 111 ps at ss) before the late tap. Its
+       wordline therefore falls 60 to 100 ps after SAE and after ISOB, and the two cells pull
+       the isolated bitline about 150 mV further, about 0.06 pJ a read. The data is not at
+       risk, since the cells pull the bitline that the latch pulls low.
+     - low
+     - None in the circuit, since the read energy is specified in normal mode. The comment in
+       ctrl and the energy note state the high-speed timing.
+     - energy (normal mode); cycle and checkerboard in high-speed mode, every corner
+   * - T2
+     - The split is now frozen when the wordline falls. The smallest split is at sf, 1.08 V:
+       about 375 mV on the bitline and 275 mV on the sense nodes. A cell at -6 sigma of read
+       current (sigma 5.7 % in 40 samples at sf, 0 C) leaves about 180 mV on the sense nodes,
+       against 48 mV for six sigma of an 8 mV offset. The leakage of 15 idle cells droops the
+       frozen split by under 0.1 mV/ns at ff, 70 C.
+     - none
+     - No fault.
+     - offset, every corner; make crossings (cycle at the four crossings)
+   * - T3
+     - The smaller precharge (0.5 um, equaliser 0.3 um) restores a bitline from 0 V after a
+       write in 0.80 to 0.93 ns and a sense node through the isolation gate in 1.43 to
+       1.66 ns at ss and fs, against at least 7.5 ns of idle time at the 10 ns cycle.
+     - none
+     - No fault.
+     - cycle: a read after a write at 10 ns, every corner

@@ -78,10 +78,11 @@ XIRN ISOR TAPI ACTG VDD VSS sg13g2_nand2_1 $ read term
 XISO ISOB ISOW ISOR VDD VSS sg13g2_nand2_2 $ 40 fF isolation line
 
 * wordline enable, ended by the early tap on a read and by the delayed tap on a write
-* The wordline falls shortly before SAE rises on a normal or dependable read,
-* and about with it on a high-speed read. The split then stops growing before
-* the sense point, but the bitline swings only a few hundred mV instead of
-* nearly all of VDD. Open isolation gates keep the split on the sense nodes.
+* On a normal or dependable read the wordline falls just before SAE rises, so
+* the split stops growing at the sense point and the bitline swings only a few
+* hundred mV. Open isolation gates keep the split on the sense nodes. A
+* high-speed read senses one buffer earlier, so its wordline falls 60 to
+* 100 ps after SAE, which costs energy in that mode only.
 XWNB WONB WON VDD VSS sg13g2_inv_1 $ small load
 XTD TAPD TAP VDD VSS sg13g2_dlygate4sd1_1 $ write wordline width
 XEND WEND TE TAPD WR VDD VSS sg13g2_mux2_1 $ read or write end

@@ -69,8 +69,9 @@ circuit: the same deck with trtol at its default gave 0 errors.
 From attempt 2, the 2 um x 0.5 um input pair and the second SAE driver came back, the smaller
 precharge stayed, the PCHB driver became an inv_2 for the smaller load, and WLEN is now ended on
 a read by the early tap. The wordline then falls about when SAE rises in normal and dependable
-mode and the split stops growing there. In high-speed mode SAE fires at the early tap, about
-when the wordline falls.
+mode and the split stops growing there. In high-speed mode SAE fires one buffer earlier, at the
+early tap, so the wordline stays on 60 to 100 ps after SAE there (a finding of the review of
+this change, in the review table).
 
 | Figure | Value |
 |---|---|
