@@ -105,16 +105,20 @@ let decided = 1
 let bracket = 1
 let lo_tried = 0
 let hi_tried = 0
+let ran = 1
 
 * A trial reads at vin_mv, takes Q at 4.95 ns, before SAE falls, and checks
 * at 6 ns that Q still holds after ISOB and PCHB have restored the sense nodes
 * (linearize puts the samples on the 5 ps grid). The binary search runs to
 * 0.5 mV, and a trial still undecided when SAE falls sits on the flip.
-while (hi - lo > 0.5) & (decided = 1)
+while (hi - lo > 0.5) & (decided = 1) & (ran = 1)
   let mid = (lo + hi) / 2
   alterparam vin_mv = $&mid
   reset
-  tran 5p 6n 0 100p
+  tran 5p 6n 0 50p
+  if time[length(time) - 1] < 5.99e-9
+    let ran = 0
+  end
   linearize v(q)
   let level = v(q)[990] / vdd_cs
   let held = v(q)[1200] / vdd_cs
@@ -134,10 +138,13 @@ end
 
 * An end of the +-40 mV range that no trial reached is read now, so a flip
 * outside the range gives no figure.
-if (decided = 1) & (hi_tried = 0)
+if (decided = 1) & (ran = 1) & (hi_tried = 0)
   alterparam vin_mv = $&hi
   reset
-  tran 5p 6n 0 100p
+  tran 5p 6n 0 50p
+  if time[length(time) - 1] < 5.99e-9
+    let ran = 0
+  end
   linearize v(q)
   let level = v(q)[990] / vdd_cs
   let held = v(q)[1200] / vdd_cs
@@ -146,10 +153,13 @@ if (decided = 1) & (hi_tried = 0)
   end
   destroy all
 end
-if (decided = 1) & (lo_tried = 0)
+if (decided = 1) & (ran = 1) & (lo_tried = 0)
   alterparam vin_mv = $&lo
   reset
-  tran 5p 6n 0 100p
+  tran 5p 6n 0 50p
+  if time[length(time) - 1] < 5.99e-9
+    let ran = 0
+  end
   linearize v(q)
   let level = v(q)[990] / vdd_cs
   let held = v(q)[1200] / vdd_cs
@@ -157,6 +167,12 @@ if (decided = 1) & (lo_tried = 0)
     let bracket = 0
   end
   destroy all
+end
+
+* a trial that stopped short (ngspice gives up and goes on) leaves no figure
+if ran = 0
+  echo "offset search: a trial stopped before 6 ns, no figure"
+  quit
 end
 
 if bracket = 0

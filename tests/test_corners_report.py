@@ -60,6 +60,15 @@ class CornersReport(unittest.TestCase):
         text = corners_report.table(groups)
         self.assertIn("| pattern | ss mode 0 | errors | 1 | 1 | no figure |", text)
 
+    def test_figure_printed_after_a_failed_analysis_is_not_taken(self):
+        write_run(self.root, "offset", "tt_sample_1", "run.log", "offset_mv = -2.5\n")
+        write_run(self.root, "offset", "tt_sample_2", "run.log",
+                  "doAnalyses: TRAN:  Timestep too small; time = 2.9e-09\n"
+                  "tran simulation(s) aborted\noffset_mv = -3.28125\n")
+        group = corners_report.collect(self.root)[("offset", "tt")]
+        self.assertEqual(group["offset_mv"], [-2.5])
+        self.assertEqual(group["failed"], ["tt_sample_2"])
+
     def test_garbled_figure_fails(self):
         write_run(self.root, "wtp", "tt_sample_1", "post.log", "wtp_mv = twelve\n")
         out, err = io.StringIO(), io.StringIO()

@@ -4,8 +4,9 @@
 Each run folder under OUT/spec/BENCH/ is one corner, sweep point and sample. Its figures are
 the `name = number` lines that the bench prints (run.log) or that its post script prints
 (post.log). Samples of one bench, corner and sweep point are pooled into mean, sigma and
-mean - 3 sigma. A run that printed none of its bench's figures is counted as failed and
-listed, never left out.
+mean - 3 sigma. A run that printed none of its bench's figures, or whose log shows an
+ngspice error (a bench's control script can go on and print after a failed analysis), is
+counted as failed and listed, never left out.
 """
 
 import argparse
@@ -27,6 +28,7 @@ FIGURES = {
     "energy": ["energy_pj"],
 }
 LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILED = re.compile(r"simulation\(s\) aborted|timestep too small|^\s*error\b", re.IGNORECASE)
 SAMPLE = re.compile(r"^(.*?)(?:_sample_(\d+))?$")
 
 
@@ -35,7 +37,7 @@ class ReportError(Exception):
 
 
 def read_figures(folder, names):
-    """The listed figures that a run printed, from run.log and post.log."""
+    """The listed figures that a run printed, from run.log and post.log; none after an error."""
     found = {}
     for log in ("run.log", "post.log"):
         path = os.path.join(folder, log)
@@ -43,6 +45,8 @@ def read_figures(folder, names):
             continue
         with open(path, errors="replace") as handle:
             for line in handle:
+                if FAILED.search(line):
+                    return {}
                 match = LINE.match(line)
                 if not match or match.group(1) not in names:
                     continue

@@ -41,3 +41,17 @@ quarter of the time. reltol 2e-3 alone gave 3,512 iterations and an access time 
 the access time by 6 % and was not used. itl4 = 30, maxord = 3 and newtrunc left the
 iteration count unchanged, and the KLU solver had not finished after ten minutes, so it was
 stopped.
+
+## The offset search at TMAX 100 ps
+
+The offset bench's trials first ran with TMAX 100 ps in place of 20 ps. In the 300-sample run
+(`make mc` on commit fab9bd2) 4 of the 300 samples at tt stopped with 'timestep too small'
+about 0.43 ns after SAE rose, always at the PCHB buffer's internal node, and none of the 1,200
+samples at the other corners did. Two of them, rerun alone, passed at TMAX 20 ps and 50 ps.
+The trials now run at TMAX 50 ps (about 6 s a sample against 9 s at 20 ps).
+
+The same runs showed a second fault. ngspice goes on with the control script after a failed
+analysis, so the search still printed an offset from the stopped trial. signoff voids such a
+run, but a report that reads the logs would have taken the figure. The search now checks that
+every trial reached 6 ns and prints no figure otherwise, and tools/corners_report.py counts a
+run whose log shows an ngspice error as failed.
