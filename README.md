@@ -33,43 +33,81 @@ ngspice on those transistors.
 ## Results
 
 Every figure below is from the schematic netlists (no block is drawn yet), with junction areas
-from the kit and estimated wire loads. All come from one CI run, `.ci/run` on a clean clone of
-commit b4ecb4a with an empty HOME, on an 8-core machine: 25.3 minutes of wall time and
-183 CPU minutes. A 2-core machine would take about 95 minutes, an estimate from the CPU time (no 2-core run was made).
+from the kit and estimated wire loads. The rows come from one CI run, `.ci/run` on a clean
+clone of commit ff203b1 with an empty HOME, on an 8-core machine: 18.0 minutes of wall time and
+126 CPU minutes (7,503 s user and 51 s system). A 2-core machine would take about 65 minutes,
+an estimate from the CPU time and the longest run (no 2-core run was made). The plan's budget
+for the finished macro is 170 CPU minutes.
 
 | Row | Limit | Worst measured | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt: checkerboard and inverse, errors, modes 0, 1, 2 | 0 | 0 in every mode | tt | schematic | met |
 | function: back-to-back cycles, errors, modes 0, 1, 2 | 0 | 0 | all 15 corner and mode runs | schematic | met |
-| read_access: CLK to last Q, normal mode | 5 ns | 2.17 ns | ss, 70 C | schematic (the array is not drawn yet) | met |
+| read_access: CLK to last Q, normal mode | 5 ns | 2.08 ns | ss, 0 C | schematic (the array is not drawn yet) | met |
 | hs_bitline_speedup | 30 % | 49.8 % | tt, 0 C | schematic | met |
 | hs_bitline_speedup_stretch | 45 % | 49.8 % | tt, 0 C | schematic | met (stretch) |
 | dep_read_snm, mean - 3 sigma of 30 samples | 70 mV | 142.8 mV | ff, 1.08 V, 70 C | schematic | met |
-| hs_write_margin, mean - 3 sigma of 30 samples | 100 mV | 279.1 mV | sf, 1.08 V, 0 C | schematic | met |
-| sa_offset_sigma, 30 samples | 12 mV | 5.40 mV | ss | schematic | met |
+| hs_write_margin, mean - 3 sigma of 30 samples | 100 mV | 279.0 mV | sf, 1.08 V, 0 C | schematic | met |
+| sa_offset_sigma, 30 samples | 12 mV | 5.53 mV | ss | schematic | met |
 | dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | schematic | met (stretch) |
-| standby_leakage per stored bit | 2.5 nA | 2.31 nA | ff, 1.32 V, 70 C | schematic | met |
-| read_energy per 16-bit read | 3 pJ | 3.18 pJ | tt, 1.2 V | schematic | missed, pending |
+| standby_leakage per stored bit | 2.5 nA | 2.30 nA | ff, 1.32 V, 70 C | schematic | met |
+| read_energy per 16-bit read | 3 pJ | 2.86 pJ | tt, 1.2 V | schematic | met |
 | model_agreement | 15 % | not built | | | pending |
 | bist_bench, bist_reset | 0 | not built | | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
 
-The snm and wtp benches hold their bitlines and wordlines with ideal sources, because the SNM
-and the write-trip voltage are defined at fixed bitline and wordline levels. Every other bench
-drives its inputs through kit buffers with real edges and loads each block with its next stage.
+The planted fault (rowdec raising only WLB in high-speed mode) fails hs_bitline_speedup in the
+same run. The snm and wtp benches hold their bitlines and wordlines with ideal sources,
+because the SNM and the write-trip voltage are defined at fixed bitline and wordline levels.
+Every other bench drives its inputs through kit buffers with real edges and loads each block
+with its next stage.
 
-Figures printed beside the rows:
+The read energy was 3.18 pJ in the first cut. On a read the wordline now ends at the early
+sense tap, so it falls about when SAE rises and the bitline swings about 0.5 V instead of
+nearly all of VDD. The design note "Read energy: three attempts on the specification's 3 pJ"
+gives the three attempts and what is left towards the plan's 2.6 pJ. The full checkerboard at
+every corner, the 300-sample mismatch runs and the supply and temperature crossings are in
+"Dattwin corners, mismatch and crossings" (doc/corners.md). All of them pass.
+
+Figures printed beside the rows, from the same CI run:
 
 | Figure | Value | Where |
 |---|---|---|
 | Wordline edge, VDD/2 to 90 %, high-speed read | 14.7 to 24.6 ps | ff 0 C to ss 70 C |
-| Bitline delay to 100 mV, normal / high-speed | 48.9 / 24.5 ps at tt, 94.5 / 45.8 ps at ss | |
-| Read access at tt | 1.34 to 1.37 ns | 0 and 70 C |
-| Energy per read by block group | columns 1.55, ctrl 1.21, rowdec 0.42 pJ | tt |
-| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 138 / 158 / 1,014 nA | ff, 70 C |
-| Transistors in the macro | 3,104 (array 1,792, columns 384, rowdec 286, ctrl 642) against the plan's 3,000 | `make count` |
-| CPU time of the checkerboard (pattern bench) | 22.6 min (normal), 17.1 min (high-speed), 17.2 min (dependable) | tt, one thread each |
-| CPU time of the 15 cycle-bench runs | 52 min in all | every corner and mode |
+| Bitline delay to 100 mV, normal / high-speed | 48.2 / 24.2 ps at tt, 92.3 / 44.9 ps at ss | 0 C |
+| Read access at tt | 1.28 to 1.32 ns | 0 and 70 C |
+| Energy per read by block group | columns 1.31, ctrl 1.14, rowdec 0.41 pJ | tt |
+| Split at SAE, normal read, column 0 | 376 to 382 mV on the bitline, 274 to 275 mV on the sense nodes | sf, 1.08 V, 0 C (a scratch copy of the energy bench, not a CI run) |
+| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 138 / 157 / 1,007 nA | ff, 70 C |
+| Transistors in the macro | 3,104 (array 1,792, columns 384, rowdec 286, ctrl 642) against the plan's 3,200 | `make count` |
+
+## CPU time of CI
+
+Each bench's CPU time, before (the first cut) and after this round. The runs take one thread
+each, so a run's wall time is its CPU time. The first cut's checkerboard and cycle figures are
+from its CI run on b4ecb4a; its other figures are single runs at tt on 6d78f09 multiplied by the
+number of runs (an estimate). The new figures are from the CI run of ff203b1. Runs vary by
+about 15 % between two runs of the same netlist on this machine (the normal-mode checkerboard
+took 716 s in a sign-off run an hour before the CI run and 833 s in it).
+
+| Bench | Runs | Before | After | Longest single run, after | Change |
+|---|---|---|---|---|---|
+| pattern | 3 | 56.9 min (22.6, 17.1, 17.2) | 35.2 min | 13.9 min (normal mode) | TMAX 1 ns, stepped supply ramp, reltol 2e-3 |
+| cycle | 15 | 52 min | 35.2 min | 2.7 min | as pattern |
+| access | 10 | 21.3 min (estimate) | 17.2 min | 1.8 min | TMAX 1 ns, stepped supply ramp |
+| energy | 1 | 2.7 min (estimate) | 2.2 min | | as access |
+| offset | 150 | 25 min (estimate) | 14.8 min | 10 s | trials at TMAX 50 ps, no bracket trials |
+| bitline | 10, and 10 more for the fault | 3.8 min, and as much for the fault (estimate) | 4.1 min, and the fault's 40 s of wall time | 29 s | none |
+| snm | 150 | 5 min (estimate) | 4.8 min | 3 s | none |
+| wtp | 150 | 5 min (estimate) | 3.4 min | 3 s | none |
+| column | 30 | 3.3 min (estimate) | 3.6 min | 9 s | none |
+| leakage | 1 | 0.4 min | 0.4 min | | none |
+| unit tests | | | 0.2 min of wall time | | |
+| whole CI | | 183 CPU min (b4ecb4a) | 126 CPU min | | |
+
+"Whole-macro benches: time points in the idle part of a cycle", a design note, gives the trials
+behind each change. No bench checks less than before: every sequence, word, pattern, corner
+and sample is the same.
 
 ## Sign-off
 
@@ -88,9 +126,13 @@ make test
 ```
 
 `make test` runs the unit tests of the project's own measurements and then `signoff run
-signoff/dattwin.toml`. CI (`.ci/run`) calls `make test`. `make corners` runs the checkerboard
-at every corner, mode and temperature end, and `make mc` runs 300 mismatch samples of the cell
-and sense-amplifier margins. Both keep their output in `runs/`, failures too.
+signoff/dattwin.toml`. CI (`.ci/run`) calls `make test`. Three longer targets sit outside CI.
+`make corners` runs the checkerboard at the five locked corners in every mode, `make mc` runs
+300 mismatch samples of the cell and sense-amplifier margins at every corner, and
+`make -j2 crossings` runs the shortest bench of each block at the supply and temperature ends
+that the locked corners leave out. Each is one `signoff sim` call over all its runs (JOBS=8 by
+default) and keeps its output in `runs/`, failures too. `python3 tools/corners_report.py
+runs/NAME` prints the tables of the corners record.
 
 The machine must have ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` and Python 3.
 
@@ -137,7 +179,7 @@ read moves the wordline from one row to the other while the bitline is discharge
 |---|---|
 | spice/ | one block per file, and the top level dattwin.sp |
 | bench/ | ngspice decks, one per bench; bench/stim holds generated stimuli and initial states |
-| tools/ | stimulus and initial-state generators, the array generator, and the figures of the benches |
+| tools/ | stimulus and initial-state generators, the array generator, the figures of the benches and the report of long runs |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes (doc/notes) |
+| doc/ | the design review table, the record of corners, mismatch and crossings, and the design notes (doc/notes) |

@@ -19,3 +19,8 @@ after it over the five corners.
 
 Figures are from scratch runs of the control logic with the decoder and
 lumped macro loads, not from committed testbenches.
+
+Later change: to save read energy, WLEN is now ended on a read by the early sense tap, so the
+wordline falls just before SAE in normal and dependable mode (see "Read energy: three attempts
+on the specification's 3 pJ"). The race described above is then harmless by design, because
+the open isolation gates hold the split on the sense nodes once the wordline is off.

@@ -38,3 +38,6 @@ The miss is 6 %. The late tap fires with 520 mV of bitline split at tt, where 15
 1.08 V, 0 C is the requirement (406 mV there now), so a shorter wordline pulse at the typical
 corner is the first lever. A narrower SAE and ISOB drive and fewer delay cells in ctrl come next.
 No attempt on the limit has been made yet; the row stands in the pending list with its figure.
+
+The three attempts that followed, and the 2.86 pJ that they reached, are in "Read energy: three
+attempts on the specification's 3 pJ".

@@ -1,0 +1,84 @@
+# Dattwin corners, mismatch and crossings
+
+The macro writes and reads the full checkerboard and its inverse at all five locked corners in
+every mode, and every cell and sense-amplifier margin holds at 300 mismatch samples with room
+to spare. The shortest bench of each block also passes at the four supply and temperature
+crossings that the locked corners leave out. Every figure here is from the schematic netlists
+(no block is drawn yet), and none of these runs is part of CI.
+
+The tables were printed by `python3 tools/corners_report.py FOLDER` from the run folders under
+runs/, which are not committed. Samples use signoff's fixed seeds, so a rerun of the same
+commit gives the same figures.
+
+## Checkerboard at every corner
+
+`make corners` on commit e6e8e47 (the circuits of the later commits up to ff203b1 differ only in
+comments): `signoff sim signoff/dattwin.toml pattern --corner tt,ss,ff,sf,fs --at mode=0,1,2`,
+15 runs on 4 cores. The locked corners are tt (1.2 V, 27 C), ss (1.08 V, 0 C), ff (1.32 V,
+70 C), sf (1.08 V, 0 C) and fs (1.08 V, 70 C).
+
+| Corner | Normal | High-speed | Dependable | Analysis time, normal / high-speed / dependable |
+|---|---|---|---|---|
+| tt | 0 errors | 0 errors | 0 errors | 708 / 564 / 560 s |
+| ss | 0 errors | 0 errors | 0 errors | 777 / 554 / 543 s |
+| ff | 0 errors | 0 errors | 0 errors | 682 / 510 / 518 s |
+| sf | 0 errors | 0 errors | 0 errors | 718 / 542 / 572 s |
+| fs | 0 errors | 0 errors | 0 errors | 704 / 530 / 527 s |
+
+The errors count every Q bit read wrong and every CTRLB line at the wrong level after each
+cycle, including the normal-mode read-back of all 16 rows that ends each 14T run.
+
+## Mismatch, 300 samples
+
+`make mc`: `signoff sim signoff/dattwin.toml snm wtp offset --corner tt,ss,ff,sf,fs --samples 300`
+on commit fab9bd2. In that run 4 of the 300 offset samples at tt stopped with 'timestep too
+small' (see "Whole-macro benches: time points in the idle part of a cycle"). The offset was
+then run again with the same command narrowed to the offset bench, with the trials at TMAX
+50 ps as committed in ff203b1 (that commit also adds the check for a stopped trial, which moves
+no figure of a trial that finished). All 1,500 of those samples gave a figure, and the table
+below takes the offset from that run. The CI column is the same figure from the 30 samples of
+the CI run of commit ff203b1 named in the README.
+
+| Row | Corner | Mean | Sigma | Mean - 3 sigma | Least | 300 samples | 30 samples (CI) | Limit |
+|---|---|---|---|---|---|---|---|---|
+| dep_read_snm, 1.08 V, 70 C | tt | 206.7 mV | 10.77 mV | 174.4 mV | 175.4 mV | 174.4 mV | 172.3 mV | 70 mV or more |
+| | ss | 236.3 | 10.84 | 203.8 | 205.4 | 203.8 | 201.0 | |
+| | ff | 177.4 | 10.80 | 144.9 | 146.4 | 144.9 | 142.8 | |
+| | sf | 230.2 | 10.84 | 197.7 | 199.4 | 197.7 | 194.9 | |
+| | fs | 183.7 | 10.71 | 151.5 | 152.4 | 151.5 | 149.2 | |
+| hs_write_margin, 1.08 V, 0 C | tt | 385.4 mV | 19.15 mV | 328.0 mV | 322.4 mV | 328.0 mV | 323.7 mV | 100 mV or more |
+| | ss | 340.6 | 19.63 | 281.7 | 276.5 | 281.7 | 286.1 | |
+| | ff | 429.3 | 19.02 | 372.3 | 367.2 | 372.3 | 369.7 | |
+| | sf | 343.0 | 19.46 | 284.7 | 278.7 | 284.7 | 279.0 | |
+| | fs | 427.8 | 19.43 | 369.5 | 365.9 | 369.5 | 364.9 | |
+| sa_offset_sigma | tt | -2.04 mV | 5.22 mV | | -17.03 mV | 5.22 mV | 5.07 mV | 12 mV or less |
+| | ss | -1.51 | 5.46 | | -18.59 | 5.46 | 5.53 | |
+| | ff | -2.35 | 5.80 | | -15.78 | 5.80 | 5.24 | |
+| | sf | -1.87 | 5.27 | | -17.66 | 5.27 | 5.26 | |
+| | fs | -1.31 | 5.15 | | -16.09 | 5.15 | 5.06 | |
+
+No figure misses at 300 samples. The read SNM is lowest at ff and fs, the corners with fast
+nMOS, and the write trip at ss and sf, with slow nMOS pass gates. The offset sigma stays under
+the plan's 8 mV at every corner. Its mean of about -2 mV is the output latch's pull on the
+sense nodes with the previous Q at 0 (see "Column output latch: previous data moves the
+offset"). The least SNM at each corner lies above mean - 3 sigma. The least write trip lies 3.6
+to 6.0 mV below it, so that tail is a little longer than a normal one, still far above the limit.
+
+## Crossings
+
+`make -j2 crossings` on commit e6e8e47: the cycle bench in all three modes and the snm, wtp,
+offset and bitline benches, nominal (no mismatch), at each supply and temperature end that the
+locked corners leave out. The offset trials then still ran at TMAX 100 ps. Every case passed,
+so no crossing became a row of its own.
+
+| Crossing | Why | cycle errors, modes 0 / 1 / 2 | snm | wtp | offset | bitline speedup |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 70 C | fast and hot at low supply | 0 / 0 / 0 | 189.4 mV | 475.3 mV | -2.03 mV | 52.5 % |
+| ff, 1.32 V, 0 C | the fastest races: one-shot reset pulse, early tap against the wordline, flag set pulse | 0 / 0 / 0 | 231.4 mV | 595.0 mV | -3.28 mV | 52.7 % |
+| sf, 1.08 V, 70 C | sf at the other temperature end | 0 / 0 / 0 | 242.4 mV | 387.5 mV | -2.03 mV | 53.4 % |
+| fs, 1.08 V, 0 C | fs at the other temperature end | 0 / 0 / 0 | 221.4 mV | 438.0 mV | -2.03 mV | 50.0 % |
+
+The snm and wtp benches set their own supply and temperature through --at here, so their
+crossing figures are nominal cells at the crossing's supply and temperature, not the locked
+rows' 1.08 V with mismatch. The IP holds no resistor or capacitor of the kit, so no passive is
+crossed against the transistors.
