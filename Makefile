@@ -30,29 +30,25 @@ mc:
 	  --out runs/mc > runs/mc.txt 2>&1; status=$$?; cat runs/mc.txt; exit $$status
 
 # shortest bench of each block, nominal, at the supply and temperature ends that the
-# locked corners leave out; one call per crossing, run together with make -j4 crossings
+# locked corners leave out; one call per crossing, run together with make -j2 crossings
 CROSSING_BENCHES := cycle snm wtp offset bitline
+crossing = @mkdir -p runs; signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $(1) \
+  --at vdd=$(2) --at temp=$(3) --samples 0 -j 2 --out runs/$@ > runs/$@.txt 2>&1; \
+  status=$$?; cat runs/$@.txt; exit $$status
+
 crossings: crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold
 
 crossing-ff-low-hot:
-	@mkdir -p runs
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.08 --at temp=70 --samples 0 \
-	  -j 2 --out runs/$@ > runs/$@.txt 2>&1; status=$$?; cat runs/$@.txt; exit $$status
+	$(call crossing,ff,1.08,70)
 
 crossing-ff-high-cold:
-	@mkdir -p runs
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.32 --at temp=0 --samples 0 \
-	  -j 2 --out runs/$@ > runs/$@.txt 2>&1; status=$$?; cat runs/$@.txt; exit $$status
+	$(call crossing,ff,1.32,0)
 
 crossing-sf-hot:
-	@mkdir -p runs
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner sf --at vdd=1.08 --at temp=70 --samples 0 \
-	  -j 2 --out runs/$@ > runs/$@.txt 2>&1; status=$$?; cat runs/$@.txt; exit $$status
+	$(call crossing,sf,1.08,70)
 
 crossing-fs-cold:
-	@mkdir -p runs
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fs --at vdd=1.08 --at temp=0 --samples 0 \
-	  -j 2 --out runs/$@ > runs/$@.txt 2>&1; status=$$?; cat runs/$@.txt; exit $$status
+	$(call crossing,fs,1.08,0)
 
 test: unit signoff
 

@@ -105,7 +105,7 @@ def table(groups):
     for (bench, condition), group in sorted(groups.items()):
         for name in FIGURES[bench]:
             values = group.get(name, [])
-            failed = len(group["failed"]) + (group["runs"] - len(group["failed"]) - len(values))
+            failed = group["runs"] - len(values)
             if values:
                 mean, sigma, low = statistics(values)
                 cells = [number(mean), number(sigma), number(low), number(min(values)),
