@@ -1,6 +1,8 @@
 # Dattwin: simulation, sign-off and regeneration targets
 
 CONFIG := signoff/dattwin.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/layout/array7t.gds
 CORNER ?= tt
 MODE ?= normal
 MODE_normal := 0
@@ -11,20 +13,20 @@ MODE_NUMBER = $(or $(MODE_$(MODE)),$(error MODE must be normal, hs or dep))
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
+.PHONY: gds layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
 
 # whole macro, checkerboard and inverse, one corner and mode
-sim:
+sim: gds
 	signoff sim $(CONFIG) pattern --corner $(CORNER) --at mode=$(MODE_NUMBER)
 
 # full checkerboard at the five locked corners in every mode; results kept, failures too
-corners:
+corners: gds
 	@mkdir -p runs
 	signoff sim $(CONFIG) pattern --corner tt,ss,ff,sf,fs --at mode=0,1,2 -j $(JOBS) \
 	  --out runs/corners > runs/corners.txt 2>&1; status=$$?; cat runs/corners.txt; exit $$status
 
 # long mismatch runs of the cell and sense-amplifier margins; results kept, failures too
-mc:
+mc: gds
 	@mkdir -p runs
 	signoff sim $(CONFIG) snm wtp offset --corner tt,ss,ff,sf,fs --samples 300 -j $(JOBS) \
 	  --out runs/mc > runs/mc.txt 2>&1; status=$$?; cat runs/mc.txt; exit $$status
@@ -38,31 +40,46 @@ crossing = @mkdir -p runs; signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $(
 
 crossings: crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold
 
-crossing-ff-low-hot:
+crossing-ff-low-hot: gds
 	$(call crossing,ff,1.08,70)
 
-crossing-ff-high-cold:
+crossing-ff-high-cold: gds
 	$(call crossing,ff,1.32,0)
 
-crossing-sf-hot:
+crossing-sf-hot: gds
 	$(call crossing,sf,1.08,70)
 
-crossing-fs-cold:
+crossing-fs-cold: gds
 	$(call crossing,fs,1.08,0)
 
-test: unit signoff
+test: unit gds signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, each to its own verdict; a failed one does not stop the next
+signoff: gds
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the drawn array, built from its script; never committed
+gds:
+	$(PYTHON) layout/array7t.py
+
+# draw the array, then DRC, LVS, extraction and its row
+layout: gds
+	signoff run signoff/array7t.toml
+
+# pictures of the drawn array for the README and the datasheet (generated, committed)
+layout-png: gds
+	$(PYTHON) tools/layout_png.py $(GDS) array7t doc/img/array7t_pair.png --window 0.4 -0.4 3.84 6.85 --width 420
+	$(PYTHON) tools/layout_png.py $(GDS) array7t doc/img/array7t.png --width 600
 
 stimuli:
 	$(PYTHON) tools/stimulus.py
 	$(PYTHON) tools/array_state.py --pattern checkerboard --cells 0-1:0-15,2-15:0 > bench/stim/bitline_checkerboard.ic
 	$(PYTHON) tools/array_state.py --prefix xarr --pattern checkerboard > bench/stim/leakage_checkerboard.ic
 	$(PYTHON) tools/array_state.py --pattern checkerboard --cells 0-15:0 > bench/stim/column_checkerboard.ic
+	$(PYTHON) tools/array_state.py --prefix xarr --pattern checkerboard > bench/stim/array_bitline_checkerboard.ic
 
 array:
 	$(PYTHON) tools/gen_array.py
@@ -71,7 +88,7 @@ array:
 count:
 	$(PYTHON) tools/count_devices.py dattwin spice/*.sp
 
-layout model bist datasheet:
+model bist datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -186,8 +186,8 @@ Plan review, second round
 The revised plan, with its sections on the model, the logic, the layout and the CI budget, was
 worked through a second time from the specification and the plan alone, by hand and with three
 small trial runs (an Icarus race, an ngspice start-up time and a numeric fit). Only M4 concerns
-what is built now. M1, M2 and M5 come with the model and M3 with the drawn array, so their fixes
-are in the plan and their tests are not written yet.
+what was built then. M3 is now built with the drawn array. M1, M2 and M5 come with the model,
+so their fixes are in the plan and their tests are not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -222,10 +222,11 @@ are in the plan and their tests are not written yet.
        while the schematic swaps it onto BLB, so LVS fails on all 128 odd cells and the ties
        join b to not b.
      - high
-     - Planned for the layout: row 2k+1 is row 2k rotated by 180 degrees about the middle of
-       the shared edge.
-     - not built yet: comes with the drawn array (LVS, and the leakage bench's state check on
-       the extraction)
+     - Built: layout/array7t.py places row 2k+1 as the bit cell rotated by 180 degrees about
+       the middle of the shared edge, so its BL pin lands on the column's BLB and each tie
+       lands on the partner's X.
+     - lvs on array7t (256 cells, 1,792 transistors, unique match), and the leakage bench's
+       state check, which reads every stored node of the extraction before it measures
    * - M4
      - The CI budget did not fit: 183 CPU minutes for the first cut, 276 on another machine,
        plus the model, layout and logic, against CI's 120 minutes on a machine that may have

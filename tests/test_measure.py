@@ -83,6 +83,17 @@ class TableReading(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.column(table, "v(q0)")
 
+    def test_extracted_inner_node_is_found_by_its_flat_name(self):
+        table = {"v(xarr.xr0c0_q)": [1.0], "v(xarr.qb0_0)": [0.0]}
+        self.assertEqual(measure.column(table, "v(xarr.xr0c0.q)"), [1.0])
+        self.assertEqual(measure.column(table, "v(xarr.qb0_0)"), [0.0])
+        with self.assertRaises(measure.MeasureError):
+            measure.column(table, "v(xarr.xr0c1.q)")
+
+    def test_schematic_name_comes_first(self):
+        table = {"v(xarr.xr0c0.q)": [0.0], "v(xarr.xr0c0_q)": [1.0]}
+        self.assertEqual(measure.column(table, "v(xarr.xr0c0.q)"), [0.0])
+
     def test_garbled_expectations_fail(self):
         with self.assertRaises(measure.MeasureError):
             measure.read_expectations(os.path.join(CASES, "expect_garbled.exp"))
@@ -280,6 +291,116 @@ class BitlineFigures(unittest.TestCase):
         table["v(wlen)"] = [0.0] * len(table["time"])
         with self.assertRaises(measure.MeasureError):
             measure.bitline_figures(table)
+
+
+class ArrayBitline(unittest.TestCase):
+    # checkerboard row 0 holds 0 in column 0 and 1 in column 15
+    FALLING = {0: ("v(bl0)", "v(blb0)"), 15: ("v(blb15)", "v(bl15)")}
+    EDGE = 20e-12
+
+    def table(self, hs_rates=None, both_wordlines=True, ties_on=True):
+        """Bitlines fall from the later wordline's mid point, at 1 mV/ps in the normal read."""
+        hs_rates = hs_rates or {0: 2e9, 15: 2e9}
+        time = grid(2.8e-9, 1e-12)
+
+        def pulse(t, start, stop=None):
+            fall = ramp(t, stop, self.EDGE, 0, VDD) if stop else 0.0
+            return ramp(t, start, self.EDGE, 0, VDD) - fall
+
+        table = {"time": time, "v(vdd)": [VDD] * len(time),
+                 "v(pchb)": [pulse(t, 0.3e-9, 1.3e-9) + pulse(t, 2.0e-9) for t in time],
+                 "v(ctrlb0)": [ramp(t, 1.5e-9, self.EDGE, VDD, 0) if ties_on else VDD
+                               for t in time],
+                 "v(wla0)": [pulse(t, 0.5e-9, 1.1e-9) + pulse(t, 2.2e-9) for t in time],
+                 "v(wlb0)": [pulse(t, 2.2e-9) if both_wordlines else 0.0 for t in time]}
+        for col, (falling, staying) in self.FALLING.items():
+            reads = ((0.5e-9 + self.EDGE / 2, 1.3e-9, 1e9),
+                     (2.2e-9 + self.EDGE / 2, 2.8e-9, hs_rates[col]))
+            values = []
+            for t in time:
+                value = VDD
+                for start, stop, rate in reads:
+                    if start <= t < stop:
+                        value = max(0.0, VDD - (t - start) * rate)
+                values.append(value)
+            table[falling] = values
+            table[staying] = [VDD] * len(time)
+        return table
+
+    def test_known_answer(self):
+        figures = dict(measure.array_bitline_figures(self.table()))
+        self.assertAlmostEqual(figures["t_normal_col0_ps"], 100.0, delta=1.5)
+        self.assertAlmostEqual(figures["t_hs_col15_ps"], 50.0, delta=1.5)
+        self.assertAlmostEqual(figures["wl_edge_hs_col0_ps"], 8.0, delta=1.5)
+        self.assertAlmostEqual(figures["speedup_pct"], 50.0, delta=2.0)
+
+    def test_worse_column_in_both_orders(self):
+        # 100 mV at 1.6 mV/ps is 62.5 ps, a speedup of 37.5 %
+        for slow, fast in ((0, 15), (15, 0)):
+            figures = dict(measure.array_bitline_figures(self.table({slow: 1.6e9, fast: 2e9})))
+            self.assertAlmostEqual(figures["speedup_pct"], 37.5, delta=2.0)
+            self.assertAlmostEqual(figures[f"speedup_col{slow}_pct"], 37.5, delta=2.0)
+            self.assertAlmostEqual(figures[f"speedup_col{fast}_pct"], 50.0, delta=2.0)
+
+    def test_broken_sequence_fails(self):
+        for case in ({"both_wordlines": False}, {"ties_on": False}):
+            with self.subTest(**case), self.assertRaises(measure.MeasureError):
+                measure.array_bitline_figures(self.table(**case))
+
+    def test_unequal_start_fails(self):
+        table = self.table()
+        table["v(blb0)"] = [VDD - 0.02] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.array_bitline_figures(table)
+
+    def test_wrong_bit_fails(self):
+        table = self.table()
+        table["v(bl15)"], table["v(blb15)"] = table["v(blb15)"], table["v(bl15)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.array_bitline_figures(table)
+
+    def test_missing_bitline_fails(self):
+        table = self.table()
+        del table["v(blb15)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.array_bitline_figures(table)
+
+    def run_files(self, log_text, table=None):
+        with tempfile.TemporaryDirectory() as folder:
+            table_path = os.path.join(folder, "array_bitline.txt")
+            with open(table_path, "w") as handle:
+                names = list(table)
+                handle.write(" ".join(names) + "\n")
+                for row in zip(*(table[name] for name in names)):
+                    handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+            if log_text is not None:
+                with open(os.path.join(folder, "run.log"), "w") as handle:
+                    handle.write(log_text)
+            out, err = io.StringIO(), io.StringIO()
+            with redirect_stdout(out), redirect_stderr(err):
+                code = measure.main(["array_bitline", "--table", table_path])
+        return code, out.getvalue()
+
+    def test_command_line_known_answer(self):
+        code, out = self.run_files("No. of Data Rows : 2801\n", self.table())
+        self.assertEqual(code, 0)
+        self.assertIn("speedup_pct = 50", out)
+
+    def test_initial_state_on_no_node_or_no_log_fails(self):
+        warning = "Warning : IC on non-existent node - xarr.xr0c0.q, ignored\n"
+        for log_text in (warning, None):
+            code, out = self.run_files(log_text, self.table())
+            self.assertEqual(code, 1)
+            self.assertEqual(out, "")
+
+    def test_garbled_table_fails(self):
+        out = io.StringIO()
+        with redirect_stdout(out), redirect_stderr(io.StringIO()):
+            code = measure.main(["array_bitline", "--table",
+                                 os.path.join(CASES, "wrdata_garbled.txt"),
+                                 "--log", os.path.join(CASES, "snm_run.log")])
+        self.assertEqual(code, 1)
+        self.assertEqual(out.getvalue(), "")
 
 
 class Leakage(unittest.TestCase):

@@ -9,11 +9,6 @@ ROWS = 16
 COLUMNS = 16
 PAIRS = ROWS // 2
 
-# Estimated wire loads at 0.2 fF/um of a 2.6 um by 3.2 um cell
-BITLINE_FF = 0.64
-WORDLINE_FF = 0.52
-CTRLB_FF = 0.52
-
 DEFAULT_OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "array7t.sp")
 
 
@@ -39,16 +34,6 @@ def cell_line(row, column):
     return f"Xr{row}c{column} {bl} {blb} {wordline} CTRLB{pair} {tie} {x} VDD VSS bitcell7t"
 
 
-def load_lines(row, column):
-    pair = row // 2
-    wordline = f"WLA{pair}" if row % 2 == 0 else f"WLB{pair}"
-    tag = f"r{row}c{column}"
-    return [f"Cbl_{tag} BL{column} VSS {BITLINE_FF}f",
-            f"Cblb_{tag} BLB{column} VSS {BITLINE_FF}f",
-            f"Cwl_{tag} {wordline} VSS {WORDLINE_FF}f",
-            f"Cctrlb_{tag} CTRLB{pair} VSS {CTRLB_FF}f"]
-
-
 def wrap(words, first, width=100):
     lines, line = [], first
     for word in words:
@@ -66,11 +51,6 @@ def netlist():
     lines.append("")
     for row in range(ROWS):
         lines += [cell_line(row, column) for column in range(COLUMNS)]
-    lines.append("")
-    lines.append("* estimated wire loads, until the array is drawn")
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            lines += load_lines(row, column)
     lines.append(".ends array7t")
     return "\n".join(lines) + "\n"
 

@@ -47,11 +47,20 @@ def read_table(path):
     return columns
 
 
+def flat_name(name):
+    """A probe's name in an extracted block, whose inner paths are flat (x1.n becomes x1_n)."""
+    kind, _, rest = name.partition("(")
+    parts = rest.rstrip(")").split(".")
+    if len(parts) < 3:
+        return name
+    return f"{kind}({parts[0]}.{'_'.join(parts[1:])})"
+
+
 def column(table, name):
-    try:
-        return table[name.lower()]
-    except KeyError:
-        raise MeasureError(f"the table has no vector {name}") from None
+    for key in (name.lower(), flat_name(name.lower())):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"the table has no vector {name}")
 
 
 def value_at(time, values, t):
@@ -232,20 +241,25 @@ def bitline_delay(table, wordlines, bitline, bitline_bar, vdd, after, before=Non
     return end - start, edge
 
 
+def rise_times(table, name, vdd):
+    """Every time that a vector rises through VDD/2, in order."""
+    time = column(table, "time")
+    values = column(table, name)
+    found = []
+    t = time[0]
+    while True:
+        t = crossing(time, values, 0.5 * vdd, "rise", after=t)
+        if t is None:
+            return found
+        found.append(t)
+        t += 1e-12
+
+
 def bitline_figures(table, wordlines=("v(wla0)", "v(wlb0)"), bitline="v(bl0)",
                     bitline_bar="v(blb0)"):
     """Normal read, write, high-speed read: three WLEN pulses, timed in the first and third."""
-    time = column(table, "time")
     vdd = column(table, "v(vdd)")[0]
-    wlen = column(table, "v(wlen)")
-    rises = []
-    t = time[0]
-    while True:
-        t = crossing(time, wlen, 0.5 * vdd, "rise", after=t)
-        if t is None:
-            break
-        rises.append(t)
-        t += 1e-12
+    rises = rise_times(table, "v(wlen)", vdd)
     if len(rises) != 3:
         raise MeasureError(f"expected three WLEN pulses, found {len(rises)}")
     normal, normal_edge = bitline_delay(table, wordlines, bitline, bitline_bar, vdd,
@@ -254,6 +268,85 @@ def bitline_figures(table, wordlines=("v(wla0)", "v(wlb0)"), bitline="v(bl0)",
     return [("t_normal_ps", normal * 1e12), ("t_hs_ps", fast * 1e12),
             ("wl_edge_normal_ps", normal_edge * 1e12), ("wl_edge_hs_ps", fast_edge * 1e12),
             ("speedup_pct", speedup_pct(normal, fast))]
+
+
+ARRAY_COLUMNS = (0, 15)
+ARRAY_READS = (("normal", ("v(wla0)",), 1), ("hs", ("v(wla0)", "v(wlb0)"), 0))
+EQUALISED = 0.005   # bitlines apart as the wordline starts, in V (the equaliser's aim)
+
+
+def array_bitline_figures(table, columns=ARRAY_COLUMNS):
+    """Normal read of row 0, then a high-speed read of pair 0, each begun by precharge off.
+
+    Each listed column is timed in both reads, and speedup_pct is the smaller column's.
+    A read fails if its bitlines differ by more than EQUALISED as its wordline leaves 10 %
+    of VDD, if the wrong wordlines rise or the ties are in the wrong state, or if it moves
+    the bitline that the checkerboard keeps high.
+    """
+    time = column(table, "time")
+    vdd = column(table, "v(vdd)")[0]
+    ctrlb = column(table, "v(ctrlb0)")
+    starts = rise_times(table, "v(pchb)", vdd)
+    if len(starts) != 2:
+        raise MeasureError(f"expected two reads after precharge, found {len(starts)}")
+    windows = {"normal": (starts[0], starts[1]), "hs": (starts[1], None)}
+    word = array_state.words_for("checkerboard")[0]
+    delays = {}
+    for read, rising, ties_off in ARRAY_READS:
+        after, before = windows[read]
+        start = None
+        for line in ("v(wla0)", "v(wlb0)"):
+            rose = crossing(time, column(table, line), 0.5 * vdd, "rise", after=after,
+                            before=before)
+            if (rose is not None) != (line in rising):
+                raise MeasureError(f"{line} {'rose' if rose else 'did not rise'} "
+                                   f"in the {read} read")
+            if rose is not None:
+                start = rose if start is None else max(start, rose)
+        if logic_level(value_at(time, ctrlb, start), vdd) != ties_off:
+            raise MeasureError(f"CTRLB0 is not {'high' if ties_off else 'low'} "
+                               f"when the {read} read starts")
+        quiet = crossing(time, column(table, rising[0]), 0.1 * vdd, "rise", after=after,
+                         before=start)
+        if quiet is None:
+            raise MeasureError(f"{rising[0]} did not start low in the {read} read")
+        for col in columns:
+            bitline, bitline_bar = f"v(bl{col})", f"v(blb{col})"
+            offset = (value_at(time, column(table, bitline), quiet)
+                      - value_at(time, column(table, bitline_bar), quiet))
+            if abs(offset) > EQUALISED:
+                raise MeasureError(f"column {col} starts the {read} read "
+                                   f"{offset * 1e3:.0f} mV apart")
+            delay, edge = bitline_delay(table, rising, bitline, bitline_bar, vdd,
+                                        after=after, before=before)
+            falling, staying = ((bitline_bar, bitline) if (word >> col) & 1
+                                else (bitline, bitline_bar))
+            t_split = start + delay
+            if (value_at(time, column(table, falling), t_split)
+                    >= value_at(time, column(table, staying), t_split)):
+                raise MeasureError(f"column {col} read the wrong bit in the {read} read")
+            delays[read, col] = delay, edge
+    speedups = {col: speedup_pct(delays["normal", col][0], delays["hs", col][0])
+                for col in columns}
+    figures = [("speedup_pct", min(speedups.values()))]
+    for col in columns:
+        figures += [(f"speedup_col{col}_pct", speedups[col]),
+                    (f"t_normal_col{col}_ps", delays["normal", col][0] * 1e12),
+                    (f"t_hs_col{col}_ps", delays["hs", col][0] * 1e12),
+                    (f"wl_edge_normal_col{col}_ps", delays["normal", col][1] * 1e12),
+                    (f"wl_edge_hs_col{col}_ps", delays["hs", col][1] * 1e12)]
+    return figures
+
+
+def ic_misses(path):
+    """Fail if the ngspice log is missing or says that an .ic named no node of the circuit."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no log {path}")
+    with open(path, errors="replace") as handle:
+        misses = [line.strip() for line in handle if "IC on non-existent node" in line]
+    if misses:
+        raise MeasureError(f"{path}: {len(misses)} initial states set no node, first "
+                           f"'{misses[0]}'")
 
 
 def speedup_pct(normal_delay, fast_delay):
@@ -430,11 +523,14 @@ def macro_figures(bench, table, expectations):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["pattern", "cycle", "access", "energy", "bitline",
-                                          "leakage", "column", "snm", "wtp"])
+                                          "array_bitline", "leakage", "column", "snm", "wtp"])
     parser.add_argument("--table", help="wrdata table (default: BENCH.txt in $SIGNOFF_DIR, "
                                         "macro.txt for the whole-macro benches, run.log "
                                         "for snm and wtp)")
     parser.add_argument("--expect", help="expectation file (default: from bench/stim)")
+    parser.add_argument("--log", help="ngspice log that array_bitline checks for initial "
+                                      "states that set no node (default: run.log beside "
+                                      "the table)")
     args = parser.parse_args(argv)
     macro = args.bench in ("pattern", "cycle", "access", "energy")
     try:
@@ -450,6 +546,9 @@ def main(argv=None):
             figures = macro_figures(args.bench, read_table(table_path), expectations)
         elif args.bench == "bitline":
             figures = bitline_figures(read_table(table_path))
+        elif args.bench == "array_bitline":
+            ic_misses(args.log or os.path.join(os.path.dirname(table_path), "run.log"))
+            figures = array_bitline_figures(read_table(table_path))
         elif args.bench == "column":
             figures = column_figures(read_table(table_path))
         else:

@@ -1,0 +1,17 @@
+# Drawn bit cell: 3.04 x 3.225 um against the plan's 2.6 x 3.2 um
+
+The 7T cell drawn by layout/array7t.py is 3.04 um wide and 3.225 um tall (9.80 um2), against the plan's target of 2.6 x 3.2 um (8.32 um2). The height is on target and the width is 0.44 um over. The array with its three tie columns is 51.3 x 52.3 um (the lvs figure array7t.area_um2 is 2,682.5 um2).
+
+## How the cell is arranged
+
+Each half (pull-down, pass gate and pull-up) is drawn by one function and placed twice side by side by translation, so the pull-downs and pass gates of the two halves have the same orientation and the same surroundings. The nMOS devices sit in a vertical column on the pair's VSS rail, with the bitline contact at the top of the column. The pull-ups sit above them in an n-well strip that runs along the pair's shared edge. The tie is the continuation of the right pull-up's column across that edge, so its gate is the CTRLB poly line running along the edge and its far end is the partner's left pull-up drain (the partner's X). The partner, turned by 180 degrees, lands its tie on this cell's X in the same way.
+
+The VSS contacts are shared with the neighbouring pair and the bitline contacts with the cell across that boundary. Bitlines are Metal2 at a quarter and three quarters of the width, the wordline and CTRLB are poly, and VSS and VDD are Metal1 rails along each row. Tie columns with a substrate tie on each VSS rail and a well tie on each VDD rail sit at both ends and in the middle of the row, which keeps every device well inside the kit's 20 um latch-up distance. They also carry Metal2 straps that join the rails of all rows.
+
+## Why it is wider than planned
+
+- Translated halves cannot cross-couple in one plane. The cell needs one crossing, which is made by a poly jumper in the gap between the nMOS column and the well (X runs under Q's Metal1). The jumper's two contact columns add about 0.3 um per half.
+- The left X column must clear the left pull-up's gate end cap (Gat.c 0.18 um plus Gat.b 0.18 um to its contact pad), which puts it 0.585 um left of the device column.
+- Logic rules apply everywhere: 0.07 um of Activ around each contact (the kit's SRAM value of 0.006 um is not used), 0.07 um from a dog-bone Activ step to the gate, and 0.31 um each way between the well and the nMOS Activ.
+
+The wire loads come out below the schematic's estimates of 0.2 fF/um on the planned pitch: 7.9 to 9.3 fF on a bitline (10.2 estimated), 6.0 fF on a wordline (8.3) and 5.7 fF on CTRLB (8.3), from `signoff extract signoff/array7t.toml array7t`, summed over every capacitor on the net. The wordline and CTRLB are silicided poly across 16 cells (51 um) with no metal strap. The capacitance-only extraction leaves out their resistance, so the extracted runs do not see the wordline RC; a strap on Metal3 is the fix if a later, longer array needs it.
