@@ -13,20 +13,20 @@ MODE_NUMBER = $(or $(MODE_$(MODE)),$(error MODE must be normal, hs or dep))
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: gds layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
+.PHONY: gds extract layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
 
 # whole macro, checkerboard and inverse, one corner and mode
-sim: gds
+sim: extract
 	signoff sim $(CONFIG) pattern --corner $(CORNER) --at mode=$(MODE_NUMBER)
 
 # full checkerboard at the five locked corners in every mode; results kept, failures too
-corners: gds
+corners: extract
 	@mkdir -p runs
 	signoff sim $(CONFIG) pattern --corner tt,ss,ff,sf,fs --at mode=0,1,2 -j $(JOBS) \
 	  --out runs/corners > runs/corners.txt 2>&1; status=$$?; cat runs/corners.txt; exit $$status
 
 # long mismatch runs of the cell and sense-amplifier margins; results kept, failures too
-mc: gds
+mc: extract
 	@mkdir -p runs
 	signoff sim $(CONFIG) snm wtp offset --corner tt,ss,ff,sf,fs --samples 300 -j $(JOBS) \
 	  --out runs/mc > runs/mc.txt 2>&1; status=$$?; cat runs/mc.txt; exit $$status
@@ -40,30 +40,36 @@ crossing = @mkdir -p runs; signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $(
 
 crossings: crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold
 
-crossing-ff-low-hot: gds
+crossing-ff-low-hot: extract
 	$(call crossing,ff,1.08,70)
 
-crossing-ff-high-cold: gds
+crossing-ff-high-cold: extract
 	$(call crossing,ff,1.32,0)
 
-crossing-sf-hot: gds
+crossing-sf-hot: extract
 	$(call crossing,sf,1.08,70)
 
-crossing-fs-cold: gds
+crossing-fs-cold: extract
 	$(call crossing,fs,1.08,0)
 
-test: unit gds signoff
+test: unit extract signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # every configuration, each to its own verdict; a failed one does not stop the next
-signoff: gds
+signoff: extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the drawn array, built from its script; never committed
 gds:
 	$(PYTHON) layout/array7t.py
+
+# Magic's extraction of the array, through signoff, with its smallest couplings moved to ground
+extract: gds
+	signoff extract signoff/array7t.toml array7t
+	$(PYTHON) tools/reduce_couplings.py build/extracted/array7t.spice build/extracted/array7t_reduced.spice \
+	  --cell array7t --ground VSS --below 50e-18
 
 # draw the array, then DRC, LVS, extraction and its row
 layout: gds
