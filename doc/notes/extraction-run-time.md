@@ -14,3 +14,7 @@ Scratch copies of the access run at tt, 0 C, three at once on one machine:
 ## Fix
 
 `make extract` runs `signoff extract` and then tools/reduce_couplings.py, which moves every coupling under 50 aF to ground at both of its ends, so each net keeps its total capacitance. signoff/dattwin.toml names the result as the array's `extracted` netlist, which signoff matches against the schematic and holds to at least half of Magic's capacitance. The access run on it took 72 s and gave 1.28004 ns. The larger couplings, such as BL to BLB (1.6 fF), stay as they are. signoff/array7t.toml, the drawn block's own configuration, keeps Magic's netlist unchanged.
+
+## The cycle bench at a CLK edge
+
+The first CI run on the reduced extraction (commit 9f3ba13) stopped the cycle bench at ss in dependable mode with 'timestep too small' at 61.8 ns, at the inner node of the CLK input buffer (xb_clk.net1). The stop repeats in a copy of that run. The same copy passed with reltol at the sign-off default of 1e-3 (155 s) and with TMAX 500 ps in place of 1 ns (137 s). The cycle bench now runs at TMAX 500 ps, which costs less than the tighter reltol. The checkerboard keeps TMAX 1 ns, because it runs at tt alone in CI and passed there; `make corners` is where it would show the same stop.
