@@ -7,7 +7,8 @@ IEICE Transactions on Electronics, 2009, section 3.2). With CTRL low the macro h
 16-bit words in 7T cells. With CTRL high rows 2k and 2k+1 form one 14T bit, read through both
 wordlines in high-speed mode or through row 2k+1 alone in dependable mode. Every circuit is
 hand-written SPICE on the kit's devices and standard cells, and every figure below comes from
-ngspice on those transistors.
+ngspice on those transistors. The bit-cell array is drawn by a KLayout script
+(layout/array7t.py), and every bench that holds it simulates its capacitance-only extraction.
 
 ```
    CLK A0-A3 D0-D15 WE                CTRL HSM
@@ -32,88 +33,126 @@ ngspice on those transistors.
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), with junction areas
-from the kit and estimated wire loads. The rows come from one CI run, `.ci/run` on a clean
-clone of commit ff203b1 with an empty HOME, on an 8-core machine: 18.0 minutes of wall time and
-126 CPU minutes (7,503 s user and 51 s system). A 2-core machine would take about 65 minutes,
-an estimate from the CPU time and the longest run (no 2-core run was made). The plan's budget
-for the finished macro is 170 CPU minutes.
+The rows below come from one CI run, `.ci/run` on a clean clone of commit 45abd48 with an empty
+HOME, on an 8-core machine: 19.2 minutes of wall time and 132 CPU minutes (7,899 s user and 57 s
+system). A 2-core machine would take about 67 minutes, an estimate from the CPU time and the
+longest run (no 2-core run was made). The plan's budget for the finished macro is 170 CPU
+minutes. The Netlist column says what was simulated. "Extracted array" means the drawn array's
+capacitance-only extraction with the other blocks as schematics, and "schematic" means that no
+drawn block is in the bench.
 
 | Row | Limit | Worst measured | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt: checkerboard and inverse, errors, modes 0, 1, 2 | 0 | 0 in every mode | tt | schematic | met |
-| function: back-to-back cycles, errors, modes 0, 1, 2 | 0 | 0 | all 15 corner and mode runs | schematic | met |
-| read_access: CLK to last Q, normal mode | 5 ns | 2.08 ns | ss, 0 C | schematic (the array is not drawn yet) | met |
-| hs_bitline_speedup | 30 % | 49.8 % | tt, 0 C | schematic | met |
+| function_tt: checkerboard and inverse, errors, modes 0, 1, 2 | 0 | 0 in every mode | tt | extracted array | met |
+| function: back-to-back cycles, errors, modes 0, 1, 2 | 0 | 0 | all 15 corner and mode runs | extracted array | met |
+| read_access: CLK to last Q, normal mode | 5 ns | 2.09 ns | ss, 70 C | extracted array | met |
+| hs_bitline_speedup, on a slice of schematic cells | 30 % | 49.8 % | tt, 0 C | schematic | met |
 | hs_bitline_speedup_stretch | 45 % | 49.8 % | tt, 0 C | schematic | met (stretch) |
+| hs_bitline_speedup of the drawn array (signoff/array7t.toml) | 30 % | 45.1 % | ff, 0 C | extracted array with schematic column blocks | pending, since the column blocks are not drawn |
 | dep_read_snm, mean - 3 sigma of 30 samples | 70 mV | 142.8 mV | ff, 1.08 V, 70 C | schematic | met |
 | hs_write_margin, mean - 3 sigma of 30 samples | 100 mV | 279.0 mV | sf, 1.08 V, 0 C | schematic | met |
 | sa_offset_sigma, 30 samples | 12 mV | 5.53 mV | ss | schematic | met |
 | dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | schematic | met (stretch) |
-| standby_leakage per stored bit | 2.5 nA | 2.30 nA | ff, 1.32 V, 70 C | schematic | met |
-| read_energy per 16-bit read | 3 pJ | 2.86 pJ | tt, 1.2 V | schematic | met |
+| standby_leakage per stored bit | 2.5 nA | 2.29 nA | ff, 1.32 V, 70 C | extracted array | met |
+| read_energy per 16-bit read | 3 pJ | 2.85 pJ | tt, 1.2 V | extracted array | met |
 | model_agreement | 15 % | not built | | | pending |
 | bist_bench, bist_reset | 0 | not built | | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
 
-The planted fault (rowdec raising only WLB in high-speed mode) fails hs_bitline_speedup in the
-same run. The snm and wtp benches hold their bitlines and wordlines with ideal sources,
-because the SNM and the write-trip voltage are defined at fixed bitline and wordline levels.
-Every other bench drives its inputs through kit buffers with real edges and loads each block
-with its next stage.
+signoff prints every row as "met on the schematic" while any block in its bench is undrawn,
+which is every row here. The array's own row stays in signoff/pending for that reason, because
+its configuration is of kind analog. The planted faults fail their checks in the same run: rowdec
+raising only WLB in high-speed mode fails hs_bitline_speedup, and the tie contact left out of the
+drawn cell fails lvs on the array. The snm and wtp benches hold their bitlines and wordlines with
+ideal sources, because the SNM and the write-trip voltage are defined at fixed bitline and
+wordline levels. Every other bench drives its inputs through kit buffers with real edges and
+loads each block with its next stage.
 
 The read energy was 3.18 pJ in the first cut. On a read the wordline now ends at the early
 sense tap, so it falls about when SAE rises and the bitline swings about 0.5 V instead of
 nearly all of VDD. The design note "Read energy: three attempts on the specification's 3 pJ"
 gives the three attempts and what is left towards the plan's 2.6 pJ. The full checkerboard at
 every corner, the 300-sample mismatch runs and the supply and temperature crossings are in
-"Dattwin corners, mismatch and crossings" (doc/corners.md). All of them pass.
+"Dattwin corners, mismatch and crossings" (doc/corners.md). All of them passed on the schematic
+array and were not rerun on the extraction.
 
-Figures printed beside the rows, from the same CI run:
+Figures printed beside the rows. The first four are from the CI run of ff203b1 on the schematic,
+the rest from the CI run of 45abd48.
 
 | Figure | Value | Where |
 |---|---|---|
 | Wordline edge, VDD/2 to 90 %, high-speed read | 14.7 to 24.6 ps | ff 0 C to ss 70 C |
 | Bitline delay to 100 mV, normal / high-speed | 48.2 / 24.2 ps at tt, 92.3 / 44.9 ps at ss | 0 C |
-| Read access at tt | 1.28 to 1.32 ns | 0 and 70 C |
-| Energy per read by block group | columns 1.31, ctrl 1.14, rowdec 0.41 pJ | tt |
 | Split at SAE, normal read, column 0 | 376 to 382 mV on the bitline, 274 to 275 mV on the sense nodes | sf, 1.08 V, 0 C (a scratch copy of the energy bench, not a CI run) |
-| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 138 / 157 / 1,007 nA | ff, 70 C |
 | Transistors in the macro | 3,104 (array 1,792, columns 384, rowdec 286, ctrl 642) against the plan's 3,200 | `make count` |
+| Read access at tt | 1.28 to 1.32 ns | 0 and 70 C, extracted array |
+| Energy per read by block group | columns 1.31, ctrl 1.14, rowdec 0.41 pJ | tt, extracted array |
+| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 136 / 157 / 1,007 nA | ff, 70 C, extracted array |
+| Bitline delay of the drawn array, normal / high-speed, column 15 | 47.7 / 25.9 ps | tt, 0 C, `signoff sim signoff/array7t.toml array_bitline` |
+
+## Layout
+
+The bit cell is 3.04 x 3.225 um (9.80 um2) against the plan's 2.6 x 3.2 um. The design note
+"Drawn bit cell" gives its arrangement and why it is 0.44 um wider. The array, with a column of
+substrate and well ties at each end and one in the middle, is 51.3 x 52.3 um, and lvs measures
+2,682.5 um2. `make layout` draws it with layout/array7t.py under the kit's logic rules (no SRAM
+rule is relaxed) and runs `signoff run signoff/array7t.toml`. The kit's KLayout decks find no
+DRC error, LVS matches all 1,792 transistors uniquely, and the planted fault
+(tests/faults/tie_contact.patch) fails lvs. The GDS is written to build/layout/array7t.gds and
+is never committed.
+
+The extraction (`signoff extract`, from `make extract`) puts less wire on each line than the
+schematic's estimate of 0.2 fF/um on the planned pitch.
+
+| Net | Extracted | Estimate before drawing |
+|---|---|---|
+| Bitline (BL or BLB) | 7.9 to 9.3 fF | 10.2 fF |
+| Wordline (WLA or WLB) | 6.0 fF | 8.3 fF |
+| CTRLB | 5.7 fF | 8.3 fF |
+
+The benches of signoff/dattwin.toml simulate that extraction with its couplings under 50 aF
+moved to ground at both ends (tools/reduce_couplings.py), because those 3,520 tiny capacitors
+cost 40 % of a whole-macro run and moved the access time by 0.03 ps. The design note "Extracted
+array: CPU time of the whole-macro benches" has the trial. signoff/array7t.toml keeps Magic's
+netlist as it is.
+
+| One pair of rows, two cells | The whole array |
+|---|---|
+| ![one pair](doc/img/array7t_pair.png) | ![array](doc/img/array7t.png) |
+
+The pictures are drawn from the GDS by tools/layout_png.py (`make layout-png`) and committed with
+it.
 
 ## CPU time of CI
 
-Each bench's CPU time, before (the first cut) and after this round. The runs take one thread
-each, so a run's wall time is its CPU time. The first cut's checkerboard and cycle figures are
-from its CI run on b4ecb4a; its other figures are single runs at tt on 6d78f09 multiplied by the
-number of runs (an estimate). The new figures are from the CI run of ff203b1. Runs vary by
-about 15 % between two runs of the same netlist on this machine (the normal-mode checkerboard
-took 716 s in a sign-off run an hour before the CI run and 833 s in it).
+Each bench's CPU time in the CI runs of ff203b1 (schematic array) and 45abd48 (extracted
+array). The runs take one thread each, so a run's wall time is its CPU time. Times are the
+"Total analysis time" of each run's log where the bench prints it, and vary by about 15 %
+between two runs of the same netlist on this machine (the normal-mode checkerboard took 672 s in
+the CI run of 9f3ba13 and 812 s in that of 45abd48, on the same array netlist).
 
-| Bench | Runs | Before | After | Longest single run, after | Change |
-|---|---|---|---|---|---|
-| pattern | 3 | 56.9 min (22.6, 17.1, 17.2) | 35.2 min | 13.9 min (normal mode) | TMAX 1 ns, stepped supply ramp, reltol 2e-3 |
-| cycle | 15 | 52 min | 35.2 min | 2.7 min | as pattern |
-| access | 10 | 21.3 min (estimate) | 17.2 min | 1.8 min | TMAX 1 ns, stepped supply ramp |
-| energy | 1 | 2.7 min (estimate) | 2.2 min | | as access |
-| offset | 150 | 25 min (estimate) | 14.8 min | 10 s | trials at TMAX 50 ps, no bracket trials |
-| bitline | 10, and 10 more for the fault | 3.8 min, and as much for the fault (estimate) | 4.1 min, and the fault's 40 s of wall time | 29 s | none |
-| snm | 150 | 5 min (estimate) | 4.8 min | 3 s | none |
-| wtp | 150 | 5 min (estimate) | 3.4 min | 3 s | none |
-| column | 30 | 3.3 min (estimate) | 3.6 min | 9 s | none |
-| leakage | 1 | 0.4 min | 0.4 min | | none |
-| unit tests | | | 0.2 min of wall time | | |
-| whole CI | | 183 CPU min (b4ecb4a) | 126 CPU min | | |
+| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | Longest single run, 45abd48 |
+|---|---|---|---|---|
+| pattern | 3 | 35.2 min | 35.4 min | 13.5 min (normal mode) |
+| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 2.8 min |
+| access | 10 | 17.2 min | 15.4 min | 1.7 min |
+| energy | 1 | 2.2 min | 1.9 min | |
+| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 59 s |
+| DRC, LVS, extraction and the tie-contact fault | | | about 0.5 min | |
+| offset, snm, wtp, column, bitline, leakage and the wordline fault | | 31 min | not timed one by one | |
+| whole CI | | 126 CPU min | 132 CPU min | |
 
-"Whole-macro benches: time points in the idle part of a cycle", a design note, gives the trials
-behind each change. No bench checks less than before: every sequence, word, pattern, corner
-and sample is the same.
+The plan gives about 120 CPU minutes to the benches that existed before the layout and 10 to
+the layout, 130 together, against the 132 measured. The design notes "Whole-macro benches:
+time points in the idle part of a cycle" and "Extracted array: CPU time of the whole-macro
+benches" give the trials behind each setting.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machine and is the
 project's sign-off. It runs every bench of `signoff/dattwin.toml` at the corners and mismatch
-samples that the locked limits name, and holds each figure to its limit. Its last line is the
+samples that the locked limits name, and holds each figure to its limit. `signoff/array7t.toml`
+holds the drawn array to DRC, LVS and its own bitline row. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which CI prints.
 
@@ -125,8 +164,10 @@ make sim CORNER=tt MODE=dep
 make test
 ```
 
-`make test` runs the unit tests of the project's own measurements and then `signoff run
-signoff/dattwin.toml`. CI (`.ci/run`) calls `make test`. Three longer targets sit outside CI.
+`make test` runs the unit tests of the project's own measurements, draws the array and
+extracts it (`make gds`, `make extract`), and then runs `signoff run` on each configuration in
+signoff/. CI (`.ci/run`) calls `make test` and fails unless each configuration gives a verdict
+and none is FAIL or ERROR. `make layout` draws the array and runs its configuration alone. Three longer targets sit outside CI.
 `make corners` runs the checkerboard at the five locked corners in every mode, `make mc` runs
 300 mismatch samples of the cell and sense-amplifier margins at every corner, and
 `make -j2 crossings` runs the shortest bench of each block at the supply and temperature ends
@@ -134,7 +175,9 @@ that the locked corners leave out. Each is one `signoff sim` call over all its r
 default) and keeps its output in `runs/`, failures too. `python3 tools/corners_report.py
 runs/NAME` prints the tables of the corners record.
 
-The machine must have ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` and Python 3.
+The machine must have ngspice 45, Magic and Netgen (which signoff runs for LVS and
+extraction), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` and Python 3 with the klayout module
+(CI installs it from PyPI if it is missing).
 
 ## Modes
 
@@ -178,8 +221,9 @@ read moves the wordline from one row to the other while the bitline is discharge
 | Folder | Contents |
 |---|---|
 | spice/ | one block per file, and the top level dattwin.sp |
+| layout/ | the array's drawing script, layout/array7t.py |
 | bench/ | ngspice decks, one per bench; bench/stim holds generated stimuli and initial states |
-| tools/ | stimulus and initial-state generators, the array generator, the figures of the benches and the report of long runs |
+| tools/ | stimulus and initial-state generators, the array generator, the figures of the benches, the report of long runs, the coupling reduction of the extraction and the layout pictures |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table, the record of corners, mismatch and crossings, and the design notes (doc/notes) |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| doc/ | the design review table, the record of corners, mismatch and crossings, the design notes (doc/notes) and the layout pictures (doc/img) |
