@@ -10,8 +10,8 @@ The VSS contacts are shared with the neighbouring pair and the bitline contacts 
 
 ## Why it is wider than planned
 
-- Translated halves cannot cross-couple in one plane. The cell needs one crossing, which is made by a poly jumper in the gap between the nMOS column and the well (X runs under Q's Metal1). The jumper's two contact columns add about 0.3 um per half.
-- The left X column must clear the left pull-up's gate end cap (Gat.c 0.18 um plus Gat.b 0.18 um to its contact pad), which puts it 0.585 um left of the device column.
+- Translated halves cannot cross-couple in one plane. The cell needs one crossing, which is made by a poly jumper in the gap between the nMOS column and the well (X runs under Q's Metal1). The jumper's contact pads, one in an X column left of each left device column and one in the gate-contact column right of each right device column, alone set the half-cell pitch at 1.31 um.
+- The X column's upper contact must clear the left pull-up's gate end cap (Gat.c 0.18 um plus Gat.b 0.18 um to its contact pad), which puts it 0.585 um left of the device column and the half-cell pitch at 1.52 um.
 - Logic rules apply everywhere: 0.07 um of Activ around each contact (the kit's SRAM value of 0.006 um is not used), 0.07 um from a dog-bone Activ step to the gate, and 0.31 um each way between the well and the nMOS Activ.
 
 The wire loads come out below the schematic's estimates of 0.2 fF/um on the planned pitch: 7.9 to 9.3 fF on a bitline (10.2 estimated), 6.0 fF on a wordline (8.3) and 5.7 fF on CTRLB (8.3), from `signoff extract signoff/array7t.toml array7t`, summed over every capacitor on the net. The wordline and CTRLB are silicided poly across 16 cells (51 um) with no metal strap. The capacitance-only extraction leaves out their resistance, so the extracted runs do not see the wordline RC; a strap on Metal3 is the fix if a later, longer array needs it.
