@@ -167,16 +167,23 @@ def draw_bitcell(layout):
     return d.cell
 
 
+def substrate_tie(d, x, y):
+    """Tie on a VSS rail in a tie column starting at x, with the rail and its strap via."""
+    middle = x + TAP / 2
+    d.box("Activ", middle - 0.15, y - 0.25, middle + 0.15, y + 0.25)
+    d.box("pSD", middle - 0.30, y - 0.35, middle + 0.30, y + 0.35)
+    d.contact(middle, y)
+    d.box("Metal1", x - 0.10, y - 0.13, x + TAP + 0.10, y + 0.13)
+    d.via1(middle - 0.205, y)
+
+
 def draw_tap(layout):
     """Substrate and well ties for one pair, between two column groups."""
     d = Drawing(layout, "tap7t")
     middle = TAP / 2
     pair = 2 * HEIGHT
 
-    # substrate tie on the pair's VSS rail
-    d.box("Activ", middle - 0.15, -0.25, middle + 0.15, 0.25)
-    d.box("pSD", middle - 0.30, -0.35, middle + 0.30, 0.35)
-    d.contact(middle, 0)
+    substrate_tie(d, 0, 0)
 
     # well ties on both rows' VDD rails
     for y in (VDD_Y, pair - VDD_Y):
@@ -186,15 +193,13 @@ def draw_tap(layout):
         d.box("Metal1", -0.10, y - 0.13, TAP + 0.10, y + 0.13)
     d.box("NWell", -0.25, 1.69, TAP + 0.25, pair - 1.69)
 
-    # rails and lines that cross the tie column
-    d.box("Metal1", -0.10, -0.13, TAP + 0.10, 0.13)
+    # lines that cross the tie column
     for low, high in (WL, (pair - WL[1], pair - WL[0]), CTRLB):
         d.box("GatPoly", 0, low, TAP, high)
 
     # straps joining the rails of every row
     d.box("Metal2", middle - 0.305, -0.15, middle - 0.105, pair)
     d.box("Metal2", middle + 0.105, 0, middle + 0.305, pair)
-    d.via1(middle - 0.205, 0)
     d.via1(middle + 0.205, VDD_Y)
     d.via1(middle + 0.205, pair - VDD_Y)
     return d.cell
@@ -237,13 +242,9 @@ def draw_array(layout, bitcell, tap):
 
     # substrate ties on the last VSS rail
     for x in tap_origins():
+        substrate_tie(d, x, ROWS * HEIGHT)
         middle = x + TAP / 2
-        d.box("Activ", middle - 0.15, ROWS * HEIGHT - 0.25, middle + 0.15, ROWS * HEIGHT + 0.25)
-        d.box("pSD", middle - 0.30, ROWS * HEIGHT - 0.35, middle + 0.30, ROWS * HEIGHT + 0.35)
-        d.contact(middle, ROWS * HEIGHT)
-        d.box("Metal1", x - 0.10, ROWS * HEIGHT - 0.13, x + TAP + 0.10, ROWS * HEIGHT + 0.13)
         d.box("Metal2", middle - 0.305, ROWS * HEIGHT - 0.30, middle - 0.105, ROWS * HEIGHT + 0.15)
-        d.via1(middle - 0.205, ROWS * HEIGHT)
 
     # wordline and tie-gate ports, contacted left of the array
     pad_x = -0.40
