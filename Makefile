@@ -83,9 +83,8 @@ layout-png: gds
 stimuli:
 	$(PYTHON) tools/stimulus.py
 	$(PYTHON) tools/array_state.py --pattern checkerboard --cells 0-1:0-15,2-15:0 > bench/stim/bitline_checkerboard.ic
-	$(PYTHON) tools/array_state.py --prefix xarr --pattern checkerboard > bench/stim/leakage_checkerboard.ic
+	$(PYTHON) tools/array_state.py --prefix xarr --pattern checkerboard > bench/stim/array_checkerboard.ic
 	$(PYTHON) tools/array_state.py --pattern checkerboard --cells 0-15:0 > bench/stim/column_checkerboard.ic
-	$(PYTHON) tools/array_state.py --prefix xarr --pattern checkerboard > bench/stim/array_bitline_checkerboard.ic
 
 array:
 	$(PYTHON) tools/gen_array.py

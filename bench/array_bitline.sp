@@ -1,5 +1,5 @@
 * Dattwin high-speed bitline speedup on the whole array, wordlines driven by kit buffers
-.include bench/stim/array_bitline_checkerboard.ic
+.include bench/stim/array_checkerboard.ic
 
 VDD vdd 0 {vdd}
 

@@ -1,5 +1,5 @@
 * Dattwin standby leakage per stored bit, dependable mode, array and complete columns
-.include bench/stim/leakage_checkerboard.ic
+.include bench/stim/array_checkerboard.ic
 
 VDD vdd 0 {vdd}
 

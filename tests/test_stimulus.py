@@ -120,7 +120,7 @@ class CommittedStimuli(unittest.TestCase):
     def test_committed_initial_states_match_the_rule(self):
         cases = {"bitline_checkerboard.ic": ("", "0-1:0-15,2-15:0"),
                  "column_checkerboard.ic": ("", "0-15:0"),
-                 "leakage_checkerboard.ic": ("xarr", None)}
+                 "array_checkerboard.ic": ("xarr", None)}
         words = array_state.words_for("checkerboard")
         for name, (prefix, cells) in cases.items():
             expected = array_state.ic_deck(prefix, words,
