@@ -76,66 +76,82 @@ Xpre0 bl0 blb0 sl0 slb0 pchb isob vdd 0 precharge
 Xsa0 sl0 slb0 sae q0 vdd 0 senseamp
 Xwd0 dl0 wen bl0 blb0 vdd 0 wdriver
 Xl_q0 qload0 q0 vdd 0 sg13g2_inv_1
+Cl_q0 q0 0 10f
 Xpre1 bl1 blb1 sl1 slb1 pchb isob vdd 0 precharge
 Xsa1 sl1 slb1 sae q1 vdd 0 senseamp
 Xwd1 dl1 wen bl1 blb1 vdd 0 wdriver
 Xl_q1 qload1 q1 vdd 0 sg13g2_inv_1
+Cl_q1 q1 0 10f
 Xpre2 bl2 blb2 sl2 slb2 pchb isob vdd 0 precharge
 Xsa2 sl2 slb2 sae q2 vdd 0 senseamp
 Xwd2 dl2 wen bl2 blb2 vdd 0 wdriver
 Xl_q2 qload2 q2 vdd 0 sg13g2_inv_1
+Cl_q2 q2 0 10f
 Xpre3 bl3 blb3 sl3 slb3 pchb isob vdd 0 precharge
 Xsa3 sl3 slb3 sae q3 vdd 0 senseamp
 Xwd3 dl3 wen bl3 blb3 vdd 0 wdriver
 Xl_q3 qload3 q3 vdd 0 sg13g2_inv_1
+Cl_q3 q3 0 10f
 Xpre4 bl4 blb4 sl4 slb4 pchb isob vdd 0 precharge
 Xsa4 sl4 slb4 sae q4 vdd 0 senseamp
 Xwd4 dl4 wen bl4 blb4 vdd 0 wdriver
 Xl_q4 qload4 q4 vdd 0 sg13g2_inv_1
+Cl_q4 q4 0 10f
 Xpre5 bl5 blb5 sl5 slb5 pchb isob vdd 0 precharge
 Xsa5 sl5 slb5 sae q5 vdd 0 senseamp
 Xwd5 dl5 wen bl5 blb5 vdd 0 wdriver
 Xl_q5 qload5 q5 vdd 0 sg13g2_inv_1
+Cl_q5 q5 0 10f
 Xpre6 bl6 blb6 sl6 slb6 pchb isob vdd 0 precharge
 Xsa6 sl6 slb6 sae q6 vdd 0 senseamp
 Xwd6 dl6 wen bl6 blb6 vdd 0 wdriver
 Xl_q6 qload6 q6 vdd 0 sg13g2_inv_1
+Cl_q6 q6 0 10f
 Xpre7 bl7 blb7 sl7 slb7 pchb isob vdd 0 precharge
 Xsa7 sl7 slb7 sae q7 vdd 0 senseamp
 Xwd7 dl7 wen bl7 blb7 vdd 0 wdriver
 Xl_q7 qload7 q7 vdd 0 sg13g2_inv_1
+Cl_q7 q7 0 10f
 Xpre8 bl8 blb8 sl8 slb8 pchb isob vdd 0 precharge
 Xsa8 sl8 slb8 sae q8 vdd 0 senseamp
 Xwd8 dl8 wen bl8 blb8 vdd 0 wdriver
 Xl_q8 qload8 q8 vdd 0 sg13g2_inv_1
+Cl_q8 q8 0 10f
 Xpre9 bl9 blb9 sl9 slb9 pchb isob vdd 0 precharge
 Xsa9 sl9 slb9 sae q9 vdd 0 senseamp
 Xwd9 dl9 wen bl9 blb9 vdd 0 wdriver
 Xl_q9 qload9 q9 vdd 0 sg13g2_inv_1
+Cl_q9 q9 0 10f
 Xpre10 bl10 blb10 sl10 slb10 pchb isob vdd 0 precharge
 Xsa10 sl10 slb10 sae q10 vdd 0 senseamp
 Xwd10 dl10 wen bl10 blb10 vdd 0 wdriver
 Xl_q10 qload10 q10 vdd 0 sg13g2_inv_1
+Cl_q10 q10 0 10f
 Xpre11 bl11 blb11 sl11 slb11 pchb isob vdd 0 precharge
 Xsa11 sl11 slb11 sae q11 vdd 0 senseamp
 Xwd11 dl11 wen bl11 blb11 vdd 0 wdriver
 Xl_q11 qload11 q11 vdd 0 sg13g2_inv_1
+Cl_q11 q11 0 10f
 Xpre12 bl12 blb12 sl12 slb12 pchb isob vdd 0 precharge
 Xsa12 sl12 slb12 sae q12 vdd 0 senseamp
 Xwd12 dl12 wen bl12 blb12 vdd 0 wdriver
 Xl_q12 qload12 q12 vdd 0 sg13g2_inv_1
+Cl_q12 q12 0 10f
 Xpre13 bl13 blb13 sl13 slb13 pchb isob vdd 0 precharge
 Xsa13 sl13 slb13 sae q13 vdd 0 senseamp
 Xwd13 dl13 wen bl13 blb13 vdd 0 wdriver
 Xl_q13 qload13 q13 vdd 0 sg13g2_inv_1
+Cl_q13 q13 0 10f
 Xpre14 bl14 blb14 sl14 slb14 pchb isob vdd 0 precharge
 Xsa14 sl14 slb14 sae q14 vdd 0 senseamp
 Xwd14 dl14 wen bl14 blb14 vdd 0 wdriver
 Xl_q14 qload14 q14 vdd 0 sg13g2_inv_1
+Cl_q14 q14 0 10f
 Xpre15 bl15 blb15 sl15 slb15 pchb isob vdd 0 precharge
 Xsa15 sl15 slb15 sae q15 vdd 0 senseamp
 Xwd15 dl15 wen bl15 blb15 vdd 0 wdriver
 Xl_q15 qload15 q15 vdd 0 sg13g2_inv_1
+Cl_q15 q15 0 10f
 
 * output latches cleared; the operating point leaves some at mid-supply otherwise
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
