@@ -3,6 +3,8 @@
 CONFIG := signoff/dattwin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/layout/array7t.gds
+EXTRACTED := build/extracted/array7t_reduced.spice
+MODEL_CORNERS := tt,ss,ff,sf,fs
 CORNER ?= tt
 MODE ?= normal
 MODE_normal := 0
@@ -13,7 +15,7 @@ MODE_NUMBER = $(or $(MODE_$(MODE)),$(error MODE must be normal, hs or dep))
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: gds extract layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
+.PHONY: gds extract model-update model-plots layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
 
 # whole macro, checkerboard and inverse, one corner and mode
 sim: extract
@@ -52,7 +54,7 @@ crossing-sf-hot: extract
 crossing-fs-cold: extract
 	$(call crossing,fs,1.08,0)
 
-test: unit extract signoff
+test: unit extract model signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -66,6 +68,9 @@ gds:
 	$(PYTHON) layout/array7t.py
 
 # Magic's extraction of the array, through signoff, with its smallest couplings moved to ground
+$(EXTRACTED): layout/array7t.py tools/reduce_couplings.py spice/array7t.sp spice/bitcell7t.sp
+	$(MAKE) extract
+
 extract: gds
 	signoff extract signoff/array7t.toml array7t
 	$(PYTHON) tools/reduce_couplings.py build/extracted/array7t.spice build/extracted/array7t_reduced.spice \
@@ -93,7 +98,24 @@ array:
 count:
 	$(PYTHON) tools/count_devices.py dattwin spice/*.sp
 
-model bist datasheet:
+# the model's parameters at every locked corner, in one signoff sim call (nominal runs fit
+# the access stages, the two samples fit reads and writes), into build/model/params
+model: $(EXTRACTED)
+	signoff sim $(CONFIG) model_fit --corner $(MODEL_CORNERS) --samples 2 -j $(JOBS) \
+	  --out build/model/runs
+	$(PYTHON) tools/model_fit.py params --runs build/model/runs --out build/model/params
+
+# after a design change: the parameters just built become the committed ones
+model-update:
+	@mkdir -p model/params
+	cp build/model/params/*.svh model/params/
+
+# the model's curves for the datasheet (generated, committed): from make model's runs and,
+# where it exists, the model bench of the last sign-off run
+model-plots:
+	$(PYTHON) tools/model_plots.py --out doc/img
+
+bist datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -47,9 +47,16 @@ let high = 0.6*vsupply
 * a known bit, and follows it by continuation until it flips. A sweep that
 * does not start in its state or never flips sets failed, and then nothing
 * is printed.
-foreach off 0 1
-  if $off = 1
+* case 0: ties on, WLB alone (dependable read)
+* case 1: ties off, WLB alone (a 7T cell, as in normal mode)
+* case 2: ties on, both wordlines (high-speed read)
+foreach kind 0 1 2
+  if $kind = 1
     alter vctrlb dc=$&vsupply
+  end
+  if $kind = 2
+    alter vctrlb dc=0
+    alter vwla dc=$&vsupply
   end
 
   * bit 1: row 1 holds q1 low until the pair flips
@@ -58,11 +65,11 @@ foreach off 0 1
   let last = length(split) - 1
   if split[0] > -limit
     set failed = 1
-    echo "snm: ties off $off, bit 1 sweep did not start in its state"
+    echo "snm: case $kind, bit 1 sweep did not start in its state"
   end
   if split[last] < limit
     set failed = 1
-    echo "snm: ties off $off, bit 1 never flipped"
+    echo "snm: case $kind, bit 1 never flipped"
   end
   meas dc flip when v(q1)=v(x1) cross=1
   set flip_one = "$&flip"
@@ -75,11 +82,11 @@ foreach off 0 1
   let last = length(split) - 1
   if split[0] < limit
     set failed = 1
-    echo "snm: ties off $off, bit 0 sweep did not start in its state"
+    echo "snm: case $kind, bit 0 sweep did not start in its state"
   end
   if split[last] > -limit
     set failed = 1
-    echo "snm: ties off $off, bit 0 never flipped"
+    echo "snm: case $kind, bit 0 never flipped"
   end
   meas dc flip when v(q1)=v(x1) cross=1
   set flip_zero = "$&flip"
@@ -88,12 +95,17 @@ foreach off 0 1
   if $failed = 0
     let lobe_one = 1000*$flip_one
     let lobe_zero = -1000*$flip_zero
-    if $off = 0
+    if $kind = 0
       set on_one = "$&lobe_one"
       set on_zero = "$&lobe_zero"
-    else
+    end
+    if $kind = 1
       set off_one = "$&lobe_one"
       set off_zero = "$&lobe_zero"
+    end
+    if $kind = 2
+      set hs_one = "$&lobe_one"
+      set hs_zero = "$&lobe_zero"
     end
   end
 end
@@ -103,6 +115,8 @@ if $failed = 0
   echo "snm_bit0_ties_on_mv = $on_zero"
   echo "snm_bit1_ties_off_mv = $off_one"
   echo "snm_bit0_ties_off_mv = $off_zero"
+  echo "snm_bit1_hs_mv = $hs_one"
+  echo "snm_bit0_hs_mv = $hs_zero"
 end
 quit
 .endc

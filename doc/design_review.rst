@@ -169,9 +169,10 @@ Second round
      - high
      - An idle cycle is one without a rising CLK edge, and the user must stop the clock
        around a change of CTRL or HSM (README, pins and timing). Every bench stops the
-       clock for one period on each side of a mode change. The model is to report any
-       change that breaks the rule; the model is not built yet.
-     - unit test of the stimuli (no edge within one period of a change); model pending
+       clock for one period on each side of a mode change. The model drives Q to X and
+       counts a violation for any change that breaks the rule.
+     - unit test of the stimuli (no edge within one period of a change); the model_alone
+       bench's mode change without an idle cycle
    * - 3
      - The write-trip bench describes a tied pair, but a pair's first 14T write meets two
        untied cells, so the weaker cell sets the margin.
@@ -186,8 +187,9 @@ Plan review, second round
 The revised plan, with its sections on the model, the logic, the layout and the CI budget, was
 worked through a second time from the specification and the plan alone, by hand and with three
 small trial runs (an Icarus race, an ngspice start-up time and a numeric fit). Only M4 concerns
-what was built then. M3 is now built with the drawn array. M1, M2 and M5 come with the model,
-so their fixes are in the plan and their tests are not written yet.
+what was built then. M3 is built with the drawn array, and M1 and M5 with the model. M2 is
+covered by the bench of the model alone, and its self-test case comes with the March C-
+sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -204,19 +206,23 @@ so their fixes are in the plan and their tests are not written yet.
        zero. A minimum voltage extrapolated from one sample's figures at two supplies is also
        ill-conditioned (a 1 mV step moves it by about 0.09 V).
      - high
-     - Planned for the model: the fit sets its own written-down seed per sample, takes mean and
-       sigma over ten samples at two low supplies, and fails when the mean does not fall with
-       the supply.
-     - not built yet: comes with the model (unit tests of the fit, rebuilt parameters)
+     - Built: tools/model_fit.py sets one written-down seed per sample (FIT_SEEDS, 1001 to
+       1010) and takes mean and sigma over ten samples at two low supplies found per corner.
+       It fails when the mean does not fall with the supply or the sigma is zero. The seed
+       goes ahead of signoff's header, because ngspice keeps the first ``.option seed`` of a
+       deck (design note "Model fit: the mismatch seed goes ahead of signoff's header").
+     - tests/test_model_fit.py (a known normal recovered, BER 0.5 at mu, the tail at mu + 3
+       sigma, a flat or rising mean fails); the rebuilt check of model/params
    * - M2
      - A model that puts X on Q at the rising edge, where the March sequencer compares the
        previous read, either fails every compare or passes an X, so a timing violation could
        never pull PASS low.
      - medium
-     - Planned for the model: Q holds the old word until the corner's earliest output change,
-       is X until the access time on reads only, and the bench compares with ``!==``.
-     - not built yet: comes with the model and the self-test bench (fault-free runs and the
-       9.5 ns cycle)
+     - Built in model/dattwin.sv: Q holds the old word until the corner's earliest output
+       change, is X until the access time on reads only, and a write leaves it alone.
+     - the model_alone bench (tb/model_alone_tb.sv) checks each of these times and the X with a
+       counted violation on a 9.5 ns cycle; the self-test bench's fault-free runs and 9.5 ns
+       case come with the sequencer
    * - M3
      - An odd row mirrored about the pair's shared edge keeps its BL pin on the column's BL,
        while the schematic swaps it onto BLB, so LVS fails on all 128 odd cells and the ties
@@ -241,8 +247,8 @@ so their fixes are in the plan and their tests are not written yet.
      - The model bench's cell list lacked rowdec and wdriver, which the top netlist
        instantiates, so its reference macro would stop on an unknown subcircuit.
      - medium
-     - Planned for the model: its cell list holds every leaf block of the macro.
-     - not built yet: comes with the model (model_agreement at every corner)
+     - Built: the model bench's cell list in signoff/dattwin.toml holds all seven leaf blocks.
+     - model_agreement at every corner, two samples each
 
 Read timing change
 ------------------

@@ -485,9 +485,11 @@ class CellMargins(unittest.TestCase):
         for one, zero in ((180.0, 150.0), (150.0, 180.0)):
             figures = dict(measure.snm_figures({
                 "snm_bit1_ties_on_mv": one, "snm_bit0_ties_on_mv": zero,
-                "snm_bit1_ties_off_mv": one - 40, "snm_bit0_ties_off_mv": zero - 40}))
+                "snm_bit1_ties_off_mv": one - 40, "snm_bit0_ties_off_mv": zero - 40,
+                "snm_bit1_hs_mv": one - 20, "snm_bit0_hs_mv": zero - 20}))
             self.assertEqual(figures["snm_mv"], 150.0)
             self.assertEqual(figures["snm_ties_off_mv"], 110.0)
+            self.assertEqual(figures["snm_hs_mv"], 130.0)
 
     def test_wtp_takes_the_lower_row_and_the_lower_case_in_both_orders(self):
         for tied, untied in ((340.0, 320.0), (320.0, 340.0)):
@@ -503,6 +505,7 @@ class CellMargins(unittest.TestCase):
                                        measure.LOGGED["snm"][0])
         self.assertEqual(values["snm_bit0_ties_on_mv"], 150.25)
         self.assertEqual(dict(measure.snm_figures(values))["snm_mv"], 150.25)
+        self.assertEqual(dict(measure.snm_figures(values))["snm_hs_mv"], 160.5)
 
     def test_missing_or_garbled_log_fails(self):
         for name in ("snm_run_missing.log", "snm_run_garbled.log", "no_such.log"):

@@ -103,7 +103,8 @@ def crossing(time, values, level, edge, after=None, before=None):
 def read_expectations(path):
     if not os.path.isfile(path):
         raise MeasureError(f"no expectation file {path}")
-    entries = {"check": [], "access": [], "energy": [], "end": []}
+    entries = {"check": [], "access": [], "access_hs": [], "access_dep": [], "energy": [],
+               "end": []}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
@@ -111,7 +112,7 @@ def read_expectations(path):
                 continue
             kind = fields[0]
             try:
-                if kind in ("check", "access") and len(fields) == 4:
+                if kind in ("check", "access", "access_hs", "access_dep") and len(fields) == 4:
                     entries[kind].append((float(fields[1]) * 1e-9, fields[2], int(fields[3], 16)))
                 elif kind == "energy" and len(fields) == 3:
                     entries[kind].append((float(fields[1]) * 1e-9, float(fields[2]) * 1e-9))
@@ -158,12 +159,12 @@ def readback_errors(table, expectations):
     return errors
 
 
-def access_time(table, expectations, clock="v(clk)"):
+def access_time(table, expectations, clock="v(clk)", kind="access"):
     """Worst CLK rise at VDD/2 to Q bit at VDD/2 over the timed reads; every bit must toggle."""
     time = column(table, "time")
     supply = column(table, "v(vdd)")
     clk = column(table, clock)
-    reads = expectations["access"]
+    reads = expectations[kind]
     if not reads:
         raise MeasureError("no timed reads in the expectations")
     worst = None
@@ -461,10 +462,11 @@ def logged_values(path, names):
 
 
 def snm_figures(values):
-    """SNM of a pair: the smaller lobe, with the ties on and with them off."""
+    """SNM of a pair: the smaller lobe, ties on (dependable), ties off, both wordlines on."""
     return [("snm_mv", min(values["snm_bit1_ties_on_mv"], values["snm_bit0_ties_on_mv"])),
             ("snm_ties_off_mv", min(values["snm_bit1_ties_off_mv"],
-                                    values["snm_bit0_ties_off_mv"]))]
+                                    values["snm_bit0_ties_off_mv"])),
+            ("snm_hs_mv", min(values["snm_bit1_hs_mv"], values["snm_bit0_hs_mv"]))]
 
 
 def wtp_figures(values):
@@ -478,7 +480,7 @@ def wtp_figures(values):
 
 
 LOGGED = {"snm": (["snm_bit1_ties_on_mv", "snm_bit0_ties_on_mv", "snm_bit1_ties_off_mv",
-                   "snm_bit0_ties_off_mv"], snm_figures),
+                   "snm_bit0_ties_off_mv", "snm_bit1_hs_mv", "snm_bit0_hs_mv"], snm_figures),
           "wtp": (["wtp_row0_tied_mv", "wtp_row1_tied_mv", "wtp_row0_untied_mv",
                    "wtp_row1_untied_mv"], wtp_figures)}
 

@@ -1,0 +1,32 @@
+// Hand-written example parameters for the model's own tests, in the format that make model writes.
+// Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
+localparam real FIT_VDD_LOW = 1.08;
+localparam real FIT_VDD_HIGH = 1.32;
+localparam real CLK_SAE_LATE_K = 0.6000;
+localparam real CLK_SAE_LATE_VT = 0.3000;
+localparam real CLK_SAE_LATE_A = 1.300;
+localparam real CLK_SAE_EARLY_K = 0.5000;
+localparam real CLK_SAE_EARLY_VT = 0.3000;
+localparam real CLK_SAE_EARLY_A = 1.300;
+localparam real SAE_Q_NORMAL_K = 0.2000;
+localparam real SAE_Q_NORMAL_VT = 0.3500;
+localparam real SAE_Q_NORMAL_A = 1.200;
+localparam real SAE_Q_HS_K = 0.2000;
+localparam real SAE_Q_HS_VT = 0.3500;
+localparam real SAE_Q_HS_A = 1.200;
+localparam real SAE_Q_DEP_K = 0.2100;
+localparam real SAE_Q_DEP_VT = 0.3500;
+localparam real SAE_Q_DEP_A = 1.200;
+// Minimum operating voltage of a cell, normal with mean mu and sigma s, V
+localparam real READ_NORMAL_MU = 0.3000;
+localparam real READ_NORMAL_S = 0.02000;
+localparam real READ_HS_MU = 0.3500;
+localparam real READ_HS_S = 0.02500;
+localparam real READ_DEP_MU = 0.2800;
+localparam real READ_DEP_S = 0.02000;
+localparam real WRITE_NORMAL_MU = 0.4000;
+localparam real WRITE_NORMAL_S = 0.03000;
+localparam real WRITE_HS_MU = 0.4200;
+localparam real WRITE_HS_S = 0.03000;
+localparam real WRITE_DEP_MU = 0.4200;
+localparam real WRITE_DEP_S = 0.03000;

@@ -1,0 +1,316 @@
+"""Known-answer tests of the model's fits and bit-error rate in tools/model_fit.py."""
+
+import json
+import math
+import os
+import random
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import model_bench  # noqa: E402
+import model_fit  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+class AlphaPower(unittest.TestCase):
+    def test_known_curve_recovered_from_three_points(self):
+        k, vt, a = 0.42, 0.48, 1.6
+        points = [(v, model_fit.alpha(v, k, vt, a)) for v in model_fit.FIT_SUPPLIES]
+        fit = model_fit.alpha_fit(list(reversed(points)))
+        for got, want in zip(fit, (k, vt, a)):
+            self.assertAlmostEqual(got / want, 1.0, delta=0.01)
+        for v in (1.0, 1.15, 1.4):
+            self.assertAlmostEqual(model_fit.alpha(v, *fit) / model_fit.alpha(v, k, vt, a), 1.0,
+                                   delta=0.01)
+
+    def test_delay_that_rises_with_the_supply_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.alpha_fit([(1.08, 1.0), (1.2, 1.1), (1.32, 1.2)])
+
+    def test_wrong_point_count_or_bad_delay_fails(self):
+        for points in ([(1.08, 1.0), (1.2, 0.9)], [(1.08, 1.0), (1.2, 0.0), (1.32, 0.8)],
+                       [(1.08, 1.0), (1.08, 0.9), (1.32, 0.8)]):
+            with self.subTest(points=points), self.assertRaises(model_fit.FitError):
+                model_fit.alpha_fit(points)
+
+    def test_access_adds_the_tap_of_the_mode(self):
+        fits = {"clk_sae_late": (1.0, 0.0, 1.0), "clk_sae_early": (0.5, 0.0, 1.0),
+                "sae_q_normal": (0.3, 0.0, 1.0), "sae_q_hs": (0.2, 0.0, 1.0),
+                "sae_q_dep": (0.4, 0.0, 1.0)}
+        self.assertAlmostEqual(model_fit.access_ns(fits, "normal", 1.2), 1.3)
+        self.assertAlmostEqual(model_fit.access_ns(fits, "hs", 1.2), 0.7)
+        self.assertAlmostEqual(model_fit.access_ns(fits, "dep", 1.2), 1.4)
+
+
+class NormalTail(unittest.TestCase):
+    def samples(self, mu, s, slope, supplies, count=4000, seed=7):
+        """Figures of cells whose minimum supplies are normal: slope * (V - v_min)."""
+        draw = random.Random(seed)
+        minimum = [draw.gauss(mu, s) for _ in range(count)]
+        return [[slope * (v - m) for m in minimum] for v in supplies]
+
+    def test_known_normal_recovered(self):
+        low, high = self.samples(0.35, 0.03, 400.0, (0.5, 0.6))
+        mu, s = model_fit.normal_fit(0.5, low, 0.6, high)
+        self.assertAlmostEqual(mu, 0.35, delta=0.003)
+        self.assertAlmostEqual(s / 0.03, 1.0, delta=0.05)
+
+    def test_ten_samples_give_a_finite_fit(self):
+        low, high = self.samples(0.35, 0.03, 400.0, (0.5, 0.6), count=10)
+        mu, s = model_fit.normal_fit(0.5, low, 0.6, high)
+        self.assertTrue(0.25 < mu < 0.45 and 0.01 < s < 0.06)
+
+    def test_flat_or_rising_mean_fails(self):
+        for high in ([50.0, 60.0, 70.0], [40.0, 50.0, 60.0]):
+            with self.subTest(high=high), self.assertRaises(model_fit.FitError):
+                model_fit.normal_fit(0.5, [50.0, 60.0, 70.0], 0.6, high)
+
+    def test_no_spread_or_too_few_samples_fails(self):
+        for low in ([60.0, 60.0, 60.0], [60.0], [60.0, float("nan")]):
+            with self.subTest(low=low), self.assertRaises(model_fit.FitError):
+                model_fit.normal_fit(0.5, low, 0.6, [90.0, 100.0, 110.0])
+
+
+class BitErrorRate(unittest.TestCase):
+    def test_half_at_mu_and_below(self):
+        self.assertEqual(model_fit.ber(0.35, 0.35, 0.03), 0.5)
+        self.assertEqual(model_fit.ber(0.1, 0.35, 0.03), 0.5)
+
+    def test_right_tail_at_three_sigma(self):
+        self.assertAlmostEqual(model_fit.ber(0.35 + 3 * 0.03, 0.35, 0.03) / 1.3499e-3, 1.0,
+                               delta=0.001)
+        self.assertLess(model_fit.ber(0.35 + 6 * 0.03, 0.35, 0.03), 1e-8)
+
+    def test_sigma_must_be_positive(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.ber(1.0, 0.35, 0.0)
+
+
+class Netlists(unittest.TestCase):
+    NETLIST = """* test
+.subckt top A B VDD VSS
+X1 A n VDD VSS leaf w=1u
+X2 n B VDD VSS sg13g2_inv_1
+XM1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u
+C1 A VSS 2.5f
+C2 A n 0.5f
+C3 B VSS 1f
+.ends top
+.subckt leaf Y A VDD VSS
+XM2 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends leaf
+"""
+    KIT = """.subckt sg13g2_inv_1 Y A VDD VSS
+XM3 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends sg13g2_inv_1
+.subckt sg13g2_buf_2 X A VDD VSS
+.ends sg13g2_buf_2
+"""
+
+    def test_cells_take_what_the_tops_need(self):
+        text = model_fit.cells_for(self.NETLIST, ["top"], self.KIT)
+        self.assertIn(".subckt leaf", text)
+        self.assertIn(".subckt sg13g2_inv_1", text)
+        self.assertNotIn("sg13g2_buf_2", text)
+        self.assertLess(text.index(".subckt leaf"), text.index(".subckt top"))
+
+    def test_unknown_cell_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.cells_for(self.NETLIST, ["nosuch"], self.KIT)
+
+    def test_wire_cap_sums_every_capacitor_on_the_net(self):
+        self.assertAlmostEqual(model_fit.wire_cap(self.NETLIST, "top", "A"), 3e-15)
+        self.assertAlmostEqual(model_fit.wire_cap(self.NETLIST, "top", "b"), 1e-15)
+
+    def test_net_without_capacitor_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.wire_cap(self.NETLIST, "leaf", "Y")
+
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(model_fit.spice_number("2.5f"), 2.5e-15)
+        self.assertAlmostEqual(model_fit.spice_number("3meg"), 3e6)
+        self.assertAlmostEqual(model_fit.spice_number("1e-15"), 1e-15)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.spice_number("f2")
+
+
+def ctrl_table(reads, shift=0.0):
+    """A control-stage table with one pulse of each control line after every CLK edge."""
+    step = 5e-12
+    stop = max(t for _, _, t in reads) + 9e-9
+    time = [i * step for i in range(int(stop / step) + 1)]
+    edges = {"v(clk)": (0.0, 5e-9), "v(pchb)": (0.3e-9, 1.4e-9), "v(isob)": (0.9e-9, 1.6e-9),
+             "v(sae)": (0.9e-9 + shift, 1.5e-9), "v(wlen)": (0.45e-9, 0.7e-9)}
+
+    def supply(t):
+        for vdd, _, edge in sorted(reads, key=lambda r: r[2], reverse=True):
+            if t >= edge - 2e-9:
+                return vdd
+        return reads[0][0]
+
+    table = {"time": time, "v(vdd)": [supply(t) for t in time]}
+    for name, (rise, fall) in edges.items():
+        values = []
+        for t in time:
+            level = 0.0
+            for vdd, tap, edge in reads:
+                late = 0.05e-9 if tap == "late" and name == "v(sae)" else 0.0
+                if edge + rise + late <= t < edge + fall:
+                    level = vdd
+            values.append(level)
+        table[name] = values
+    return table
+
+
+class ControlStage(unittest.TestCase):
+    READS = ((1.08, "late", 10e-9), (1.08, "early", 30e-9))
+
+    def test_clock_to_sense_enable_per_tap(self):
+        timing = model_fit.ctrl_timing(ctrl_table(self.READS), self.READS)
+        self.assertAlmostEqual(timing[1.08]["late"]["clk_sae"], 0.95e-9, delta=6e-12)
+        self.assertAlmostEqual(timing[1.08]["early"]["clk_sae"], 0.90e-9, delta=6e-12)
+        rise, fall = timing[1.08]["late"]["edges"]["pchb"]
+        self.assertAlmostEqual(rise, 0.3e-9, delta=6e-12)
+        self.assertAlmostEqual(fall, 1.4e-9, delta=6e-12)
+
+    def test_missing_pulse_fails(self):
+        table = ctrl_table(self.READS)
+        table["v(sae)"] = [0.0] * len(table["time"])
+        with self.assertRaises(model_fit.FitError):
+            model_fit.ctrl_timing(table, self.READS)
+
+    def test_wrong_supply_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.ctrl_timing(ctrl_table(self.READS), ((1.2, "late", 10e-9),))
+
+
+class ColumnStage(unittest.TestCase):
+    def table(self, delay=0.3e-9):
+        """SAE fires 1 ns into each slot; Q takes each read's bit `delay` later."""
+        step = 5e-12
+        reads = model_fit.COLUMN_READS
+        stop = model_fit.COLUMN_FIRST + len(reads) * model_fit.COLUMN_SLOT
+        time = [i * step for i in range(int(stop / step) + 1)]
+        sae, q = [], []
+        for t in time:
+            index = int((t - model_fit.COLUMN_FIRST) // model_fit.COLUMN_SLOT)
+            offset = t - model_fit.COLUMN_FIRST - index * model_fit.COLUMN_SLOT
+            if index < 0:
+                sae.append(0.0)
+                q.append(1.2)
+                continue
+            index = min(index, len(reads) - 1)
+            sae.append(1.2 if 1e-9 <= offset < 1.6e-9 else 0.0)
+            previous = 1.2 if index == 0 else 1.2 * reads[index - 1][4]
+            bit = 1.2 * reads[index][4]
+            extra = 0.1e-9 if reads[index][0] == "dep" and bit else 0.0
+            q.append(bit if offset >= 1e-9 + delay + extra else previous)
+        return {"time": time, "v(sae)": sae, "v(q)": q}
+
+    def test_delay_per_mode_and_edge(self):
+        delays = model_fit.column_delays(self.table(), 1.2)
+        self.assertEqual(sorted(delays), sorted(model_fit.MODES))
+        self.assertAlmostEqual(max(delays["normal"]), 0.3e-9, delta=6e-12)
+        self.assertAlmostEqual(max(delays["dep"]), 0.4e-9, delta=6e-12)
+        self.assertAlmostEqual(min(delays["dep"]), 0.3e-9, delta=6e-12)
+
+    def test_q_that_never_moves_fails(self):
+        table = self.table()
+        table["v(q)"] = [1.2] * len(table["time"])
+        with self.assertRaises(model_fit.FitError):
+            model_fit.column_delays(table, 1.2)
+
+
+class ParameterFile(unittest.TestCase):
+    FITS = {"clk_sae_late": (0.3316, 0.68094, 1.3041), "clk_sae_early": (0.34822, 0.5936, 1.533),
+            "sae_q_normal": (0.104321, 0.6261, 1.497), "sae_q_hs": (0.0964712, 0.6741, 1.377),
+            "sae_q_dep": (0.14834, 0.4088, 2.034)}
+
+    def mismatch(self):
+        return {f"{op}_{mode}": {"mu": 0.3456789, "s": 0.0212345}
+                for op in ("read", "write") for mode in model_fit.MODES}
+
+    def test_four_significant_digits(self):
+        text = model_fit.params_text("tt", self.FITS, self.mismatch())
+        self.assertTrue(text.startswith("// Generated by make model"))
+        self.assertIn("localparam real CLK_SAE_LATE_VT = 0.6809;", text)
+        self.assertIn("localparam real SAE_Q_NORMAL_K = 0.1043;", text)
+        self.assertIn("localparam real READ_HS_MU = 0.3457;", text)
+        self.assertIn("localparam real WRITE_DEP_S = 0.02123;", text)
+        self.assertEqual(text.count("localparam real"), 2 + 15 + 12)
+
+    def test_collect_needs_both_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            stage = os.path.join(folder, "spec", "model_fit", "tt_sample_1")
+            os.makedirs(stage)
+            with open(os.path.join(stage, "stages.json"), "w") as handle:
+                json.dump({"fits": self.FITS}, handle)
+            with self.assertRaises(model_fit.FitError):
+                model_fit.collect(folder, os.path.join(folder, "out"), ["tt"])
+            mismatch = os.path.join(folder, "spec", "model_fit", "tt_sample_2")
+            os.makedirs(mismatch)
+            with open(os.path.join(mismatch, "mismatch.json"), "w") as handle:
+                json.dump(self.mismatch(), handle)
+            model_fit.collect(folder, os.path.join(folder, "out"), ["tt"])
+            with open(os.path.join(folder, "out", "tt.svh")) as handle:
+                self.assertIn("READ_NORMAL_MU = 0.3457", handle.read())
+
+    def test_model_bench_takes_twelve_bit_error_lines(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "tt.svh")
+            with open(path, "w") as handle:
+                handle.write(model_fit.params_text("tt", self.FITS, self.mismatch()))
+            self.assertEqual(len(model_bench.ber_lines(path)), 12)
+            with open(path, "w") as handle:
+                handle.write(model_fit.params_text("tt", self.FITS, None, access_only=True))
+            with self.assertRaises(model_fit.FitError):
+                model_bench.ber_lines(path)
+            with self.assertRaises(model_fit.FitError):
+                model_bench.ber_lines(os.path.join(folder, "none.svh"))
+
+
+class ModelError(unittest.TestCase):
+    def test_error_is_relative_to_the_reference_in_both_orders(self):
+        self.assertAlmostEqual(model_bench.error_pct(1.1, 1.0), 10.0)
+        self.assertAlmostEqual(model_bench.error_pct(0.9, 1.0), 10.0)
+        self.assertAlmostEqual(model_bench.error_pct(1.0, 1.1), 100 * 0.1 / 1.1)
+
+    def test_non_positive_reference_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_bench.error_pct(1.0, 0.0)
+
+
+class CellFigures(unittest.TestCase):
+    def test_missing_or_garbled_run_fails(self):
+        class Stub(model_fit.Run):
+            def __init__(self, folder, log):
+                self.folder, self.root, self.header, self._cells = folder, ROOT, "h", {}
+                self.log = log
+
+            def cells(self, name, tops):
+                return "cells.spice"
+
+        for log in ("snm_run_missing.log", "snm_run_garbled.log"):
+            with self.subTest(log=log), tempfile.TemporaryDirectory() as folder:
+                original = model_fit.run_deck
+
+                def fake(folder_, name, text, log=log):
+                    with open(os.path.join(CASES, log)) as source, \
+                            open(os.path.join(folder_, f"{name}.log"), "w") as target:
+                        target.write(source.read())
+                    return ""
+
+                model_fit.run_deck = fake
+                try:
+                    with self.assertRaises(model_fit.FitError):
+                        model_fit.cell_figures(Stub(folder, log), "snm", 1001, 0.3)
+                finally:
+                    model_fit.run_deck = original
+
+
+if __name__ == "__main__":
+    unittest.main()

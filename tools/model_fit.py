@@ -1,0 +1,625 @@
+#!/usr/bin/env python3
+"""Parameters of the macro's SystemVerilog model, fitted on the transistors at one corner.
+
+Access time per mode is the sum of two stages, each t = k V / (V - vt)^a through three
+supplies. The bit-error rate per mode and operation follows the paper's equation 1, with
+the mean and sigma of each cell's minimum operating voltage taken from ten mismatch samples
+of the snm and wtp benches at two low supplies near the failure.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+
+import measure
+
+FIT_SUPPLIES = (1.08, 1.2, 1.32)
+MODES = ("normal", "hs", "dep")
+
+# One fixed seed per mismatch sample of the fit. ngspice keeps the first `.option seed`
+# of a deck, so each deck puts its own seed ahead of signoff's header.
+FIT_SEEDS = tuple(range(1001, 1011))
+
+# Low-supply search on a 50 mV grid: the probe is the first seed, and the low supply of the
+# fit is the highest grid point at which its lowest figure is under `near_mv`. Ten samples
+# then run there and 0.1 V above it.
+SEARCH = {"snm": {"start": 0.3, "near_mv": 20.0}, "wtp": {"start": 0.5, "near_mv": 40.0}}
+SEARCH_STEP = 0.05
+SEARCH_LIMITS = (0.1, 1.0)
+STAGE_GAP_V = 0.1
+
+READ_FIGURES = {"normal": "snm_ties_off_mv", "hs": "snm_hs_mv", "dep": "snm_mv"}
+WRITE_FIGURES = {"normal": "wtp_untied_mv", "hs": "wtp_mv", "dep": "wtp_mv"}
+
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                         "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
+
+
+class FitError(Exception):
+    pass
+
+
+# alpha-power stage delay
+
+def alpha(v, k, vt, a):
+    if v <= vt:
+        raise FitError(f"supply {v} V is not above vt = {vt} V")
+    return k * v / (v - vt) ** a
+
+
+def alpha_fit(points):
+    """k, vt and a of t = k V / (V - vt)^a through exactly three (V, t) points."""
+    if len(points) != 3:
+        raise FitError("the alpha-power fit takes exactly three points")
+    (v1, t1), (v2, t2), (v3, t3) = sorted(points)
+    if not (v1 < v2 < v3) or min(t1, t2, t3) <= 0:
+        raise FitError(f"points must have distinct supplies and positive delays: {points}")
+    if not (t1 > t2 > t3):
+        raise FitError(f"the delay does not fall as the supply rises: {points}")
+    g1, g2, g3 = (math.log(t / v) for v, t in ((v1, t1), (v2, t2), (v3, t3)))
+    target = (g1 - g2) / (g2 - g3)
+
+    def ratio(vt):
+        return ((math.log(v2 - vt) - math.log(v1 - vt))
+                / (math.log(v3 - vt) - math.log(v2 - vt)))
+
+    # ratio falls from +inf at vt -> v1 towards (v2 - v1) / (v3 - v2) far below
+    high = v1 - 1e-9
+    low = v1 - 100.0
+    if not ratio(low) < target < ratio(high):
+        raise FitError(f"no threshold fits the three points {points}")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if ratio(middle) > target:
+            high = middle
+        else:
+            low = middle
+    vt = 0.5 * (low + high)
+    a = (g1 - g2) / (math.log(v2 - vt) - math.log(v1 - vt))
+    k = math.exp(g1 + a * math.log(v1 - vt))
+    if not a > 0:
+        raise FitError(f"the fit through {points} has a non-positive exponent")
+    return k, vt, a
+
+
+# normal tail of the minimum operating voltage
+
+def normal_fit(v_low, samples_low, v_high, samples_high):
+    """mu and s of the minimum supply, from a figure's samples at two supplies.
+
+    mu is where the mean, joined linearly, reaches zero, and s is the sigma at the lower
+    supply over that slope.
+    """
+    if not v_low < v_high:
+        raise FitError(f"supplies must rise: {v_low}, {v_high}")
+    for samples in (samples_low, samples_high):
+        if len(samples) < 2 or not all(math.isfinite(x) for x in samples):
+            raise FitError("each supply needs at least two finite samples")
+    mean_low = statistics.fmean(samples_low)
+    mean_high = statistics.fmean(samples_high)
+    if not mean_high > mean_low:
+        raise FitError(f"the mean does not fall with the supply: {mean_low:.4g} at {v_low} V, "
+                       f"{mean_high:.4g} at {v_high} V")
+    slope = (mean_high - mean_low) / (v_high - v_low)
+    sigma = statistics.stdev(samples_low)
+    if not sigma > 0:
+        raise FitError(f"the samples at {v_low} V do not spread, so sigma is undefined")
+    return v_low - mean_low / slope, sigma / slope
+
+
+def ber(v, mu, s):
+    """The paper's equation 1: 0.5 erfc((V - mu) / (s sqrt 2)) above mu, 0.5 below."""
+    if not s > 0:
+        raise FitError(f"sigma must be positive, not {s}")
+    if v <= mu:
+        return 0.5
+    return 0.5 * math.erfc((v - mu) / (s * math.sqrt(2)))
+
+
+# netlists and decks
+
+def subckts(text):
+    """Subcircuit bodies of a netlist by lower-case name, .subckt line to .ends."""
+    blocks = {}
+    name = None
+    for line in text.splitlines(keepends=True):
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if match:
+            name = match.group(1).lower()
+            blocks[name] = []
+        if name is not None:
+            blocks[name].append(line)
+            if re.match(r"\s*\.ends", line, re.I):
+                name = None
+    return {key: "".join(value) for key, value in blocks.items()}
+
+
+def instances(body):
+    """Subcircuit names that a body instantiates (X lines, last node-like field)."""
+    names = set()
+    joined = re.sub(r"\n\+", " ", body)
+    for line in joined.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            plain = [f for f in fields[1:] if "=" not in f]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def cells_for(netlist_text, tops, kit_text=None):
+    """The netlist's subcircuits that `tops` need, plus kit cells that the netlist lacks."""
+    blocks = subckts(netlist_text)
+    kit = subckts(kit_text) if kit_text else {}
+    chosen, queue = [], list(tops)
+    while queue:
+        name = queue.pop().lower()
+        if name in chosen:
+            continue
+        if name.startswith("sg13_"):
+            continue    # the kit's devices, from the libraries in signoff's header
+        if name in blocks:
+            body = blocks[name]
+        elif name in kit:
+            body = kit[name]
+        else:
+            raise FitError(f"no subcircuit {name} in the netlist or the kit's cells")
+        chosen.append(name)
+        queue += sorted(instances(body) - set(chosen))
+    return "".join((blocks.get(name) or kit[name]) for name in reversed(chosen))
+
+
+def wire_cap(netlist_text, cell, net):
+    """Sum of the capacitors on one port net inside a cell of the extracted netlist (F)."""
+    body = subckts(netlist_text).get(cell.lower())
+    if body is None:
+        raise FitError(f"the netlist has no cell {cell}")
+    total, count = 0.0, 0
+    for line in re.sub(r"\n\+", " ", body).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0] not in "cC":
+            continue
+        if net.lower() in (fields[1].lower(), fields[2].lower()):
+            total += spice_number(fields[3])
+            count += 1
+    if count == 0:
+        raise FitError(f"{cell} has no capacitor on {net}: is its netlist extracted?")
+    return total
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "a": 1e-18}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumka])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise FitError(f"cannot read the number '{text}'")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise FitError(f"cannot read the number '{text}'") from None
+    unit = match.group(2)
+    return value * (1e6 if unit == "meg" else SCALE.get(unit, 1.0))
+
+
+def write_spiceinit(folder):
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                        "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(osdi, name)}" for name in OSDI]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text):
+    """Runs one ngspice deck in folder; its log is NAME.log. A failed run is an error."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    log_text = open(os.path.join(folder, f"{name}.log")).read()
+    if status != 0 or re.search(r"^\s*Error|timestep too small|doAnalyses", log_text,
+                                re.M | re.I):
+        raise FitError(f"ngspice failed on {deck} (exit {status}); see {name}.log")
+    return log_text
+
+
+def deck_text(title, header, cells, body_lines, seed=None, vdd=None):
+    lines = [title]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".include {header}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines.append(".option reltol=1e-3 method=gear")
+    lines.append(f".include {cells}")
+    lines += body_lines
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+class Run:
+    """One run folder with signoff's header and netlist, and the cells its decks need."""
+
+    def __init__(self, folder, header, netlist, root):
+        self.folder = folder
+        self.header = header
+        self.root = root
+        with open(netlist) as handle:
+            self.netlist_text = handle.read()
+        with open(KIT_CELLS) as handle:
+            self.kit_text = handle.read()
+        write_spiceinit(folder)
+        self._cells = {}
+
+    def cells(self, name, tops):
+        if name not in self._cells:
+            path = os.path.join(self.folder, f"{name}.cells.spice")
+            with open(path, "w") as handle:
+                handle.write(cells_for(self.netlist_text, tops, self.kit_text))
+            self._cells[name] = path
+        return self._cells[name]
+
+    def bench(self, relative):
+        return os.path.join(self.root, relative)
+
+
+# access stages
+
+CTRL_SIGNALS = ("v(pchb)", "v(isob)", "v(sae)", "v(wlen)")
+# (supply, tap, CLK edge) of the reads in bench/model/stage_ctrl.sp
+CTRL_READS = ((1.08, "late", 10e-9), (1.08, "early", 30e-9), (1.2, "early", 50e-9),
+              (1.2, "late", 70e-9), (1.32, "late", 90e-9), (1.32, "early", 110e-9))
+
+
+def edges(time, values, level, start, stop):
+    """Every crossing of level between start and stop, as (time, 'rise' or 'fall')."""
+    found, after = [], start
+    while True:
+        rise = measure.crossing(time, values, level, "rise", after=after, before=stop)
+        fall = measure.crossing(time, values, level, "fall", after=after, before=stop)
+        hits = [(t, edge) for t, edge in ((rise, "rise"), (fall, "fall")) if t is not None]
+        if not hits:
+            return found
+        t, edge = min(hits)
+        found.append((t, edge))
+        after = t + 1e-15
+
+
+def ctrl_timing(table, reads=CTRL_READS):
+    """Per supply and tap: CLK to SAE, and every control edge of the read (s after CLK)."""
+    time = measure.column(table, "time")
+    supply = measure.column(table, "v(vdd)")
+    result = {}
+    for vdd, tap, nominal in reads:
+        if abs(measure.value_at(time, supply, nominal) - vdd) > 1e-3:
+            raise FitError(f"the supply at {nominal * 1e9:.0f} ns is not {vdd} V")
+        clk = measure.crossing(time, measure.column(table, "v(clk)"), vdd / 2, "rise",
+                               after=nominal - 1e-9, before=nominal + 1e-9)
+        if clk is None:
+            raise FitError(f"no CLK edge near {nominal * 1e9:.0f} ns")
+        signals = {}
+        for name in CTRL_SIGNALS:
+            found = edges(time, measure.column(table, name), vdd / 2, clk, clk + 8e-9)
+            if [edge for _, edge in found] != ["rise", "fall"]:
+                raise FitError(f"{name} after the {tap}-tap edge at {vdd} V: expected one "
+                               f"pulse, found {found}")
+            signals[name[2:-1]] = [t - clk for t, _ in found]
+        result.setdefault(vdd, {})[tap] = {"clk_sae": signals["sae"][0], "edges": signals}
+    return result
+
+
+def ctrl_stage(run):
+    cells = run.cells("ctrl_stage", ["ctrl", "precharge", "senseamp", "rowdec",
+                                     "sg13g2_buf_2"])
+    body = [f".include {run.bench('bench/model/stage_ctrl.sp')}"]
+    run_deck(run.folder, "stage_ctrl", deck_text("* model fit: control stage", run.header,
+                                                 cells, body))
+    return ctrl_timing(measure.read_table(os.path.join(run.folder, "stage_ctrl.txt")))
+
+
+# column reads: (mode, tap, wordline selects, ties on, value read)
+COLUMN_READS = (("normal", "late", ("wla0",), False, 0), ("normal", "late", ("wla1",), False, 1),
+                ("dep", "late", ("wlb0",), True, 0), ("dep", "late", ("wlb1",), True, 1),
+                ("hs", "early", ("wla0", "wlb0"), True, 0), ("hs", "early", ("wla1", "wlb1"),
+                                                             True, 1))
+COLUMN_SLOT = 5e-9
+COLUMN_FIRST = 2e-9
+EDGE = 0.1e-9
+
+
+def pwl(name, levels):
+    """A PWL source from (time of the 50 % point, level 0 or 1) steps, starting low."""
+    points = ["0 0"]
+    state = 0
+    for t, level in sorted(levels):
+        if level == state:
+            continue
+        before, after = ("0", "{vdd}") if level else ("{vdd}", "0")
+        points.append(f"{(t - EDGE / 2) * 1e9:.4f}n {before} {(t + EDGE / 2) * 1e9:.4f}n {after}")
+        state = level
+    return [f"Vs_{name} {name}_src 0 pwl({points[0]}"] + [f"+ {p}" for p in points[1:]] + ["+ )"]
+
+
+def column_sources(timing):
+    """Sources that replay the control stage's edges for each read of COLUMN_READS."""
+    levels = {name: [] for name in ("pchb", "isob", "sae", "wlen", "sel_wla0", "sel_wla1",
+                                     "sel_wlb0", "sel_wlb1", "ctrlb")}
+    ties_on_from = None
+    for index, (mode, tap, selects, ties, _) in enumerate(COLUMN_READS):
+        start = COLUMN_FIRST + index * COLUMN_SLOT
+        for name, (rise, fall) in timing[tap]["edges"].items():
+            levels[name] += [(start + rise, 1), (start + fall, 0)]
+        for select in selects:
+            levels[f"sel_{select}"] += [(start - 1e-9, 1), (start + 3e-9, 0)]
+        if ties and ties_on_from is None:
+            ties_on_from = start - 1.5e-9
+    # CTRLB is active low: high (ties off) until the first tied read
+    levels["ctrlb"] = [(0.2e-9, 1), (ties_on_from, 0)]
+    lines = []
+    for name, steps in levels.items():
+        lines += pwl(name, steps)
+    return lines
+
+
+def column_stage(run, vdd, timing, c_bl, c_wl):
+    cells = run.cells("column_stage", ["bitcell7t", "precharge", "senseamp", "wdriver",
+                                       "rowdec_wl", "sg13g2_buf_2", "sg13g2_inv_1"])
+    stop = COLUMN_FIRST + len(COLUMN_READS) * COLUMN_SLOT
+    name = f"stage_column_{vdd:g}"
+    body = [f".param c_bl={c_bl:.6g} c_wl={c_wl:.6g}"]
+    body += column_sources(timing)
+    body += [f".include {run.bench('bench/model/stage_column.sp')}",
+             f".include {run.bench('bench/stim/column_checkerboard.ic')}",
+             ".ic v(q)={vdd} v(xsa.zero)=0",
+             f".tran 10p {stop * 1e9:.3f}n 0 200p",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             f"wrdata {name}.txt v(sae) v(q)", "quit", ".endc"]
+    run_deck(run.folder, name, deck_text("* model fit: column stage", run.header, cells, body,
+                                         vdd=vdd))
+    table = measure.read_table(os.path.join(run.folder, f"{name}.txt"))
+    return column_delays(table, vdd)
+
+
+def column_delays(table, vdd):
+    """SAE to Q per mode, one value per read, each read changing Q to its stored bit."""
+    time = measure.column(table, "time")
+    sae = measure.column(table, "v(sae)")
+    q = measure.column(table, "v(q)")
+    delays = {mode: [] for mode in MODES}
+    for index, (mode, _, _, _, value) in enumerate(COLUMN_READS):
+        start = COLUMN_FIRST + index * COLUMN_SLOT
+        stop = start + COLUMN_SLOT
+        fire = measure.crossing(time, sae, vdd / 2, "rise", after=start, before=stop)
+        if fire is None:
+            raise FitError(f"SAE never rose in read {index}")
+        out = measure.crossing(time, q, vdd / 2, "rise" if value else "fall", after=fire,
+                               before=stop)
+        if out is None:
+            raise FitError(f"Q never read {value} in read {index} ({mode})")
+        delays[mode].append(out - fire)
+    return delays
+
+
+def stage_points(run, c_bl, c_wl):
+    """Stage delays at every fit supply (ns): CLK to SAE per tap, SAE to Q per mode (worst)."""
+    timing = ctrl_stage(run)
+    points = {"clk_sae_late": [], "clk_sae_early": []}
+    points.update({f"sae_q_{mode}": [] for mode in MODES})
+    for vdd in FIT_SUPPLIES:
+        points["clk_sae_late"].append((vdd, timing[vdd]["late"]["clk_sae"] * 1e9))
+        points["clk_sae_early"].append((vdd, timing[vdd]["early"]["clk_sae"] * 1e9))
+        delays = column_stage(run, vdd, timing[vdd], c_bl, c_wl)
+        for mode in MODES:
+            points[f"sae_q_{mode}"].append((vdd, max(delays[mode]) * 1e9))
+    return points
+
+
+def stage_fits(points):
+    return {name: alpha_fit(values) for name, values in points.items()}
+
+
+def access_ns(fits, mode, v):
+    tap = "clk_sae_early" if mode == "hs" else "clk_sae_late"
+    return alpha(v, *fits[tap]) + alpha(v, *fits[f"sae_q_{mode}"])
+
+
+def array_loads(run):
+    c_bl = max(wire_cap(run.netlist_text, "array7t", net) for net in ("BL0", "BLB0"))
+    c_wl = max(wire_cap(run.netlist_text, "array7t", net) for net in ("WLA0", "WLB0"))
+    return c_bl, c_wl
+
+
+# mismatch fit
+
+def cell_figures(run, bench, seed, vdd):
+    """The snm or wtp bench's figures for one sample at one supply."""
+    cells = run.cells("cell", ["bitcell7t"])
+    with open(run.bench(f"bench/{bench}.sp")) as handle:
+        body = handle.read().splitlines()[1:]
+    name = f"{bench}_{vdd:.3f}_{seed}"
+    log = run_deck(run.folder, name, deck_text(f"* model fit: {bench}", run.header, cells,
+                                               [line for line in body if line.strip() != ".end"],
+                                               seed=seed, vdd=vdd))
+    del log
+    names, figures_of = measure.LOGGED[bench]
+    try:
+        values = measure.logged_values(os.path.join(run.folder, f"{name}.log"), names)
+    except measure.MeasureError as error:
+        raise FitError(f"{bench} at {vdd} V, seed {seed}: {error}") from None
+    return dict(figures_of(values))
+
+
+def low_supply(run, bench):
+    """The highest grid supply at which the first seed's lowest figure is near failure."""
+    rule = SEARCH[bench]
+
+    def near(vdd):
+        try:
+            return min(cell_figures(run, bench, FIT_SEEDS[0], vdd).values()) < rule["near_mv"]
+        except FitError:
+            return True
+
+    vdd = rule["start"]
+    if near(vdd):
+        while vdd + SEARCH_STEP <= SEARCH_LIMITS[1] and near(round(vdd + SEARCH_STEP, 3)):
+            vdd = round(vdd + SEARCH_STEP, 3)
+        return vdd
+    while vdd - SEARCH_STEP >= SEARCH_LIMITS[0]:
+        vdd = round(vdd - SEARCH_STEP, 3)
+        if near(vdd):
+            return vdd
+    raise FitError(f"{bench}: the figure stays above {rule['near_mv']} mV down to {vdd} V")
+
+
+def mismatch_samples(run, bench, v_low):
+    """Ten samples at the low supply and one gap above; a failed sample moves both up."""
+    for attempt in range(4):
+        low = round(v_low + attempt * SEARCH_STEP, 3)
+        high = round(low + STAGE_GAP_V, 3)
+        try:
+            samples = {low: [cell_figures(run, bench, seed, low) for seed in FIT_SEEDS],
+                       high: [cell_figures(run, bench, seed, high) for seed in FIT_SEEDS]}
+        except FitError as error:
+            print(f"model_fit: {error}; trying one step higher", file=sys.stderr)
+            continue
+        return low, high, samples
+    raise FitError(f"{bench}: no pair of supplies gave ten complete samples")
+
+
+def mismatch_fit(run, benches=("snm", "wtp")):
+    result = {}
+    for bench, figures in (("snm", READ_FIGURES), ("wtp", WRITE_FIGURES)):
+        if bench not in benches:
+            continue
+        low, high, samples = mismatch_samples(run, bench, low_supply(run, bench))
+        for mode, figure in figures.items():
+            values_low = [sample[figure] for sample in samples[low]]
+            values_high = [sample[figure] for sample in samples[high]]
+            mu, s = normal_fit(low, values_low, high, values_high)
+            operation = "read" if bench == "snm" else "write"
+            result[f"{operation}_{mode}"] = {"mu": mu, "s": s, "supplies": [low, high],
+                                            "figure": figure, "low": values_low,
+                                            "high": values_high}
+    return result
+
+
+# parameter file
+
+def sig4(value):
+    return f"{float(f'{value:.4g}'):.4g}"
+
+
+def params_text(corner, fits, mismatch, access_only=False):
+    lines = [f"// Generated by make model (tools/model_fit.py) for corner {corner}; "
+             f"do not edit, copy with make model-update.",
+             "// Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V",
+             f"localparam real FIT_VDD_LOW = {FIT_SUPPLIES[0]};",
+             f"localparam real FIT_VDD_HIGH = {FIT_SUPPLIES[-1]};"]
+    for name in ("clk_sae_late", "clk_sae_early", "sae_q_normal", "sae_q_hs", "sae_q_dep"):
+        k, vt, a = fits[name]
+        stem = name.upper()
+        lines += [f"localparam real {stem}_K = {sig4(k)};",
+                  f"localparam real {stem}_VT = {sig4(vt)};",
+                  f"localparam real {stem}_A = {sig4(a)};"]
+    if access_only:
+        return "\n".join(lines) + "\n"
+    lines.append("// Minimum operating voltage of a cell, normal with mean mu and sigma s, V")
+    for operation in ("read", "write"):
+        for mode in MODES:
+            entry = mismatch[f"{operation}_{mode}"]
+            stem = f"{operation}_{mode}".upper()
+            lines += [f"localparam real {stem}_MU = {sig4(entry['mu'])};",
+                      f"localparam real {stem}_S = {sig4(entry['s'])};"]
+    return "\n".join(lines) + "\n"
+
+
+# command-line entries
+
+def signoff_run():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise FitError(f"{name} is not set: run through signoff sim")
+    return Run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+               os.environ["SIGNOFF_NETLIST"], os.getcwd())
+
+
+# signoff sim runs no nominal deck beside mismatch samples, so make model asks for two
+# samples: sample 1 fits the access stages (on that sample's mismatch) and sample 2 the
+# reads and writes, whose decks each set their own seed.
+STAGE_SAMPLE = "1"
+MISMATCH_SAMPLE = "2"
+
+
+def command_fit():
+    """signoff's model_fit command, at one corner: the stage fit or the mismatch fit."""
+    run = signoff_run()
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed == MISMATCH_SAMPLE:
+        result = mismatch_fit(run)
+        with open(os.path.join(run.folder, "mismatch.json"), "w") as handle:
+            json.dump(result, handle, indent=1)
+        for name, entry in result.items():
+            print(f"{name}_mu_v = {entry['mu']:.6g}")
+            print(f"{name}_s_v = {entry['s']:.6g}")
+    elif seed == STAGE_SAMPLE:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        points = stage_points(run, *array_loads(run))
+        fits = stage_fits(points)
+        with open(os.path.join(run.folder, "stages.json"), "w") as handle:
+            json.dump({"points": points, "fits": fits}, handle, indent=1)
+        for mode in MODES:
+            print(f"fit_t_access_{mode}_ns = {access_ns(fits, mode, vdd):.6g}")
+    else:
+        raise FitError(f"make model runs samples {STAGE_SAMPLE} and {MISMATCH_SAMPLE}, "
+                       f"not '{seed}' (signoff sim --samples 2)")
+
+
+def collect(runs, out, corners):
+    """CORNER.svh from each corner's stage fit and mismatch fit."""
+    os.makedirs(out, exist_ok=True)
+    for corner in corners:
+        folder = os.path.join(runs, "spec", "model_fit")
+        stages = os.path.join(folder, f"{corner}_sample_{STAGE_SAMPLE}", "stages.json")
+        mismatch = os.path.join(folder, f"{corner}_sample_{MISMATCH_SAMPLE}", "mismatch.json")
+        for path in (stages, mismatch):
+            if not os.path.isfile(path):
+                raise FitError(f"no {path}: the fit at {corner} did not finish")
+        with open(stages) as handle:
+            fits = {name: tuple(value) for name, value in json.load(handle)["fits"].items()}
+        with open(mismatch) as handle:
+            mismatch_result = json.load(handle)
+        with open(os.path.join(out, f"{corner}.svh"), "w") as handle:
+            handle.write(params_text(corner, fits, mismatch_result))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="action", required=True)
+    sub.add_parser("command", help="signoff's model_fit bench (one corner and run)")
+    gather = sub.add_parser("params", help="write CORNER.svh from a make model run folder")
+    gather.add_argument("--runs", required=True)
+    gather.add_argument("--out", required=True)
+    gather.add_argument("--corners", default="tt,ss,ff,sf,fs")
+    args = parser.parse_args(argv)
+    try:
+        if args.action == "command":
+            command_fit()
+        else:
+            collect(args.runs, args.out, args.corners.split(","))
+    except (FitError, measure.MeasureError) as error:
+        print(f"model_fit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,6 +9,8 @@ wordlines in high-speed mode or through row 2k+1 alone in dependable mode. Every
 hand-written SPICE on the kit's devices and standard cells, and every figure below comes from
 ngspice on those transistors. The bit-cell array is drawn by a KLayout script
 (layout/array7t.py), and every bench that holds it simulates its capacitance-only extraction.
+For the SoC's own simulations the macro has a timed, real-number SystemVerilog model
+(model/dattwin.sv) whose parameters are fitted on the transistors at every corner.
 
 ```
    CLK A0-A3 D0-D15 WE                CTRL HSM
@@ -165,8 +167,8 @@ make test
 ```
 
 `make test` runs the unit tests of the project's own measurements, draws the array and
-extracts it (`make gds`, `make extract`), and then runs `signoff run` on each configuration in
-signoff/. CI (`.ci/run`) calls `make test` and fails unless each configuration gives a verdict
+extracts it (`make gds`, `make extract`), fits the model's parameters (`make model`), and then
+runs `signoff run` on each configuration in signoff/. CI (`.ci/run`) calls `make test` and fails unless each configuration gives a verdict
 and none is FAIL or ERROR. `make layout` draws the array and runs its configuration alone. Three longer targets sit outside CI.
 `make corners` runs the checkerboard at the five locked corners in every mode, `make mc` runs
 300 mismatch samples of the cell and sense-amplifier margins at every corner, and
@@ -176,8 +178,9 @@ default) and keeps its output in `runs/`, failures too. `python3 tools/corners_r
 runs/NAME` prints the tables of the corners record.
 
 The machine must have ngspice 45, Magic and Netgen (which signoff runs for LVS and
-extraction), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` and Python 3 with the klayout module
-(CI installs it from PyPI if it is missing).
+extraction), Icarus Verilog (iverilog and vvp, for the model's benches), the IHP SG13G2 kit in
+`$PDK_ROOT/ihp-sg13g2` and Python 3 with the klayout and matplotlib modules. CI installs
+Icarus from Debian and the two modules from PyPI if they are missing.
 
 ## Modes
 
@@ -216,13 +219,80 @@ An idle cycle is a cycle with no rising CLK edge. Every rising edge starts an ac
 when WE is low), so the clock must be stopped around a change of CTRL or HSM: a change during a
 read moves the wordline from one row to the other while the bitline is discharged.
 
+## Model
+
+model/dattwin.sv (module dattwin) is the view that the SoC's simulations use. It stores what
+the array stores (16 words in normal mode, one word per pair with the eight pair flags in the
+14T modes) and follows the mode table above, so a high-speed read of a pair never written in
+a 14T mode returns X. On a read, Q keeps the previous word until t_hold, the earliest that
+any Q can change at that corner, is X until the access time and then holds the new word. A
+write leaves Q alone. A testbench that compares Q at the next rising edge therefore sees the
+word it read, and it should compare with `!==`, so that an X counts as a miss.
+
+| Port | Type | Pins |
+|---|---|---|
+| CLK, WE, CTRL, HSM | logic | the pins of the same names |
+| A[3:0], D[15:0] | logic | A3-A0, D15-D0 |
+| Q[15:0] | logic, output | Q15-Q0 |
+| vdd | real, input | the supply against VSS, in volts |
+
+Access time per mode is the sum of two stages, each t = k V / (V - vt)^a in ns: CLK to SAE
+from the control block with the loads of its outputs (late tap in normal and dependable
+mode, early tap in high-speed mode, which also gives t_hold), and SAE to Q from one column of
+16 cells with the extracted bitline and wordline loads. Each is fitted through 1.08, 1.2 and
+1.32 V, so the access time holds in that range only, and the model prints a warning once
+when vdd lies outside it. The bit-error rate per mode and operation follows equation 1 of the
+paper: 0.5 erfc((V - mu) / (s sqrt 2)) above mu and 0.5 below. mu and s come from ten
+mismatch samples of the cell's margin at two low supplies near its failure (the ties-off SNM
+for normal reads, the ties-on SNM for dependable reads, the SNM with both wordlines on for
+high-speed reads, and the write-trip voltage for writes). Every read bit and every written bit
+is inverted with that probability from a generator seeded by the parameter SEED. At 1.08 V
+and above every bit-error rate is below 1e-12.
+
+The model drives Q to X and counts a violation (`dut.violations`, with a message) for a cycle
+under 10 ns, CLK high or low under 2 ns, a change of CTRL or HSM without an idle cycle before
+and after it, and an unknown input at an edge. A write in such a cycle stores X.
+
+The parameters are in model/params/CORNER.svh for tt, ss, ff, sf and fs. Compile with
+`iverilog -g2012 -DDATTWIN_PARAMS='"model/params/ss.svh"' model/dattwin.sv ...` (the default
+is tt). `make model` fits them at every corner in one `signoff sim` call into
+build/model/params, and `make model-update` copies them into model/params after a design
+change. signoff's rebuilt check holds the committed files equal to the ones just built, and
+the planted fault tests/faults/pass_gate_narrow.patch (the pass gate at 0.15 um in the
+schematic and the drawing) moves every corner's parameters, so it fails that check. The design
+notes "Model fit: the mismatch seed goes ahead of signoff's header", "Model fit: supplies near
+the failure, chosen per corner" and "Model fit: the control stage" record what the fit met on
+the way. At fs the fitted write mu is below 0 V: the write trip falls almost linearly down to
+0.2 V, so the model has no write failure there at any supply where the cell holds data.
+
+Two benches check the model. model_alone (tb/model_alone_tb.sv in Icarus, run by
+tools/model_tb.py) checks the hold, X and access times of Q, a write that leaves Q alone, the
+violations of a 9.5 ns cycle, a 1.5 ns CLK high and a mode change without an idle cycle, the
+14T storage rules, the bit-error rate at mu and at mu + 3 sigma, and the flip rates far below
+and at the nominal supply. The model bench (tools/model_bench.py) repeats the stage runs and
+the access fit at its corner and sample, runs the model in Icarus at the corner's supply
+(tb/model_access_tb.sv), runs its own whole macro on the extracted array from power-up (a
+high-speed write of two pairs, then one timed read in each mode in which every Q bit flips),
+and prints the normal-mode error as access_error_pct with the other two modes beside it.
+
+| Curves | Picture |
+|---|---|
+| Access time against supply, model and transistors | ![access](doc/img/model_access.png) |
+| Bit-error rate against supply, model | ![ber](doc/img/model_ber.png) |
+| The mismatch samples behind the bit-error rate | ![fit](doc/img/model_fit.png) |
+
+The pictures are drawn by tools/model_plots.py (`make model-plots`, which needs matplotlib)
+from the parameters, make model's runs and the last sign-off run's model bench.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block per file, and the top level dattwin.sp |
 | layout/ | the array's drawing script, layout/array7t.py |
-| bench/ | ngspice decks, one per bench; bench/stim holds generated stimuli and initial states |
+| model/ | the SystemVerilog model and its parameters per corner (model/params) |
+| tb/ | the model's Icarus testbenches |
+| bench/ | ngspice decks, one per bench; bench/model holds the model fit's stage decks and bench/stim the generated stimuli and initial states |
 | tools/ | stimulus and initial-state generators, the array generator, the figures of the benches, the report of long runs, the coupling reduction of the extraction and the layout pictures |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the two configurations, the locked limits and the pending list |
