@@ -143,14 +143,18 @@ def ber(v, mu, s):
 
 # stage runs of make model
 
-def read_stages(path):
+def read_json(path, run):
     if not os.path.isfile(path):
-        raise PlotError(f"no {path}: the stage run of make model did not finish")
+        raise PlotError(f"no {path}: the {run} run of make model did not finish")
     try:
         with open(path) as handle:
-            data = json.load(handle)
+            return json.load(handle)
     except json.JSONDecodeError as error:
         raise PlotError(f"{path}: {error}") from None
+
+
+def read_stages(path):
+    data = read_json(path, "stage")
     points = json_field(data, "points", path)
     result = {}
     for stage in STAGES:
@@ -181,13 +185,7 @@ def access_points(stages, mode):
 
 
 def read_mismatch(path):
-    if not os.path.isfile(path):
-        raise PlotError(f"no {path}: the mismatch run of make model did not finish")
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except json.JSONDecodeError as error:
-        raise PlotError(f"{path}: {error}") from None
+    data = read_json(path, "mismatch")
     result = {}
     for key in FIT_PANELS:
         entry = json_field(data, key, path)

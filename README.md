@@ -35,9 +35,9 @@ For the SoC's own simulations the macro has a timed, real-number SystemVerilog m
 
 ## Results
 
-The rows below come from one CI run, `.ci/run` on a clean clone of commit 45abd48 with an empty
-HOME, on an 8-core machine: 19.2 minutes of wall time and 132 CPU minutes (7,899 s user and 57 s
-system). A 2-core machine would take about 67 minutes, an estimate from the CPU time and the
+The rows below come from one CI run, `.ci/run` on a clean clone of commit 51e3759 with an empty
+HOME, on an 8-core machine: 24.8 minutes of wall time and 166 CPU minutes (9,918 s user and 71 s
+system). A 2-core machine would take about 85 minutes, an estimate from the CPU time and the
 longest run (no 2-core run was made). The plan's budget for the finished macro is 170 CPU
 minutes. The Netlist column says what was simulated. "Extracted array" means the drawn array's
 capacitance-only extraction with the other blocks as schematics, and "schematic" means that no
@@ -57,15 +57,17 @@ drawn block is in the bench.
 | dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | schematic | met (stretch) |
 | standby_leakage per stored bit | 2.5 nA | 2.29 nA | ff, 1.32 V, 70 C | extracted array | met |
 | read_energy per 16-bit read | 3 pJ | 2.85 pJ | tt, 1.2 V | extracted array | met |
-| model_agreement | 15 % | not built | | | pending |
+| model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 9.29 % | ss, sample 1 | model against extracted array | met |
+| model_alone (the project's own row): failed checks of the model's bench | 0 | 0 | Icarus, tt parameters | model | met |
 | bist_bench, bist_reset | 0 | not built | | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
 
 signoff prints every row as "met on the schematic" while any block in its bench is undrawn,
 which is every row here. The array's own row stays in signoff/pending for that reason, because
 its configuration is of kind analog. The planted faults fail their checks in the same run: rowdec
-raising only WLB in high-speed mode fails hs_bitline_speedup, and the tie contact left out of the
-drawn cell fails lvs on the array. The snm and wtp benches hold their bitlines and wordlines with
+raising only WLB in high-speed mode fails hs_bitline_speedup, the tie contact left out of the
+drawn cell fails lvs on the array, and the pass gate at 0.15 um fails the rebuilt check of the
+model's parameters at all five corners. The snm and wtp benches hold their bitlines and wordlines with
 ideal sources, because the SNM and the write-trip voltage are defined at fixed bitline and
 wordline levels. Every other bench drives its inputs through kit buffers with real edges and
 loads each block with its next stage.
@@ -79,7 +81,7 @@ every corner, the 300-sample mismatch runs and the supply and temperature crossi
 array and were not rerun on the extraction.
 
 Figures printed beside the rows. The first four are from the CI run of ff203b1 on the schematic,
-the rest from the CI run of 45abd48.
+the last three from the CI run of 51e3759, and the rest from the CI run of 45abd48.
 
 | Figure | Value | Where |
 |---|---|---|
@@ -91,6 +93,9 @@ the rest from the CI run of 45abd48.
 | Energy per read by block group | columns 1.31, ctrl 1.14, rowdec 0.41 pJ | tt, extracted array |
 | Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 136 / 157 / 1,007 nA | ff, 70 C, extracted array |
 | Bitline delay of the drawn array, normal / high-speed, column 15 | 47.7 / 25.9 ps | tt, 0 C, `signoff sim signoff/array7t.toml array_bitline` |
+| Model access error, high-speed / dependable mode | up to 10.7 / 9.2 % (the model is 4 to 11 % fast at every corner) | ss, model bench |
+| Model access time / whole macro, normal mode | 1.96 / 2.12 ns at ss 1.08 V, 1.23 / 1.30 ns at tt 1.2 V, 0.88 / 0.92 ns at ff 1.32 V | model bench, sample 1 |
+| Read SNM with both wordlines on (the high-speed read case), lowest of 150 samples | 125.4 mV, against 150.4 mV for the dependable read | snm bench, 1.08 V, 70 C |
 
 ## Layout
 
@@ -127,22 +132,36 @@ it.
 
 ## CPU time of CI
 
-Each bench's CPU time in the CI runs of ff203b1 (schematic array) and 45abd48 (extracted
-array). The runs take one thread each, so a run's wall time is its CPU time. Times are the
+Each bench's CPU time in the CI runs of ff203b1 (schematic array), 45abd48 (extracted array)
+and 51e3759 (with the model). The runs take one thread each, so a run's wall time is its CPU time. Times are the
 "Total analysis time" of each run's log where the bench prints it, and vary by about 15 %
 between two runs of the same netlist on this machine (the normal-mode checkerboard took 672 s in
 the CI run of 9f3ba13 and 812 s in that of 45abd48, on the same array netlist).
 
-| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | Longest single run, 45abd48 |
-|---|---|---|---|---|
-| pattern | 3 | 35.2 min | 35.4 min | 13.5 min (normal mode) |
-| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 2.8 min |
-| access | 10 | 17.2 min | 15.4 min | 1.7 min |
-| energy | 1 | 2.2 min | 1.9 min | |
-| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 59 s |
-| DRC, LVS, extraction and the tie-contact fault | | | about 0.5 min | |
-| offset, snm, wtp, column, bitline, leakage and the wordline fault | | 31 min | not timed one by one | |
-| whole CI | | 126 CPU min | 132 CPU min | |
+| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | Longest single run, 51e3759 |
+|---|---|---|---|---|---|
+| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 13.0 min (normal mode) |
+| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 2.5 min |
+| access | 10 | 17.2 min | 15.4 min | 14.9 min | 1.6 min |
+| energy | 1 | 2.2 min | 1.9 min | 1.7 min | |
+| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | |
+| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 56 s |
+| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 2.7 min |
+| the pass-gate fault's make model, in a copy | 10 | | | about 8 min (faults took 136 s of wall time with the wordline fault) | |
+| DRC, LVS, extraction and the tie-contact fault | | | about 0.5 min | about 0.5 min | |
+| offset, snm, wtp, column, bitline, leakage, model_alone and the wordline fault | | 31 min | not timed one by one | not timed one by one | |
+| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | |
+
+The times of make model and the model bench are each run's command time (from its netlist
+to its log, in the run folder), since a command runs several ngspice decks and Icarus. A model
+bench run costs about 2.6 CPU minutes. In scratch runs at tt it spent 30 s on the control
+stage at three supplies, 11 s on the column at three supplies, about 2 minutes on the
+whole-macro reference (two writes and four reads, three of them timed, and three mode changes,
+about 950 time points) and a few seconds in Icarus. That is over the plan's "about 2 minutes a
+corner and sample". make model, at 1.6 CPU minutes a corner, is under its 2. The model's share
+(make model, the model bench and the fault's rebuild) is about 41 CPU minutes against the
+plan's 40, and CI as a whole is 166 against 170, which leaves about 4 CPU minutes for the logic
+of the next issue.
 
 The plan gives about 120 CPU minutes to the benches that existed before the layout and 10 to
 the layout, 130 together, against the 132 measured. The design notes "Whole-macro benches:
