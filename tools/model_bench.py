@@ -50,7 +50,7 @@ def model_times(folder, params, vdd):
     with open(os.path.join(folder, "icarus.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise model_fit.FitError(f"the model's access bench failed; see icarus.log")
+        raise model_fit.FitError("the model's access bench failed; see icarus.log")
     values = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition("=")

@@ -446,10 +446,9 @@ def cell_figures(run, bench, seed, vdd):
     with open(run.bench(f"bench/{bench}.sp")) as handle:
         body = handle.read().splitlines()[1:]
     name = f"{bench}_{vdd:.3f}_{seed}"
-    log = run_deck(run.folder, name, deck_text(f"* model fit: {bench}", run.header, cells,
-                                               [line for line in body if line.strip() != ".end"],
-                                               seed=seed, vdd=vdd))
-    del log
+    run_deck(run.folder, name, deck_text(f"* model fit: {bench}", run.header, cells,
+                                         [line for line in body if line.strip() != ".end"],
+                                         seed=seed, vdd=vdd))
     names, figures_of = measure.LOGGED[bench]
     try:
         values = measure.logged_values(os.path.join(run.folder, f"{name}.log"), names)
