@@ -98,8 +98,8 @@ array:
 count:
 	$(PYTHON) tools/count_devices.py dattwin spice/*.sp
 
-# the model's parameters at every locked corner, in one signoff sim call (nominal runs fit
-# the access stages, the two samples fit reads and writes), into build/model/params
+# the model's parameters at every locked corner, in one signoff sim call (sample 1 fits the
+# access stages, sample 2 the reads and writes), into build/model/params
 model: $(EXTRACTED)
 	signoff sim $(CONFIG) model_fit --corner $(MODEL_CORNERS) --samples 2 -j $(JOBS) \
 	  --out build/model/runs

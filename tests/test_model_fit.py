@@ -289,6 +289,7 @@ class CellFigures(unittest.TestCase):
         class Stub(model_fit.Run):
             def __init__(self, folder, log):
                 self.folder, self.root, self.header, self._cells = folder, ROOT, "h", {}
+                self.figures = {}
                 self.log = log
 
             def cells(self, name, tops):

@@ -100,11 +100,14 @@ def crossing(time, values, level, edge, after=None, before=None):
     return None
 
 
+# timed reads of normal, high-speed and dependable mode
+ACCESS_KINDS = ("access", "access_hs", "access_dep")
+
+
 def read_expectations(path):
     if not os.path.isfile(path):
         raise MeasureError(f"no expectation file {path}")
-    entries = {"check": [], "access": [], "access_hs": [], "access_dep": [], "energy": [],
-               "end": []}
+    entries = {kind: [] for kind in ("check",) + ACCESS_KINDS + ("energy", "end")}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
@@ -112,7 +115,7 @@ def read_expectations(path):
                 continue
             kind = fields[0]
             try:
-                if kind in ("check", "access", "access_hs", "access_dep") and len(fields) == 4:
+                if kind in ("check",) + ACCESS_KINDS and len(fields) == 4:
                     entries[kind].append((float(fields[1]) * 1e-9, fields[2], int(fields[3], 16)))
                 elif kind == "energy" and len(fields) == 3:
                     entries[kind].append((float(fields[1]) * 1e-9, float(fields[2]) * 1e-9))

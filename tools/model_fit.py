@@ -225,7 +225,8 @@ def run_deck(folder, name, text):
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
-    log_text = open(os.path.join(folder, f"{name}.log")).read()
+    with open(os.path.join(folder, f"{name}.log")) as log:
+        log_text = log.read()
     if status != 0 or re.search(r"^\s*Error|timestep too small|doAnalyses", log_text,
                                 re.M | re.I):
         raise FitError(f"ngspice failed on {deck} (exit {status}); see {name}.log")
@@ -259,6 +260,7 @@ class Run:
             self.kit_text = handle.read()
         write_spiceinit(folder)
         self._cells = {}
+        self.figures = {}
 
     def cells(self, name, tops):
         if name not in self._cells:
@@ -441,7 +443,18 @@ def array_loads(run):
 # mismatch fit
 
 def cell_figures(run, bench, seed, vdd):
-    """The snm or wtp bench's figures for one sample at one supply."""
+    """The snm or wtp bench's figures for one sample at one supply.
+
+    The supply search and the ten samples meet the same seed and supply more than once, so
+    each deck runs once per run folder.
+    """
+    key = (bench, seed, vdd)
+    if key not in run.figures:
+        run.figures[key] = run_cell_deck(run, bench, seed, vdd)
+    return run.figures[key]
+
+
+def run_cell_deck(run, bench, seed, vdd):
     cells = run.cells("cell", ["bitcell7t"])
     with open(run.bench(f"bench/{bench}.sp")) as handle:
         body = handle.read().splitlines()[1:]
@@ -514,7 +527,7 @@ def mismatch_fit(run, benches=("snm", "wtp")):
 # parameter file
 
 def sig4(value):
-    return f"{float(f'{value:.4g}'):.4g}"
+    return f"{value:.4g}"
 
 
 def params_text(corner, fits, mismatch, access_only=False):
