@@ -115,7 +115,11 @@ model-update:
 model-plots:
 	$(PYTHON) tools/model_plots.py --out doc/img
 
-bist datasheet:
+# the March C- self-test around the model and its reset test, in Icarus
+bist:
+	$(PYTHON) tools/model_tb.py bist --work build/bist
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

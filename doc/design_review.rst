@@ -96,8 +96,9 @@ Limits, errors and mode changes
      - An open tie passes March C- in every mode, since 14T writes raise both rows, and a
        die ships a dependable bit at 7T margin.
      - medium
-     - Open. A tie screen belongs with the screens that later work adds.
-     - none yet
+     - Open. March C- cannot see it in any mode, and it stays open for the shortened-wordline
+       screen that later work adds (a deliberately split pair and an IDD measurement).
+     - none yet; the README says that an open tie passes the self-test
 
 Budgets
 -------
@@ -187,9 +188,8 @@ Plan review, second round
 The revised plan, with its sections on the model, the logic, the layout and the CI budget, was
 worked through a second time from the specification and the plan alone, by hand and with three
 small trial runs (an Icarus race, an ngspice start-up time and a numeric fit). Only M4 concerns
-what was built then. M3 is built with the drawn array, and M1 and M5 with the model. M2 is
-covered by the bench of the model alone, and its self-test case comes with the March C-
-sequencer.
+what was built then. M3 is built with the drawn array, M1 and M5 with the model, and M2 with
+the model and the March C- sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -221,8 +221,10 @@ sequencer.
      - Built in model/dattwin.sv: Q holds the old word until the corner's earliest output
        change, is X until the access time on reads only, and a write leaves it alone.
      - the model_alone bench (tb/model_alone_tb.sv) checks each of these times and the X with a
-       counted violation on a 9.5 ns cycle; the self-test bench's fault-free runs and 9.5 ns
-       case come with the sequencer
+       counted violation on a 9.5 ns cycle. The self-test's bench (tb/march_bist_tb.sv, row
+       bist_bench) passes fault-free in all three modes, where rtl/march_bist.sv compares Q
+       with ``!==`` at the next rising edge, and ends with PASS low and 80 (normal) or 40
+       (dependable) misses at a 9.5 ns cycle
    * - M3
      - An odd row mirrored about the pair's shared edge keeps its BL pin on the column's BL,
        while the schematic swaps it onto BLB, so LVS fails on all 128 odd cells and the ties

@@ -56,6 +56,45 @@ endmodule
 """
 
 
+# Stand-in for the model that stores and reads back at once, with no timing rule and no X
+PERFECT = r"""
+`timescale 1ns/1ps
+module dattwin #(parameter int SEED = 1) (
+  input logic CLK, input logic [3:0] A, input logic [15:0] D, input logic WE, input logic CTRL,
+  input logic HSM, output logic [15:0] Q, input real vdd);
+  integer violations = 0;
+  logic [15:0] rows [16];
+
+  always @(posedge CLK)
+    if (WE && CTRL) begin
+      rows[{A[3:1], 1'b0}] = D;
+      rows[{A[3:1], 1'b1}] = D;
+    end else if (WE) begin
+      rows[A] = D;
+    end else begin
+      Q <= #1 rows[CTRL ? {A[3:1], 1'b1} : A];
+    end
+endmodule
+"""
+
+# Stand-in for the sequencer with every output known but FAIL_COUNT (X) and MEM_D (Z)
+UNRESET = r"""
+`timescale 1ns/1ps
+module march_bist (
+  input logic CLK, input logic RST_N, input logic TEST, input logic CTRL, input logic [3:0] A,
+  input logic [15:0] D, input logic WE, input logic [15:0] MEM_Q, output logic [3:0] MEM_A,
+  output logic [15:0] MEM_D, output logic MEM_WE, output logic DONE, output logic PASS,
+  output logic [7:0] FAIL_COUNT);
+  assign MEM_A = A;
+  assign MEM_D = 16'hzzzz;
+  assign MEM_WE = WE;
+  assign DONE = 1'b0;
+  assign PASS = 1'b0;
+  assign FAIL_COUNT = 8'bxxxx0000;
+endmodule
+"""
+
+
 def alpha(k, vt, a, v):
     return k * v / (v - vt) ** a
 
@@ -231,6 +270,47 @@ class Benches(unittest.TestCase):
                 result = self.stub_run(*arguments)
                 self.assertNotEqual(result.returncode, 0)
                 self.assertNotIn("model_t_access", result.stdout)
+
+
+class Bist(unittest.TestCase):
+    """The self-test's bench and reset test, with the real parts and with stand-ins."""
+
+    def compile_run(self, top, *sources):
+        with tempfile.TemporaryDirectory() as folder:
+            paths = []
+            for index, source in enumerate(sources):
+                if "module" in source:
+                    path = os.path.join(folder, f"stub{index}.sv")
+                    with open(path, "w") as handle:
+                        handle.write(source)
+                    source = path
+                paths.append(source)
+            binary = os.path.join(folder, "bench.vvp")
+            subprocess.run(["iverilog", "-g2012", f'-DDATTWIN_PARAMS="{EXAMPLE}"', "-s", top,
+                            "-o", binary, *paths, os.path.join(ROOT, "tb", f"{top}.sv")],
+                           check=True, cwd=folder)
+            return subprocess.run(["vvp", "-n", binary], capture_output=True, text=True,
+                                  cwd=folder)
+
+    def test_bist_passes(self):
+        result = subprocess.run([sys.executable, RUNNER, "bist", "--params", EXAMPLE],
+                                capture_output=True, text=True, cwd=ROOT)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = figures_of(result.stdout)
+        self.assertEqual(figures, {"cases": 26, "failures": 0, "unknown_outputs": 0})
+
+    def test_bist_counts_each_miss(self):
+        # A memory with no timing rules passes the two 9.5 ns runs and the saturation run
+        result = self.compile_run("march_bist_tb", PERFECT,
+                                  os.path.join(ROOT, "rtl", "march_bist.sv"))
+        self.assertEqual(figures_of(result.stdout)["failures"], 3, result.stdout)
+        self.assertEqual(result.stdout.count("FAIL 9.5 ns cycle"), 2)
+        self.assertIn("FAIL fail count saturates", result.stdout)
+
+    def test_reset_counts_unknown_ports(self):
+        # FAIL_COUNT (X) and MEM_D (Z), at each of the five looks
+        result = self.compile_run("march_bist_reset_tb", UNRESET)
+        self.assertEqual(figures_of(result.stdout)["unknown_outputs"], 10, result.stdout)
 
 
 if __name__ == "__main__":

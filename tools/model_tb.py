@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs a bench of the Dattwin model in Icarus and prints its figures (name = number)."""
+"""Runs a bench of the Dattwin model or its self-test in Icarus and prints its figures."""
 
 import argparse
 import os
@@ -10,12 +10,16 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "dattwin.sv")
+SEQUENCER = os.path.join(ROOT, "rtl", "march_bist.sv")
 DEFAULT_PARAMS = os.path.join(ROOT, "model", "params", "tt.svh")
 
+# bench: (top module, figures it must print, sources besides its own file), one per top
 BENCHES = {
-    "alone": ("model_alone_tb", ["failures"]),
-    "access": ("model_access_tb", ["model_t_access_normal_ns", "model_t_access_hs_ns",
-                                   "model_t_access_dep_ns", "failures"]),
+    "alone": [("model_alone_tb", ["failures"], [MODEL])],
+    "access": [("model_access_tb", ["model_t_access_normal_ns", "model_t_access_hs_ns",
+                                    "model_t_access_dep_ns", "failures"], [MODEL])],
+    "bist": [("march_bist_tb", ["cases", "failures"], [MODEL, SEQUENCER]),
+             ("march_bist_reset_tb", ["unknown_outputs"], [SEQUENCER])],
 }
 
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
@@ -57,21 +61,15 @@ def run(command, work):
         raise BenchError(f"{command[0]} not found") from None
 
 
-def run_bench(bench, params, work, vdd=None):
-    """Compiles and runs one bench in work and returns its figures."""
-    top, required = BENCHES[bench]
-    if not os.path.isfile(params):
-        raise BenchError(f"no parameter file {params}")
-    if '"' in params:
-        raise BenchError(f"parameter path {params!r} holds a double quote")
+def run_top(top, sources, params, work, vdd):
+    """Compiles and runs one top module in work and returns what it printed."""
     binary = os.path.join(work, f"{top}.vvp")
-
     compile_command = ["iverilog", "-g2012", f'-DDATTWIN_PARAMS="{params}"', "-s", top,
-                       "-o", binary, MODEL, os.path.join(ROOT, "tb", f"{top}.sv")]
+                       "-o", binary, *sources, os.path.join(ROOT, "tb", f"{top}.sv")]
     result = run(compile_command, work)
     sys.stderr.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"iverilog failed with exit code {result.returncode}")
+        raise BenchError(f"iverilog failed on {top} with exit code {result.returncode}")
 
     simulate_command = ["vvp", "-n", binary]
     if vdd is not None:
@@ -82,8 +80,25 @@ def run_bench(bench, params, work, vdd=None):
             print(line, file=sys.stderr)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"vvp failed with exit code {result.returncode}")
-    return parse_figures(result.stdout, required)
+        raise BenchError(f"vvp failed on {top} with exit code {result.returncode}")
+    return result.stdout
+
+
+def run_bench(bench, params, work, vdd=None):
+    """Compiles and runs each top of one bench in work and returns their figures."""
+    if not os.path.isfile(params):
+        raise BenchError(f"no parameter file {params}")
+    if '"' in params:
+        raise BenchError(f"parameter path {params!r} holds a double quote")
+
+    output = ""
+    required = []
+    for top, figures, sources in BENCHES[bench]:
+        text = run_top(top, sources, params, work, vdd)
+        parse_figures(text, figures)
+        output += text
+        required += figures
+    return parse_figures(output, required)
 
 
 def main(argv=None):

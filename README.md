@@ -303,6 +303,55 @@ and prints the normal-mode error as access_error_pct with the other two modes be
 The pictures are drawn by tools/model_plots.py (`make model-plots`, which needs matplotlib)
 from the parameters, make model's runs and the last sign-off run's model bench.
 
+## Self-test
+
+rtl/march_bist.sv (module march_bist) is the production tester's way into the macro. It sits
+between the SoC and the macro's A, D and WE. While TEST is low it passes the functional inputs
+through. While TEST is high it runs March C-, {w0; up (r0, w1); up (r1, w0); down (r0, w1);
+down (r1, w0); r0}, with all-zero and all-one words, over the 16 words in normal mode or the
+8 pairs (A0 high) when CTRL is high, one operation per cycle. That is 160 cycles in normal mode
+and 80 in the 14T modes, plus one cycle at each end.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CLK | in | the macro's clock |
+| RST_N | in | asynchronous reset, active low |
+| TEST | in | 1 runs the test and hands A, D and WE to the sequencer |
+| CTRL | in | the macro's CTRL, which picks 16 words or 8 pairs; CTRL and HSM must not change while TEST is high |
+| A[3:0], D[15:0], WE | in | the SoC's functional inputs |
+| MEM_Q[15:0] | in | the macro's Q |
+| MEM_A[3:0], MEM_D[15:0], MEM_WE | out | to the macro's A, D and WE |
+| DONE | out | 1 once the last read has been compared |
+| PASS | out | 1 with DONE when no read missed |
+| FAIL_COUNT[7:0] | out | reads that missed, saturating at 255 |
+
+The sequencer moves to its next operation on the falling edge of CLK, so the macro sees each
+address and word half a cycle before its rising edge, and D holds until CLK falls as the
+write-data latches need. Each read's Q is compared at the next rising edge with `!==`, so an X
+from the model counts as a miss. DONE, PASS and FAIL_COUNT hold while TEST stays high and clear
+at the first rising edge after TEST falls.
+
+The bench (tb/march_bist_tb.sv, `make bist`, bench bist) runs the sequencer around the model
+in Icarus at 1.2 V with the typical parameters and prints failures, the number of checks that
+went wrong. It runs the test fault-free in every mode (PASS high, count zero, no timing
+violation in the model, and the operations at the macro's pins exactly March C-), then with
+one fault at a time put into the model's rows (stuck-at 0 and 1, transition up and down,
+inversion coupling with the aggressor below the victim and idempotent coupling with it above,
+in one column) in each of the three modes, each of which must end with PASS low and a
+non-zero count. Faults sit in odd rows, which every mode reads. A run at a 9.5 ns cycle
+ends with PASS low, because the model puts X on Q (80 misses in normal mode, 40 in dependable
+mode). The bench also checks that the count saturates and that the multiplexer passes a
+functional write and read while TEST is low. The reset test (tb/march_bist_reset_tb.sv) resets
+the sequencer with no clock edge and with Q unknown, in and out of a run, and prints
+unknown_outputs, the output ports with an X or Z bit. The planted fault
+tests/faults/march_skip.patch stops the sequencer one element early, so that it skips the
+final read element, and fails bist_bench.
+
+An open tie passes March C- in every mode, because the 14T writes raise both rows and both
+rows then hold the same bit. Such a die ships a dependable bit with only its 7T margin. The
+screen for it (a deliberately split pair and an IDD measurement) is left to the
+shortened-wordline screen of later work, and the design review keeps it open as L5.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -310,7 +359,8 @@ from the parameters, make model's runs and the last sign-off run's model bench.
 | spice/ | one block per file, and the top level dattwin.sp |
 | layout/ | the array's drawing script, layout/array7t.py |
 | model/ | the SystemVerilog model and its parameters per corner (model/params) |
-| tb/ | the model's Icarus testbenches |
+| rtl/ | the March C- self-test sequencer |
+| tb/ | the Icarus testbenches of the model and of the self-test |
 | bench/ | ngspice decks, one per bench; bench/model holds the model fit's stage decks and bench/stim the generated stimuli and initial states |
 | tools/ | stimulus and initial-state generators, the array generator, the figures of the benches, the report of long runs, the coupling reduction of the extraction and the layout pictures |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
