@@ -15,7 +15,7 @@ MODE_NUMBER = $(or $(MODE_$(MODE)),$(error MODE must be normal, hs or dep))
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: gds extract model-update model-plots layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
+.PHONY: gds extract model-update model-plots layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist flow datasheet clean
 
 # whole macro, checkerboard and inverse, one corner and mode
 sim: extract
@@ -118,6 +118,10 @@ model-plots:
 # the March C- self-test around the model and its reset test, in Icarus
 bist:
 	$(PYTHON) tools/model_tb.py bist --work build/bist
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

@@ -1,0 +1,6 @@
+# timing repair against port budgets at the built tree
+set ::clock_tree_built 1
+source $::env(MARCH_BIST_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
