@@ -352,6 +352,31 @@ rows then hold the same bit. Such a die ships a dependable bit with only its 7T 
 screen for it (a deliberately split pair and an IDD measurement) is left to the
 shortened-wordline screen of later work, and the design review keeps it open as L5.
 
+### Flow
+
+The sequencer and its multiplexer go through the kit's stock OpenROAD flow (OpenROAD-flow-scripts
+in `$FLOW_HOME`, platform ihp-sg13g2) at a 10 ns clock, with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) standard-cell corners and a 5 % derate, early and late. flow/run.py (`make flow`,
+bench flow) runs it in its work folder and prints violations (detailed routing's DRC count plus
+the nets that fail the antenna check after routing), setup_slack_ns and hold_slack_ns, each the
+worst of the two corners after routing and parasitic extraction. flow/config.mk has the settings
+that this kit needs (clock-tree clusters of at most 8, tracks on the cells' grid, fill without
+decap cells, timing repair after the clock tree against the port budgets), and
+flow/constraint.sdc the port budgets.
+
+| Port group | Budget against the clock |
+|---|---|
+| SoC inputs (TEST, CTRL, RST_N, A, D, WE) | 2 ns after the rising edge |
+| MEM_Q from the macro | valid by 5 ns (the specification's read access limit), held 0.6 ns (the model's earliest Q change at ff, 1.32 V) |
+| MEM_A, MEM_WE, MEM_D to the macro | set up 1 ns before the rising edge; MEM_D held until CLK falls |
+| DONE, PASS, FAIL_COUNT to the SoC | 2 ns of setup |
+
+The flow places 321 cells (228 after synthesis) in a 100 um core. In `signoff sim
+signoff/dattwin.toml flow` on fcf0a89 it gave 0 violations, a setup slack of 1.77 ns (slow
+corner, RST_N's recovery at a falling-edge register) and a hold slack of 0.17 ns (fast corner),
+in 81 CPU seconds. The SoC must hold D until CLK falls on the functional path as well, which the
+flow's 2 ns input budget does not check.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -360,6 +385,7 @@ shortened-wordline screen of later work, and the design review keeps it open as 
 | layout/ | the array's drawing script, layout/array7t.py |
 | model/ | the SystemVerilog model and its parameters per corner (model/params) |
 | rtl/ | the March C- self-test sequencer |
+| flow/ | the sequencer's OpenROAD flow settings, constraints and script |
 | tb/ | the Icarus testbenches of the model and of the self-test |
 | bench/ | ngspice decks, one per bench; bench/model holds the model fit's stage decks and bench/stim the generated stimuli and initial states |
 | tools/ | stimulus and initial-state generators, the array generator, the figures of the benches, the report of long runs, the coupling reduction of the extraction and the layout pictures |
