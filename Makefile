@@ -15,7 +15,7 @@ MODE_NUMBER = $(or $(MODE_$(MODE)),$(error MODE must be normal, hs or dep))
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: gds extract model-update model-plots layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
+.PHONY: gds extract model-update model-plots cell-plots layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist datasheet clean
 
 # whole macro, checkerboard and inverse, one corner and mode
 sim: extract
@@ -115,7 +115,23 @@ model-update:
 model-plots:
 	$(PYTHON) tools/model_plots.py --out doc/img
 
-bist datasheet:
+# the cell's curves for the datasheet (generated, committed): nominal tt, the read butterfly
+# at the dependable SNM condition and the write trip at the high-speed write condition, each
+# beside its own margin bench
+cell-plots:
+	signoff sim $(CONFIG) butterfly snm --corner tt --at vdd=1.08 --at temp=70 --samples 0 \
+	  -j 1 --out build/cell_plots/read
+	signoff sim $(CONFIG) write_trip wtp --corner tt --at vdd=1.08 --at temp=0 --samples 0 \
+	  -j 1 --out build/cell_plots/write
+	$(PYTHON) tools/cell_plots.py --read build/cell_plots/read --write build/cell_plots/write \
+	  --out doc/img
+
+# the datasheet (generated, committed) from the last sign-off run of each configuration
+SIGNOFF_RUNS ?= build/signoff
+datasheet:
+	$(PYTHON) tools/datasheet.py --signoff $(SIGNOFF_RUNS)
+
+bist:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -1,0 +1,322 @@
+"""Tests of the datasheet generator, tools/datasheet.py."""
+
+import json
+import os
+import shutil
+import struct
+import sys
+import tempfile
+import unittest
+import zlib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import datasheet  # noqa: E402
+
+# two rows of signoff/dattwin.toml at two corners, as the small case's run has them
+CONFIG = {
+    "corner": [{"name": "tt", "vdd": 1.2}, {"name": "ss", "vdd": 1.08}],
+    "cell": [{"name": "array7t", "layout": "build/layout/array7t.gds"}],
+    "library": {},
+    "bench": [{"name": "access", "deck": "bench/access.sp"},
+              {"name": "snm", "deck": "bench/snm.sp"}],
+    "spec": [{"name": "read_access", "figure": "access.t_access_ns", "max": 5.0, "unit": "ns",
+              "about": "Read access time, CLK to valid Q, normal mode, extracted array",
+              "at": {"temp": [0, 70]}},
+             {"name": "dep_read_snm", "figure": "snm.snm_mv", "min": 70.0, "unit": "mV",
+              "about": "Dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C",
+              "samples": 30, "statistic": "3sigma", "at": {"vdd": 1.08, "temp": 70}}],
+}
+TAGS = {"access": "extracted", "snm": "schematic"}
+
+
+def png_with_text(path, chunks):
+    def chunk(kind, body):
+        return (struct.pack(">I", len(body)) + kind + body
+                + struct.pack(">I", zlib.crc32(kind + body) & 0xffffffff))
+    data = b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", 1, 1, 8, 0, 0, 0, 0))
+    for key, value in chunks.items():
+        data += chunk(b"tEXt", key.encode("latin-1") + b"\0" + value.encode("latin-1"))
+    data += chunk(b"IDAT", zlib.compress(b"\0\0")) + chunk(b"IEND", b"")
+    with open(path, "wb") as handle:
+        handle.write(data)
+
+
+class Case(unittest.TestCase):
+    """A copy of a case's run folder that a test may damage."""
+
+    def setUp(self):
+        self.temporary = tempfile.TemporaryDirectory()
+        self.folder = os.path.join(self.temporary.name, "run")
+        shutil.copytree(os.path.join(CASES, "small"), self.folder)
+
+    def tearDown(self):
+        self.temporary.cleanup()
+
+    def path(self, name):
+        return os.path.join(self.folder, "spec", name)
+
+    def lines(self, name):
+        with open(self.path(name)) as handle:
+            return handle.read().splitlines()
+
+    def rewrite(self, name, lines):
+        with open(self.path(name), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def results(self, pending=None):
+        return {result["name"]: result for result in
+                datasheet.read_results(self.folder, "dattwin", CONFIG, TAGS, pending or {})}
+
+
+class Results(Case):
+    def test_worst_of_a_max_row_and_a_min_row(self):
+        results = self.results()
+        access = results["read_access"]
+        self.assertAlmostEqual(access["worst"], 2.0919)
+        self.assertEqual(access["where"], "ss temp=70")
+        self.assertEqual(access["tag"], "extracted")
+        snm = results["dep_read_snm"]
+        self.assertAlmostEqual(snm["worst"], 201.0312)
+        self.assertEqual(snm["where"], "ss temp=70 vdd=1.08, 3sigma of 30 samples")
+        self.assertEqual(snm["tag"], "schematic")
+
+    def test_worst_in_either_order(self):
+        lines = self.lines("values.csv")
+        self.rewrite("values.csv", [lines[0]] + list(reversed(lines[1:])))
+        results = self.results()
+        self.assertAlmostEqual(results["read_access"]["worst"], 2.0919)
+        self.assertAlmostEqual(results["dep_read_snm"]["worst"], 201.0312)
+
+    def test_real_array_run(self):
+        tree = datasheet.Tree(ROOT)
+        config = datasheet.load_config(tree, "signoff/array7t.toml")
+        tags = datasheet.bench_tags(tree, config)
+        (result,) = datasheet.read_results(os.path.join(CASES, "array7t"), "array7t", config,
+                                           tags, {})
+        self.assertAlmostEqual(result["worst"], 45.0741)
+        self.assertEqual(result["where"], "ff temp=0")
+        self.assertEqual(result["tag"], "extracted")
+        self.assertEqual(result["count"], 6)
+
+    def test_garbled_value_fails(self):
+        lines = self.lines("values.csv")
+        lines[1] = lines[1].replace("1.3", "1.3.1", 1)
+        self.rewrite("values.csv", lines)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "values.csv:2"):
+            self.results()
+
+    def test_short_value_line_fails(self):
+        lines = self.lines("values.csv")
+        lines[2] = lines[2].rsplit(",", 1)[0]
+        self.rewrite("values.csv", lines)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "values.csv:3"):
+            self.results()
+
+    def test_row_without_value_fails_unless_pending(self):
+        lines = self.lines("values.csv")
+        self.rewrite("values.csv", [line for line in lines if not line.startswith("dep_")])
+        with self.assertRaisesRegex(datasheet.DatasheetError, "dep_read_snm has no value"):
+            self.results()
+        results = self.results({"dattwin:spec:dep_read_snm": "not built yet"})
+        self.assertIsNone(results["dep_read_snm"].get("worst"))
+        self.assertIn("not built yet", datasheet.status_text(results["dep_read_snm"]))
+
+    def test_missing_corner_fails(self):
+        lines = self.lines("values.csv")
+        self.rewrite("values.csv", [line for line in lines
+                                    if not line.startswith("dep_read_snm,\"tt")])
+        with self.assertRaisesRegex(datasheet.DatasheetError, "dep_read_snm has no value at tt"):
+            self.results()
+
+    def test_missing_temperature_fails(self):
+        lines = self.lines("values.csv")
+        self.rewrite("values.csv", [line for line in lines
+                                    if not line.startswith("read_access,tt temp=0")])
+        with self.assertRaisesRegex(datasheet.DatasheetError, "tt temp=0"):
+            self.results()
+
+    def test_table_worst_must_agree_with_the_values(self):
+        lines = self.lines("table.md")
+        self.rewrite("table.md", [line.replace("| 2.0919 |", "| 1.0919 |", 1) for line in lines])
+        with self.assertRaisesRegex(datasheet.DatasheetError, "worst 1.0919"):
+            self.results()
+
+    def test_missing_table_fails(self):
+        os.remove(self.path("table.md"))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "no table"):
+            self.results()
+
+    def test_row_left_out_of_the_table_fails(self):
+        self.rewrite("table.md", [line for line in self.lines("table.md")
+                                  if "SNM" not in line])
+        with self.assertRaises(datasheet.DatasheetError):
+            self.results()
+
+    def test_run_outside_a_checkout_is_not_named(self):
+        with open(os.path.join(self.folder, "report.json"), "w") as handle:
+            json.dump({"verdict": "OPEN", "inputs": {}, "checks": {}}, handle)
+        origin = datasheet.run_origin(self.folder, "dattwin")
+        self.assertIsNone(origin["commit"])
+        self.assertIn("commit is not known", datasheet.origin_text(origin))
+        self.assertEqual(datasheet.origin_short(origin), "dattwin, commit not known")
+
+
+class Tags(unittest.TestCase):
+    def test_every_bench_has_a_tag(self):
+        tree = datasheet.Tree(ROOT)
+        for name in datasheet.CONFIGS:
+            config = datasheet.load_config(tree, f"signoff/{name}.toml")
+            tags = datasheet.bench_tags(tree, config)
+            self.assertEqual(set(tags), {bench["name"] for bench in config["bench"]})
+            self.assertTrue(set(tags.values()) <= set(datasheet.TAGS), tags)
+
+    def test_known_tags(self):
+        tree = datasheet.Tree(ROOT)
+        tags = datasheet.bench_tags(tree, datasheet.load_config(tree, "signoff/dattwin.toml"))
+        for bench in ("pattern", "cycle", "access", "leakage", "energy"):
+            self.assertEqual(tags[bench], "extracted", bench)
+        for bench in ("bitline", "snm", "wtp", "offset", "column"):
+            self.assertEqual(tags[bench], "schematic", bench)
+        self.assertEqual(tags["model"], "model")
+
+    def test_unknown_command_bench_fails(self):
+        config = {"bench": [{"name": "flow", "command": "make flow"}], "cell": [],
+                  "library": {}}
+        with self.assertRaisesRegex(datasheet.DatasheetError, "flow has no tag"):
+            datasheet.bench_tags(datasheet.Tree(ROOT), config)
+
+    def test_drawn_cell_through_an_include(self):
+        with tempfile.TemporaryDirectory() as root:
+            os.makedirs(os.path.join(root, "bench"))
+            os.makedirs(os.path.join(root, "spice"))
+            files = {"bench/top.sp": "Title\n.include spice/top.sp\nXdut a b\n+ top\n.end\n",
+                     "bench/alone.sp": "Title\nXc a b leaf\n.end\n",
+                     "spice/top.sp": ".subckt top a b\nXarr a b arr\n.ends\n",
+                     "spice/arr.sp": ".subckt arr a b\nXc a b leaf\n.ends\n",
+                     "spice/leaf.sp": ".subckt leaf a b\n.ends\n"}
+            for name, text in files.items():
+                with open(os.path.join(root, name), "w") as handle:
+                    handle.write(text)
+            config = {"library": {"cells": ["arr", "leaf"], "schematic": "spice/{cell}.sp"},
+                      "cell": [{"name": "arr", "layout": "arr.gds"}],
+                      "bench": [{"name": "top", "deck": "bench/top.sp"},
+                                {"name": "alone", "deck": "bench/alone.sp"}]}
+            tags = datasheet.bench_tags(datasheet.Tree(root), config)
+            self.assertEqual(tags, {"top": "extracted", "alone": "schematic"})
+
+
+class Record(unittest.TestCase):
+    def setUp(self):
+        with open(os.path.join(ROOT, "doc", "corners.md")) as handle:
+            self.text = handle.read()
+
+    def record(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "corners.md")
+            with open(path, "w") as handle:
+                handle.write(text)
+            return datasheet.read_record(path), path
+
+    def test_worst_corner_of_each_margin(self):
+        record, path = self.record(self.text)
+        groups = {group["name"]: group for group in
+                  datasheet.record_mismatch(record["mismatch"], path)}
+        self.assertEqual((groups["dep_read_snm"]["worst_corner"],
+                          groups["dep_read_snm"]["worst"]), ("ff", 144.9))
+        self.assertEqual((groups["hs_write_margin"]["worst_corner"],
+                          groups["hs_write_margin"]["worst"]), ("ss", 281.7))
+        # an upper limit takes the greatest
+        self.assertEqual((groups["sa_offset_sigma"]["worst_corner"],
+                          groups["sa_offset_sigma"]["worst"]), ("ff", 5.80))
+        errors = datasheet.record_checkerboard(record["checkerboard"], path)
+        self.assertEqual(errors["sf"], [0, 0, 0])
+        self.assertEqual(record["mismatch"]["commits"][0], "fab9bd2")
+
+    def test_missing_corner_fails(self):
+        lines = [line for line in self.text.splitlines() if not line.startswith("| | fs | 183.7")]
+        record, path = self.record("\n".join(lines))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "dep_read_snm has no corner fs"):
+            datasheet.record_mismatch(record["mismatch"], path)
+        lines = [line for line in self.text.splitlines() if not line.startswith("| ss | 0")]
+        record, path = self.record("\n".join(lines))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "no corner ss"):
+            datasheet.record_checkerboard(record["checkerboard"], path)
+
+    def test_garbled_count_fails(self):
+        record, path = self.record(self.text.replace("| tt | 0 errors", "| tt | none", 1))
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.record_checkerboard(record["checkerboard"], path)
+
+    def test_missing_section_fails(self):
+        with self.assertRaisesRegex(datasheet.DatasheetError, "Crossings"):
+            self.record(self.text.replace("## Crossings", "## Later runs"))
+
+
+class Model(unittest.TestCase):
+    def params(self):
+        values = {}
+        for stage in ("CLK_SAE_LATE", "CLK_SAE_EARLY", "SAE_Q_NORMAL", "SAE_Q_HS", "SAE_Q_DEP"):
+            values.update({f"{stage}_K": 1.0, f"{stage}_VT": 0.0, f"{stage}_A": 1.0})
+        values["CLK_SAE_EARLY_K"] = 0.5
+        values["SAE_Q_DEP_VT"] = 0.6
+        return values
+
+    def test_access_per_mode(self):
+        params = self.params()
+        # k V / (V - vt)^a: 1 ns a stage at vt = 0, a = 1
+        self.assertAlmostEqual(datasheet.access_ns(params, "normal", 1.2), 2.0)
+        self.assertAlmostEqual(datasheet.access_ns(params, "hs", 1.2), 1.5)
+        self.assertAlmostEqual(datasheet.access_ns(params, "dep", 1.2), 1.0 + 1.2 / 0.6)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.access_ns(params, "dep", 0.5)
+
+    def test_supply_for_the_error_floor(self):
+        self.assertAlmostEqual(datasheet.ber_sigmas(), 7.0345, places=3)
+        params = {"READ_DEP_MU": 0.1, "READ_DEP_S": 0.02}
+        self.assertAlmostEqual(datasheet.ber_supply(params, "read", "dep"), 0.1 + 0.14069,
+                               places=4)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.ber_supply({"READ_DEP_MU": 0.1, "READ_DEP_S": -0.02}, "read", "dep")
+
+    def test_committed_parameters_read(self):
+        params = datasheet.read_params(os.path.join(ROOT, "model", "params"))
+        self.assertEqual(set(params), set(datasheet.CORNERS))
+
+
+class Wording(unittest.TestCase):
+    def test_places(self):
+        self.assertEqual(datasheet.place_text("tt temp=70 vdd=1.08, 3sigma of 30 samples"),
+                         "tt, 1.08 V, 70 C (mean - 3 sigma of 30 samples)")
+        self.assertEqual(datasheet.place_text("ss mode=1"), "ss, high-speed mode")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.place_text("ss temp")
+
+    def test_picture_run_from_its_text(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "plot.png")
+            png_with_text(path, {"Run": "make cell-plots on 1234567, 2026-12-24"})
+            self.assertEqual(datasheet.png_text(path)["Run"],
+                             "make cell-plots on 1234567, 2026-12-24")
+            with open(path, "rb") as handle:
+                data = handle.read()
+            with open(path, "wb") as handle:
+                handle.write(data[:40])
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.png_text(path)
+            with open(path, "w") as handle:
+                handle.write("not a picture")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.png_text(path)
+
+    def test_template_markers(self):
+        self.assertEqual(datasheet.fill("a\n@@b@@\n", {"b": "c"}), "a\nc\n")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.fill("@@b@@\n@@d@@\n", {"b": "c"})
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.fill("@@b@@\n", {"b": "c", "e": "f"})
+
+
+if __name__ == "__main__":
+    unittest.main()

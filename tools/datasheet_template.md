@@ -1,0 +1,90 @@
+@@generated@@
+# Dattwin datasheet
+
+Dattwin is a 16 x 16 SRAM macro on IHP SG13G2 for an SoC that scales its supply from 1.08 to
+1.32 V. Each bit cell is a 6T cell with one extra pMOS that ties its storage node to the cell in
+the paired row, after "A Dependable SRAM with 7T/14T Memory Cells" (Fujiwara et al., IEICE
+Transactions on Electronics, 2009). With CTRL low the macro holds sixteen 16-bit words in 7T
+cells. With CTRL high, rows 2k and 2k+1 form one 14T bit, which is read through both wordlines
+in high-speed mode or through row 2k+1 alone in dependable mode.
+
+Only the bit-cell array is drawn, and every bench that holds the array simulates its
+capacitance-only extraction. The column circuits, the row decoder and the control are
+schematics with estimated wire loads. Each figure below is tagged by what was simulated:
+"extracted" when the bench holds the drawn array, "schematic" when it holds no drawn block,
+and "model" when it comes from the SystemVerilog model or its benches.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | A rising edge starts one access. |
+| A0-A3 | in | Word address, set up before the rising edge. A0 is ignored in the 14T modes. |
+| D0-D15 | in | Write data, set up before the rising edge and held until CLK falls. |
+| WE | in | 1 writes, 0 reads. |
+| CTRL | in | 1 pairs the rows (14T modes). Must be low at power-up. |
+| HSM | in | 1 selects high-speed mode while CTRL is 1. |
+| Q0-Q15 | out | Read data, held through later writes until the next read completes. |
+| VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C. |
+
+## Modes
+
+| Mode | CTRL | HSM | Words | Address | Rows read | Rows written |
+|---|---|---|---|---|---|---|
+| Normal | 0 | x | 16 | A3-A0 | row A | row A |
+| High-speed | 1 | 1 | 8 | A3-A1 | 2k and 2k+1 | 2k and 2k+1 |
+| Dependable | 1 | 0 | 8 | A3-A1 | 2k+1 | 2k and 2k+1 |
+
+The ties of pair k turn on only after the pair's first write with CTRL high, and all ties turn
+off while CTRL is low, so a pair never ties two rows that hold different bits. Until its first
+14T write, a pair reads as row 2k+1 in dependable mode and is undefined in high-speed mode.
+Data written in a 14T mode reads back from both rows in normal mode.
+
+## Timing
+
+| Rule | Value |
+|---|---|
+| Clock period | 10 ns or more |
+| CLK high, CLK low | 2 ns or more each |
+| D hold | until CLK falls, on a write |
+| Mode change | CTRL and HSM change only with one idle cycle before and after |
+
+An idle cycle has no rising CLK edge. Every rising edge starts an access, so the clock must be
+stopped around a change of CTRL or HSM. A change during a read would move the wordline from
+one row to the other while the bitline is discharged. The read access time is in the results
+below and, per mode and supply, in the model's curves.
+
+## Results
+
+@@runs@@
+signoff prints a row as "met on the schematic" while any block in its bench is undrawn, which
+is every row here, and the Netlist column gives what the bench simulated.
+
+@@results@@
+
+## Corners, mismatch and crossings
+
+These runs are longer than CI allows and are kept in the corners record.
+
+@@corners@@
+
+## Model
+
+model/dattwin.sv is the macro's timed, real-number view for the SoC's simulations. Its access
+time per mode is the sum of two alpha-power stages, CLK to SAE and SAE to Q, fitted at 1.08,
+1.2 and 1.32 V at every corner. Its bit-error rate follows 0.5 erfc((V - mu) / (s sqrt 2)),
+with mu and s fitted to the cell's margins under mismatch near their failure.
+
+@@model@@
+
+## Curves
+
+@@curves@@
+
+## Layout
+
+The bit cell is 3.04 x 3.225 um, and the array with its three columns of substrate and well
+ties is 51.3 x 52.3 um.
+@@area@@
+
+@@layout@@
