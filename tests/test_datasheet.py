@@ -14,21 +14,27 @@ CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import datasheet  # noqa: E402
 
-# two rows of signoff/dattwin.toml at two corners, as the small case's run has them
+# Three rows of signoff/dattwin.toml at two corners. The small case is the dattwin sign-off
+# run of ecda17b cut to these rows at tt and ss, with the table's worst, least and greatest
+# taken again over the lines kept.
 CONFIG = {
     "corner": [{"name": "tt", "vdd": 1.2}, {"name": "ss", "vdd": 1.08}],
     "cell": [{"name": "array7t", "layout": "build/layout/array7t.gds"}],
     "library": {},
     "bench": [{"name": "access", "deck": "bench/access.sp"},
-              {"name": "snm", "deck": "bench/snm.sp"}],
+              {"name": "snm", "deck": "bench/snm.sp"},
+              {"name": "model", "command": "python3 tools/model_bench.py"}],
     "spec": [{"name": "read_access", "figure": "access.t_access_ns", "max": 5.0, "unit": "ns",
               "about": "Read access time, CLK to valid Q, normal mode, extracted array",
               "at": {"temp": [0, 70]}},
              {"name": "dep_read_snm", "figure": "snm.snm_mv", "min": 70.0, "unit": "mV",
               "about": "Dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C",
-              "samples": 30, "statistic": "3sigma", "at": {"vdd": 1.08, "temp": 70}}],
+              "samples": 30, "statistic": "3sigma", "at": {"vdd": 1.08, "temp": 70}},
+             {"name": "model_agreement", "figure": "model.access_error_pct", "max": 15.0,
+              "unit": "%", "about": "Model access time against the extracted transistors, error",
+              "samples": 2, "corners": ["tt", "ss"]}],
 }
-TAGS = {"access": "extracted", "snm": "schematic"}
+TAGS = {"access": "extracted", "snm": "schematic", "model": "model"}
 
 
 def png_with_text(path, chunks):
@@ -74,20 +80,25 @@ class Results(Case):
     def test_worst_of_a_max_row_and_a_min_row(self):
         results = self.results()
         access = results["read_access"]
-        self.assertAlmostEqual(access["worst"], 2.0919)
+        self.assertAlmostEqual(access["worst"], 2.08515)
         self.assertEqual(access["where"], "ss temp=70")
         self.assertEqual(access["tag"], "extracted")
         snm = results["dep_read_snm"]
-        self.assertAlmostEqual(snm["worst"], 201.0312)
-        self.assertEqual(snm["where"], "ss temp=70 vdd=1.08, 3sigma of 30 samples")
+        self.assertAlmostEqual(snm["worst"], 172.2720534081148)
+        self.assertEqual(snm["where"], "tt temp=70 vdd=1.08, 3sigma of 30 samples")
         self.assertEqual(snm["tag"], "schematic")
+        model = results["model_agreement"]
+        self.assertAlmostEqual(model["worst"], 9.29)
+        self.assertEqual(datasheet.place_text(model["where"]), "ss, sample 1")
+        self.assertEqual(model["tag"], "model")
 
     def test_worst_in_either_order(self):
         lines = self.lines("values.csv")
         self.rewrite("values.csv", [lines[0]] + list(reversed(lines[1:])))
         results = self.results()
-        self.assertAlmostEqual(results["read_access"]["worst"], 2.0919)
-        self.assertAlmostEqual(results["dep_read_snm"]["worst"], 201.0312)
+        self.assertAlmostEqual(results["read_access"]["worst"], 2.08515)
+        self.assertAlmostEqual(results["dep_read_snm"]["worst"], 172.2720534081148)
+        self.assertAlmostEqual(results["model_agreement"]["worst"], 9.29)
 
     def test_real_array_run(self):
         tree = datasheet.Tree(ROOT)
@@ -102,7 +113,7 @@ class Results(Case):
 
     def test_garbled_value_fails(self):
         lines = self.lines("values.csv")
-        lines[1] = lines[1].replace("1.3", "1.3.1", 1)
+        lines[1] = lines[1].replace("1.28", "1.2.8", 1)
         self.rewrite("values.csv", lines)
         with self.assertRaisesRegex(datasheet.DatasheetError, "values.csv:2"):
             self.results()
@@ -139,8 +150,8 @@ class Results(Case):
 
     def test_table_worst_must_agree_with_the_values(self):
         lines = self.lines("table.md")
-        self.rewrite("table.md", [line.replace("| 2.0919 |", "| 1.0919 |", 1) for line in lines])
-        with self.assertRaisesRegex(datasheet.DatasheetError, "worst 1.0919"):
+        self.rewrite("table.md", [line.replace("| 2.0852 |", "| 1.0852 |", 1) for line in lines])
+        with self.assertRaisesRegex(datasheet.DatasheetError, "worst 1.0852"):
             self.results()
 
     def test_missing_table_fails(self):
@@ -153,6 +164,20 @@ class Results(Case):
                                   if "SNM" not in line])
         with self.assertRaises(datasheet.DatasheetError):
             self.results()
+
+    def test_places_that_a_row_needs(self):
+        flips = {"name": "dep_column_flips", "max": 0, "samples": 30,
+                 "at": {"vdd": 0.95, "temp": 70}}
+        self.assertEqual(datasheet.required_places(flips, CONFIG),
+                         [("tt", {"temp": 70, "vdd": 0.95})])
+        self.assertEqual(len(datasheet.required_places(CONFIG["spec"][0], CONFIG)), 4)
+
+    def test_stretch_said_once(self):
+        result = {"worst": 0.0, "pending": None, "spec": {"stretch": True},
+                  "status": "met on the schematic (stretch)"}
+        self.assertEqual(datasheet.status_text(result), "met on the schematic (stretch)")
+        result["status"] = "met"
+        self.assertEqual(datasheet.status_text(result), "met (stretch)")
 
     def test_run_outside_a_checkout_is_not_named(self):
         with open(os.path.join(self.folder, "report.json"), "w") as handle:

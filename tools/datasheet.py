@@ -18,7 +18,6 @@ import tomllib
 CONFIGS = ("dattwin", "array7t")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MODES = ("normal", "hs", "dep")
-MODE_NAMES = {"normal": "normal", "hs": "high-speed", "dep": "dependable"}
 MODE_NUMBERS = {"0": "normal", "1": "high-speed", "2": "dependable"}
 TAPS = {"normal": "CLK_SAE_LATE", "hs": "CLK_SAE_EARLY", "dep": "CLK_SAE_LATE"}
 TAGS = ("model", "schematic", "extracted")
@@ -89,12 +88,7 @@ def decimals(text):
     return len(text.partition(".")[2])
 
 
-def formatted(value, places=None):
-    """A value as the sheet prints it: four significant digits, thousands separated."""
-    if places is None:
-        magnitude = abs(value)
-        places = 0 if magnitude >= 1000 else 1 if magnitude >= 100 else 2 if magnitude >= 10 \
-            else 3 if magnitude >= 1 else 4
+def formatted(value, places):
     if value == 0:
         return "0"
     return f"{value:,.{places}f}"
@@ -320,9 +314,14 @@ def place_tokens(where):
     if not fields:
         raise DatasheetError(f"empty place '{where}'")
     settings = {}
-    for field in fields[1:]:
+    rest = fields[1:]
+    while rest:
+        field = rest.pop(0)
+        if field == "sample" and rest and rest[0].isdigit():
+            settings["sample"] = rest.pop(0)
+            continue
         key, equals, value = field.partition("=")
-        if not equals:
+        if not equals or not key or not value:
             raise DatasheetError(f"cannot read the place '{where}'")
         settings[key] = value
     return fields[0], settings, tail.strip()
@@ -337,7 +336,13 @@ def same_setting(text, wanted):
 
 def required_places(spec, config):
     """(corner, settings) that a row must have a value at."""
-    corners = spec.get("corners") or [corner["name"] for corner in config["corner"]]
+    corners = spec.get("corners")
+    if not corners and spec.get("samples"):
+        # a mismatch row with no corners of its own runs at the typical corner
+        corners = [corner["name"] for corner in config["corner"]
+                   if corner.get("process", corner["name"]) == "tt"]
+    elif not corners:
+        corners = [corner["name"] for corner in config["corner"]]
     steps = []
     for key, value in sorted(spec.get("at", {}).items()):
         steps.append([(key, item) for item in (value if isinstance(value, list) else [value])])
@@ -390,13 +395,10 @@ def read_results(folder, name, config, tags, pending):
                                  f"{len(candidates)} rows of the configuration")
         spec = candidates[0]
         seen.add(spec["name"])
-        figure_bench = spec["figure"].split(".")[0]
-        if figure_bench not in tags:
-            raise DatasheetError(f"row {spec['name']}: no bench {figure_bench}")
         row_values = [entry for entry in values if entry["row"] == spec["name"]]
         key = f"{name}:spec:{spec['name']}"
         result = {"name": spec["name"], "spec": spec, "config": name, "limit": row["Limit"],
-                  "unit": row["Unit"], "status": row["Status"], "tag": tags[figure_bench],
+                  "unit": row["Unit"], "status": row["Status"], "tag": None,
                   "pending": pending.get(key)}
         if not row_values:
             if result["pending"] is None:
@@ -404,6 +406,10 @@ def read_results(folder, name, config, tags, pending):
                                      f"signoff/pending does not list {key}")
             results.append(result)
             continue
+        figure_bench = spec["figure"].split(".")[0]
+        if figure_bench not in tags:
+            raise DatasheetError(f"row {spec['name']}: no bench {figure_bench}")
+        result["tag"] = tags[figure_bench]
         for entry in row_values:
             if entry["unit"] != row["Unit"]:
                 raise DatasheetError(f"{values_path}: {spec['name']} in {entry['unit']!r}, "
@@ -412,7 +418,8 @@ def read_results(folder, name, config, tags, pending):
         chosen = worst(row_values, spec)
         check_worst(row, spec, chosen, table_path)
         result.update(worst=chosen["value"], where=chosen["where"], count=len(row_values),
-                      printed=row["Worst"])
+                      printed=row["Worst"],
+                      same=all(entry["value"] == chosen["value"] for entry in row_values))
         results.append(result)
     for spec in config["spec"]:
         key = f"{name}:spec:{spec['name']}"
@@ -491,8 +498,10 @@ def place_text(where):
         parts.append(f"{settings['temp']} C")
     if "mode" in settings:
         parts.append(f"{MODE_NUMBERS.get(settings['mode'], 'mode ' + settings['mode'])} mode")
+    if "sample" in settings:
+        parts.append(f"sample {settings['sample']}")
     for key, value in settings.items():
-        if key not in ("vdd", "temp", "mode"):
+        if key not in ("vdd", "temp", "mode", "sample"):
             parts.append(f"{key} {value}")
     text = ", ".join(parts)
     match = re.fullmatch(r"(\w+) of (\d+) samples", tail)
@@ -508,11 +517,13 @@ def place_text(where):
 def limit_text(result):
     spec = result["spec"]
     unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if spec.get("max") == 0 and "min" not in spec and not unit:
+        return "0"
     parts = []
     if "min" in spec:
-        parts.append(f"{formatted(spec['min'], decimals(str(spec['min'])))}{unit} or more")
+        parts.append(f"{spec['min']:g}{unit} or more")
     if "max" in spec:
-        parts.append(f"{formatted(spec['max'], decimals(str(spec['max'])))}{unit} or less")
+        parts.append(f"{spec['max']:g}{unit} or less")
     return ", ".join(parts)
 
 
@@ -520,7 +531,7 @@ def status_text(result):
     if result.get("worst") is None:
         return f"pending: {result['pending']}"
     status = result["status"]
-    if result["spec"].get("stretch"):
+    if result["spec"].get("stretch") and "stretch" not in status:
         status += " (stretch)"
     if result["pending"]:
         status += f"; pending: {result['pending']}"
@@ -535,14 +546,18 @@ def results_table(results, origins):
         about = spec.get("about", "")
         name = f"`{result['name']}`: {about[0].lower() + about[1:]}" if about else \
             f"`{result['name']}`"
+        if result["config"] != CONFIGS[0]:
+            name += f" (signoff/{result['config']}.toml)"
         if result.get("worst") is None:
             lines.append(f"| {name} | {limit_text(result)} | none | | | "
                          f"{status_text(result)} | |")
             continue
         unit = f" {result['unit']}" if result["unit"] else ""
         worst_text = formatted(result["worst"], decimals(result["printed"]))
-        lines.append(f"| {name} | {limit_text(result)} | {worst_text}{unit} | "
-                     f"{place_text(result['where'])} | "
+        where = place_text(result["where"])
+        if result["same"] and result["count"] > 1:
+            where = f"the same in all {result['count']} runs"
+        lines.append(f"| {name} | {limit_text(result)} | {worst_text}{unit} | {where} | "
                      f"{result['tag']} | {status_text(result)} | "
                      f"{origin_short(origins[result['config']])} |")
     return "\n".join(lines)
@@ -682,9 +697,9 @@ def record_run_text(root, section, target):
     named = []
     for commit in commits:
         date = commit_date(root, commit)
-        named.append(f"{commit} of {date}" if date else f"{commit}, which is not in this "
-                                                         f"repository")
-    return f"`{target}` on commit {' and '.join(named)}, and the record gives no run date"
+        named.append(f"{commit} ({date})" if date else f"{commit} (not in this repository)")
+    word = "commits" if len(named) > 1 else "commit"
+    return f"`{target}` on {word} {' and '.join(named)}, and the record gives no run date"
 
 
 def corners_section(root, record_path):
@@ -827,18 +842,19 @@ def params_origin(root, folder, origin):
             same = False
     rebuilt = origin["report"]["checks"].get("rebuilt", {}).get("status")
     if same and rebuilt == "pass":
-        text += (f", the same files that the rebuilt check of the {origin_text(origin)} "
-                 f"held equal to make model's output")
+        text += (f". The rebuilt check of the {origin_text(origin)} held these files equal "
+                 f"to make model's output")
     elif same:
-        text += f"; the rebuilt check of the {origin_text(origin)} gave '{rebuilt}'"
+        text += f". The rebuilt check of the {origin_text(origin)} gave '{rebuilt}'"
     else:
-        text += "; these are not the files that the sign-off run read"
+        text += ". These are not the files that the sign-off run read"
     return text
 
 
 def model_section(params, supplies, source):
-    lines = [f"Read access time of the model, CLK to the last Q, at each corner's own supply "
-             f"(tag: model; parameters: {source}):", "",
+    lines = [f"The parameters are {source}.", "",
+             "Read access time of the model, CLK to the last Q, at each corner's own supply "
+             "(tag: model):", "",
              "| Corner | Supply | Normal | High-speed | Dependable |", "|---|---|---|---|---|"]
     for corner in CORNERS:
         vdd = supplies[corner]

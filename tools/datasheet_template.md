@@ -57,6 +57,7 @@ below and, per mode and supply, in the model's curves.
 ## Results
 
 @@runs@@
+
 signoff prints a row as "met on the schematic" while any block in its bench is undrawn, which
 is every row here, and the Netlist column gives what the bench simulated.
 
