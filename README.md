@@ -10,7 +10,10 @@ hand-written SPICE on the kit's devices and standard cells, and every figure bel
 ngspice on those transistors. The bit-cell array is drawn by a KLayout script
 (layout/array7t.py), and every bench that holds it simulates its capacitance-only extraction.
 For the SoC's own simulations the macro has a timed, real-number SystemVerilog model
-(model/dattwin.sv) whose parameters are fitted on the transistors at every corner.
+(model/dattwin.sv) whose parameters are fitted on the transistors at every corner, and a
+production tester reaches it through a March C- self-test (rtl/march_bist.sv). The datasheet,
+doc/datasheet.md, collects the pins, modes, timing and every figure with what it was simulated
+on and the run that made it.
 
 ```
    CLK A0-A3 D0-D15 WE                CTRL HSM
@@ -188,7 +191,11 @@ make test
 `make test` runs the unit tests of the project's own measurements, draws the array and
 extracts it (`make gds`, `make extract`), fits the model's parameters (`make model`), and then
 runs `signoff run` on each configuration in signoff/. CI (`.ci/run`) calls `make test` and fails unless each configuration gives a verdict
-and none is FAIL or ERROR. `make layout` draws the array and runs its configuration alone. Three longer targets sit outside CI.
+and none is FAIL or ERROR. `make layout` draws the array and runs its configuration alone,
+`make bist` runs the self-test's bench and `make flow` the sequencer's OpenROAD flow. `make
+datasheet` writes doc/datasheet.md from the last sign-off runs (build/signoff, or
+`SIGNOFF_RUNS=...`), the corners record and the model's parameters, and `make cell-plots` draws
+the cell's butterfly and write-trip curves for it. Three longer targets sit outside CI.
 `make corners` runs the checkerboard at the five locked corners in every mode, `make mc` runs
 300 mismatch samples of the cell and sense-amplifier margins at every corner, and
 `make -j2 crossings` runs the shortest bench of each block at the supply and temperature ends
@@ -197,7 +204,9 @@ default) and keeps its output in `runs/`, failures too. `python3 tools/corners_r
 runs/NAME` prints the tables of the corners record.
 
 The machine must have ngspice 45, Magic and Netgen (which signoff runs for LVS and
-extraction), Icarus Verilog (iverilog and vvp, for the model's benches), the IHP SG13G2 kit in
+extraction), Icarus Verilog (iverilog and vvp, for the model's and the self-test's benches),
+OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and a Yosys that
+has read_slang built in, for the sequencer's flow, the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and Python 3 with the klayout and matplotlib modules. CI installs
 Icarus from Debian and the two modules from PyPI if they are missing.
 
@@ -388,7 +397,7 @@ flow's 2 ns input budget does not check.
 | flow/ | the sequencer's OpenROAD flow settings, constraints and script |
 | tb/ | the Icarus testbenches of the model and of the self-test |
 | bench/ | ngspice decks, one per bench; bench/model holds the model fit's stage decks and bench/stim the generated stimuli and initial states |
-| tools/ | stimulus and initial-state generators, the array generator, the figures of the benches, the report of long runs, the coupling reduction of the extraction and the layout pictures |
+| tools/ | stimulus and initial-state generators, the array generator, the figures of the benches, the report of long runs, the coupling reduction of the extraction, the model's fit and benches, the datasheet's generator and its template, and the pictures |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | the design review table, the record of corners, mismatch and crossings, the design notes (doc/notes) and the layout pictures (doc/img) |
+| doc/ | the datasheet (generated), the design review table, the record of corners, mismatch and crossings, the design notes (doc/notes) and the pictures (doc/img) |
