@@ -92,6 +92,18 @@ class Results(Case):
         self.assertEqual(datasheet.place_text(model["where"]), "ss, sample 1")
         self.assertEqual(model["tag"], "model")
 
+    def test_bench_with_no_corner_names_its_own_place(self):
+        config = dict(CONFIG, bench=[dict(bench, no_corners="Icarus") if bench["name"] == "model"
+                                     else bench for bench in CONFIG["bench"]])
+        results = {result["name"]: result for result in
+                   datasheet.read_results(self.folder, "dattwin", config, TAGS, {})}
+        self.assertEqual(results["model_agreement"]["no_corner"], "no corner")
+        self.assertNotIn("no_corner", results["read_access"])
+        table = datasheet.results_table(list(results.values()),
+                                        {"dattwin": {"commit": "abc1234", "label": "dattwin",
+                                                    "changed": []}})
+        self.assertIn("| 9.29 % | no corner |", table)
+
     def test_worst_in_either_order(self):
         lines = self.lines("values.csv")
         self.rewrite("values.csv", [lines[0]] + list(reversed(lines[1:])))

@@ -30,6 +30,10 @@ COMMAND_TAGS = {"model_fit": "model", "model": "model", "model_alone": "model",
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
+# Where the figures of benches with no corner come from
+NO_CORNER_PLACES = {"model_alone": "Icarus, tt parameters", "bist": "Icarus, tt parameters",
+                    "flow": "worst of the slow and fast Liberty corners"}
+
 # Pictures of the sheet: file, what it shows, tag, the target that draws it.
 FIGURES = [
     ("model_access.png", "Read access time against supply per mode: model lines, with the "
@@ -418,6 +422,9 @@ def read_results(folder, name, config, tags, pending):
         check_places(spec, config, row_values)
         chosen = worst(row_values, spec)
         check_worst(row, spec, chosen, table_path)
+        benches = {bench["name"]: bench for bench in config["bench"]}
+        if "no_corners" in benches.get(figure_bench, {}):
+            result["no_corner"] = NO_CORNER_PLACES.get(figure_bench, "no corner")
         result.update(worst=chosen["value"], where=chosen["where"], count=len(row_values),
                       printed=row["Worst"],
                       same=all(entry["value"] == chosen["value"] for entry in row_values))
@@ -555,7 +562,7 @@ def results_table(results, origins):
             continue
         unit = f" {result['unit']}" if result["unit"] else ""
         worst_text = formatted(result["worst"], decimals(result["printed"]))
-        where = place_text(result["where"])
+        where = result.get("no_corner") or place_text(result["where"])
         if result["same"] and result["count"] > 1:
             where = f"the same in all {result['count']} runs"
         lines.append(f"| {name} | {limit_text(result)} | {worst_text}{unit} | {where} | "

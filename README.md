@@ -38,13 +38,15 @@ on and the run that made it.
 
 ## Results
 
-The rows below come from one CI run, `.ci/run` on a clean clone of commit 51e3759 with an empty
-HOME, on an 8-core machine: 24.8 minutes of wall time and 166 CPU minutes (9,918 s user and 71 s
-system). A 2-core machine would take about 85 minutes, an estimate from the CPU time and the
-longest run (no 2-core run was made). The plan's budget for the finished macro is 170 CPU
-minutes. The Netlist column says what was simulated. "Extracted array" means the drawn array's
-capacitance-only extraction with the other blocks as schematics, and "schematic" means that no
-drawn block is in the bench.
+The rows below come from one CI run, `.ci/run` on a clean clone of commit 1a1ce91 with an empty
+HOME, on an 8-core machine: 27.8 minutes of wall time and 194 CPU minutes (11,530 s user and 91 s
+system). That is over the plan's budget of 170 CPU minutes for the finished macro, and the
+section on CPU time below says where it went. A 2-core machine would take about 100 minutes, an
+estimate from the CPU time and the longest run (no 2-core run was made), inside CI's 120. The
+figures of every row are the same as in the CI run of 51e3759. The datasheet (doc/datasheet.md)
+gives the same rows, generated from this run. The Netlist column says what was simulated.
+"Extracted array" means the drawn array's capacitance-only extraction with the other blocks as
+schematics, and "schematic" means that no drawn block is in the bench.
 
 | Row | Limit | Worst measured | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -62,15 +64,19 @@ drawn block is in the bench.
 | read_energy per 16-bit read | 3 pJ | 2.85 pJ | tt, 1.2 V | extracted array | met |
 | model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 9.29 % | ss, sample 1 | model against extracted array | met |
 | model_alone (the project's own row): failed checks of the model's bench | 0 | 0 | Icarus, tt parameters | model | met |
-| bist_bench, bist_reset | 0 | not built | | | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | pending |
+| bist_bench: failed checks of the self-test's bench around the model | 0 | 0 (26 cases) | Icarus, tt parameters | model | met |
+| bist_reset: unknown outputs after reset | 0 | 0 | Icarus | sequencer RTL | met |
+| flow_violations: routing DRC and antenna violations | 0 | 0 | routed sequencer | extracted wiring of the sequencer | met |
+| flow_setup_slack, worst of slow and fast, 5 % derate | 0 ns | 1.77 ns | slow, 1.08 V, 125 C | extracted wiring of the sequencer | met |
+| flow_hold_slack, worst of slow and fast, 5 % derate | 0 ns | 0.17 ns | fast, 1.32 V, -40 C | extracted wiring of the sequencer | met |
 
 signoff prints every row as "met on the schematic" while any block in its bench is undrawn,
-which is every row here. The array's own row stays in signoff/pending for that reason, because
-its configuration is of kind analog. The planted faults fail their checks in the same run: rowdec
-raising only WLB in high-speed mode fails hs_bitline_speedup, the tie contact left out of the
-drawn cell fails lvs on the array, and the pass gate at 0.15 um fails the rebuilt check of the
-model's parameters at all five corners. The snm and wtp benches hold their bitlines and wordlines with
+which is every row here, and signoff/dattwin.toml now ends with SIGNOFF PASS. The array's own row
+stays in signoff/pending for that reason, because its configuration is of kind analog. The
+planted faults fail their checks in the same run: rowdec raising only WLB in high-speed mode
+fails hs_bitline_speedup, the tie contact left out of the drawn cell fails lvs on the array, the
+pass gate at 0.15 um fails the rebuilt check of the model's parameters at all five corners, and
+the sequencer that skips its final read element fails bist_bench. The snm and wtp benches hold their bitlines and wordlines with
 ideal sources, because the SNM and the write-trip voltage are defined at fixed bitline and
 wordline levels. Every other bench drives its inputs through kit buffers with real edges and
 loads each block with its next stage.
@@ -135,41 +141,50 @@ it.
 
 ## CPU time of CI
 
-Each bench's CPU time in the CI runs of ff203b1 (schematic array), 45abd48 (extracted array)
-and 51e3759 (with the model). The runs take one thread each, so a run's wall time is its CPU time. Times are the
-"Total analysis time" of each run's log where the bench prints it, and vary by about 15 %
-between two runs of the same netlist on this machine (the normal-mode checkerboard took 672 s in
-the CI run of 9f3ba13 and 812 s in that of 45abd48, on the same array netlist).
+Each bench's CPU time in the CI runs of ff203b1 (schematic array), 45abd48 (extracted array),
+51e3759 (with the model) and 1a1ce91 (with the self-test and its flow). The runs take one thread
+each, so a run's wall time is its CPU time. The first three columns give the "Total analysis
+time" of each run's log where the bench prints it. The last column gives each run folder's time
+from its deck to its last log, which also counts the netlist's parsing and the benches that
+print no analysis time. Two runs of the same netlist on this machine differ by about 15 % (the
+normal-mode checkerboard took 672 s in the CI run of 9f3ba13 and 812 s in that of 45abd48).
 
-| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | Longest single run, 51e3759 |
-|---|---|---|---|---|---|
-| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 13.0 min (normal mode) |
-| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 2.5 min |
-| access | 10 | 17.2 min | 15.4 min | 14.9 min | 1.6 min |
-| energy | 1 | 2.2 min | 1.9 min | 1.7 min | |
-| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | |
-| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 56 s |
-| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 2.7 min |
-| the pass-gate fault's make model, in a copy | 10 | | | about 8 min (faults took 136 s of wall time with the wordline fault) | |
-| DRC, LVS, extraction and the tie-contact fault | | | about 0.5 min | about 0.5 min | |
-| offset, snm, wtp, column, bitline, leakage, model_alone and the wordline fault | | 31 min | not timed one by one | not timed one by one | |
-| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | |
+| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | With the self-test (1a1ce91) | Longest single run, 1a1ce91 |
+|---|---|---|---|---|---|---|
+| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 38.2 min | 15.4 min (normal mode) |
+| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 37.9 min | 2.9 min |
+| access | 10 | 17.2 min | 15.4 min | 14.9 min | 19.3 min | 2.0 min |
+| energy | 1 | 2.2 min | 1.9 min | 1.7 min | 2.2 min | |
+| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | 5.1 min | |
+| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 7.7 min | |
+| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 30.1 min | 3.2 min |
+| offset | 5 x 30 samples | | | not timed one by one | 18.8 min | |
+| snm, wtp, column, bitline, leakage | | | | not timed one by one | 8.2, 3.8, 3.6, 4.4 and 0.4 min | |
+| flow (the sequencer's OpenROAD flow) | 1 | | | | 1.1 min | |
+| bist (the self-test's bench and reset test in Icarus) | 1 | | | | 2 s | |
+| faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 128 s | |
+| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 194 CPU min | |
 
-The times of make model and the model bench are each run's command time (from its netlist
-to its log, in the run folder), since a command runs several ngspice decks and Icarus. A model
-bench run costs about 2.6 CPU minutes. In scratch runs at tt it spent 30 s on the control
-stage at three supplies, 11 s on the column at three supplies, about 2 minutes on the
-whole-macro reference (two writes and four reads, three of them timed, and three mode changes,
-about 950 time points) and a few seconds in Icarus. That is over the plan's "about 2 minutes a
-corner and sample". make model, at 1.6 CPU minutes a corner, is under its 2. The model's share
-(make model, the model bench and the fault's rebuild) is about 41 CPU minutes against the
-plan's 40, and CI as a whole is 166 against 170, which leaves about 4 CPU minutes for the logic
-of the next issue.
+The self-test costs about 1.2 CPU minutes (the flow, the bench and its fault's rerun), against
+the plan's 5 for the logic. The rest of the rise from 166 to 194 CPU minutes is this machine's
+speed on the day: every bench of the same netlists took longer, the offset bench 38 % longer, and
+the energy bench alone on an idle machine took 114 s of analysis, against 102 s in the CI run of
+51e3759. A clean-clone CI run of ecda17b, the commit before the self-test, on the same machine an
+hour before the run of 1a1ce91 took 170 CPU minutes (10,125 s user and 73 s system) while
+other work ran beside it. The whole is over the plan's 170 CPU minutes, and the savings that
+pay for the logic and the drawn column belong to the issue that brings CI back within its
+budget. A 2-core machine would still end within CI's 120 minutes by the estimate above. The
+normal-mode checkerboard, the longest single run, took 15.4 minutes in this run (13.0 in that of
+51e3759), over the plan's 15 for one run.
 
-The plan gives about 120 CPU minutes to the benches that existed before the layout and 10 to
-the layout, 130 together, against the 132 measured. The design notes "Whole-macro benches:
-time points in the idle part of a cycle" and "Extracted array: CPU time of the whole-macro
-benches" give the trials behind each setting.
+In scratch runs at tt a model bench run spent 30 s on the control stage at three supplies, 11 s
+on the column at three supplies, about 2 minutes on the whole-macro reference (two writes and
+four reads, three of them timed, and three mode changes, about 950 time points) and a few
+seconds in Icarus. That is over the plan's "about 2 minutes a corner and sample". make model, at
+1.6 CPU minutes a corner, is under its 2.
+
+The design notes "Whole-macro benches: time points in the idle part of a cycle" and "Extracted
+array: CPU time of the whole-macro benches" give the trials behind each setting.
 
 ## Sign-off
 
@@ -380,10 +395,9 @@ flow/constraint.sdc the port budgets.
 | MEM_A, MEM_WE, MEM_D to the macro | set up 1 ns before the rising edge; MEM_D held until CLK falls |
 | DONE, PASS, FAIL_COUNT to the SoC | 2 ns of setup |
 
-The flow places 321 cells (228 after synthesis) in a 100 um core. In `signoff sim
-signoff/dattwin.toml flow` on fcf0a89 it gave 0 violations, a setup slack of 1.77 ns (slow
-corner, RST_N's recovery at a falling-edge register) and a hold slack of 0.17 ns (fast corner),
-in 81 CPU seconds. The SoC must hold D until CLK falls on the functional path as well, which the
+The flow places 321 cells (228 after synthesis) in a 100 um core. In the CI run of 1a1ce91 it
+gave 0 violations, a setup slack of 1.77 ns (slow corner, RST_N's recovery at a falling-edge
+register) and a hold slack of 0.17 ns (fast corner), and its run folder took 1.1 minutes. The SoC must hold D until CLK falls on the functional path as well, which the
 flow's 2 ns input budget does not check.
 
 ## Layout of the repository

@@ -12,7 +12,9 @@ Only the bit-cell array is drawn, and every bench that holds the array simulates
 capacitance-only extraction. The column circuits, the row decoder and the control are
 schematics with estimated wire loads. Each figure below is tagged by what was simulated:
 "extracted" when the bench holds the drawn array, "schematic" when it holds no drawn block,
-and "model" when it comes from the SystemVerilog model or its benches.
+and "model" when it comes from the SystemVerilog model or its benches, the self-test's
+included. The self-test's flow figures are "extracted" too: they time the sequencer's routed
+layout with its extracted wiring.
 
 ## Pins
 
@@ -54,34 +56,55 @@ stopped around a change of CTRL or HSM. A change during a read would move the wo
 one row to the other while the bitline is discharged. The read access time is in the results
 below and, per mode and supply, in the model's curves.
 
+## Self-test
+
+A production tester reaches the macro through rtl/march_bist.sv, which sits between the SoC
+and the macro's A, D and WE. While TEST is high it runs March C- over the 16 words (CTRL low)
+or the 8 pairs (CTRL high), one operation a cycle, compares each read at the next rising edge
+and ends with DONE, PASS and a saturating 8-bit count of the reads that missed. CTRL and HSM
+must not change while TEST is high.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK, RST_N | in | the macro's clock; asynchronous reset, active low |
+| TEST | in | 1 runs the test and hands A, D and WE to the sequencer |
+| CTRL | in | the macro's CTRL, which picks 16 words or 8 pairs |
+| A[3:0], D[15:0], WE | in | the SoC's functional inputs, passed through while TEST is low |
+| MEM_Q[15:0] | in | the macro's Q |
+| MEM_A[3:0], MEM_D[15:0], MEM_WE | out | to the macro's A, D and WE |
+| DONE, PASS, FAIL_COUNT[7:0] | out | end of the test, no miss, reads that missed |
+
+An open tie passes March C- in every mode, because the 14T writes raise both rows. The screen
+for it belongs to the shortened-wordline screen of later work.
+
 ## Results
 
-The rows of signoff/dattwin.toml come from the dattwin sign-off run of ecda17b, 2026-12-24, whose verdict was OPEN. The rows of signoff/array7t.toml come from the array7t sign-off run of ecda17b, 2026-12-24, whose verdict was OPEN.
+The rows of signoff/dattwin.toml come from the dattwin sign-off run of 1a1ce91, 2026-12-24, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of 1a1ce91, 2026-12-24, whose verdict was OPEN.
 
 signoff prints a row as "met on the schematic" while any block in its bench is undrawn, which
 is every row here, and the Netlist column gives what the bench simulated.
 
 | Row | Limit | Worst | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, ecda17b |
-| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, ecda17b |
-| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.0852 ns | ss, 70 C | extracted | met on the schematic | dattwin, ecda17b |
-| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic | dattwin, ecda17b |
-| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic (stretch) | dattwin, ecda17b |
-| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, ecda17b |
-| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, ecda17b |
-| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.5265 mV | ss (sigma of 30 samples) | schematic | met on the schematic | dattwin, ecda17b |
-| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | schematic | met on the schematic (stretch) | dattwin, ecda17b |
-| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2888 nA | ff, 70 C | extracted | met on the schematic | dattwin, ecda17b |
-| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.8496 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, ecda17b |
-| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 9.29 % | ss, sample 1 | model | met on the schematic | dattwin, ecda17b |
-| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | none | | | pending: the March C- sequencer and its bench around the model are not built yet | |
-| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | none | | | pending: the March C- sequencer and its reset test are not built yet | |
-| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | none | | | pending: the March C- sequencer and its OpenROAD flow script are not built yet | |
-| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | none | | | pending: the March C- sequencer and its OpenROAD flow script are not built yet | |
-| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | none | | | pending: the March C- sequencer and its OpenROAD flow script are not built yet | |
-| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | tt | model | met | dattwin, ecda17b |
-| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.074 % | ff, 0 C | extracted | met on the schematic; pending: the precharge, senseamp and write driver that load the bitlines are not drawn, so the row counts as schematic; on the extracted array it is met, worst 45.1 % at ff 0 C (30 % needed) | array7t, ecda17b |
+| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, 1a1ce91 |
+| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, 1a1ce91 |
+| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.0852 ns | ss, 70 C | extracted | met on the schematic | dattwin, 1a1ce91 |
+| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic | dattwin, 1a1ce91 |
+| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic (stretch) | dattwin, 1a1ce91 |
+| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 1a1ce91 |
+| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 1a1ce91 |
+| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.5265 mV | ss (sigma of 30 samples) | schematic | met on the schematic | dattwin, 1a1ce91 |
+| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | schematic | met on the schematic (stretch) | dattwin, 1a1ce91 |
+| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2888 nA | ff, 70 C | extracted | met on the schematic | dattwin, 1a1ce91 |
+| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.8496 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, 1a1ce91 |
+| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 9.29 % | ss, sample 1 | model | met on the schematic | dattwin, 1a1ce91 |
+| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 1a1ce91 |
+| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 1a1ce91 |
+| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, 1a1ce91 |
+| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 1a1ce91 |
+| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 1a1ce91 |
+| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 1a1ce91 |
+| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.074 % | ff, 0 C | extracted | met on the schematic; pending: the precharge, senseamp and write driver that load the bitlines are not drawn, so the row counts as schematic; on the extracted array it is met, worst 45.1 % at ff 0 C (30 % needed) | array7t, 1a1ce91 |
 
 ## Corners, mismatch and crossings
 
@@ -114,7 +137,7 @@ time per mode is the sum of two alpha-power stages, CLK to SAE and SAE to Q, fit
 1.2 and 1.32 V at every corner. Its bit-error rate follows 0.5 erfc((V - mu) / (s sqrt 2)),
 with mu and s fitted to the cell's margins under mismatch near their failure.
 
-The parameters are model/params as last committed in 51e3759 (2026-12-23). The rebuilt check of the dattwin sign-off run of ecda17b, 2026-12-24 held these files equal to make model's output.
+The parameters are model/params as last committed in 51e3759 (2026-12-23). The rebuilt check of the dattwin sign-off run of 1a1ce91, 2026-12-24 held these files equal to make model's output.
 
 Read access time of the model, CLK to the last Q, at each corner's own supply (tag: model):
 
@@ -159,12 +182,12 @@ Lowest supply at which the model's bit-error rate per cell and access is 1e-12 o
 
 The bit cell is 3.04 x 3.225 um, and the array with its three columns of substrate and well
 ties is 51.3 x 52.3 um.
-LVS measures the drawn array at 2,682.5 um2 (array7t sign-off run of ecda17b, 2026-12-24).
+LVS measures the drawn array at 2,682.5 um2 (array7t sign-off run of 1a1ce91, 2026-12-24).
 
-**One pair of rows, two cells, as drawn** (tag: extracted; run: make layout-png; its run is not recorded in the picture, which was last committed in dcb6f4e (2026-12-23))
+**One pair of rows, two cells, as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in dcb6f4e (2026-12-23))
 
 ![array7t_pair.png](img/array7t_pair.png)
 
-**The whole array as drawn** (tag: extracted; run: make layout-png; its run is not recorded in the picture, which was last committed in dcb6f4e (2026-12-23))
+**The whole array as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in dcb6f4e (2026-12-23))
 
 ![array7t.png](img/array7t.png)
