@@ -273,6 +273,36 @@ class ParameterFile(unittest.TestCase):
                 model_bench.ber_lines(os.path.join(folder, "none.svh"))
 
 
+class ParameterReader(unittest.TestCase):
+    def write(self, folder, text):
+        path = os.path.join(folder, "tt.svh")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_reads_back_what_params_text_writes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            fits, mismatch = ParameterFile.FITS, ParameterFile.mismatch(self)
+            values = model_fit.read_params_file(
+                self.write(folder, model_fit.params_text("tt", fits, mismatch)))
+            self.assertEqual(values["CLK_SAE_LATE_VT"], 0.6809)
+            self.assertEqual(values["WRITE_DEP_S"], 0.02123)
+            self.assertEqual(values["FIT_VDD_HIGH"], 1.32)
+            self.assertEqual(len(values), 2 + 15 + 12)
+
+    def test_bad_files_fail(self):
+        cases = {"garbled": "localparam real A = 1.0\n", "twice": "localparam real A = 1;\n"
+                 "localparam real A = 2;\n", "not a number": "localparam real A = 1e;\n",
+                 "infinite": "localparam real A = inf;\n"}
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in cases.items():
+                with self.subTest(name):
+                    with self.assertRaises(model_fit.FitError):
+                        model_fit.read_params_file(self.write(folder, text))
+            with self.assertRaises(model_fit.FitError):
+                model_fit.read_params_file(os.path.join(folder, "none.svh"))
+
+
 class ModelError(unittest.TestCase):
     def test_error_is_relative_to_the_reference_in_both_orders(self):
         self.assertAlmostEqual(model_bench.error_pct(1.1, 1.0), 10.0)

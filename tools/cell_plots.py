@@ -3,7 +3,6 @@
 
 import argparse
 import datetime
-import math
 import os
 import re
 import subprocess
@@ -16,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 from PIL import PngImagePlugin  # noqa: E402
 
+import measure  # noqa: E402
 from model_plots import render  # noqa: E402
 
 BUTTERFLY_COLUMNS = ("v(in)", "v(q1)", "v(x1)")
@@ -101,27 +101,10 @@ def bench_figures(run, names):
 
 def read_table(path, names):
     """Columns of a wrdata table (one scale column, vector names in the header)."""
-    if not os.path.isfile(path):
-        raise CellPlotError(f"no table {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 11:
-        raise CellPlotError(f"{path}: fewer than ten rows of data")
-    header = [name.lower() for name in lines[0]]
-    if len(set(header)) != len(header):
-        raise CellPlotError(f"{path}: a column is named twice")
-    columns = {name: [] for name in header}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(header):
-            raise CellPlotError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise CellPlotError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise CellPlotError(f"{path}:{number}: not a finite number")
-        for name, value in zip(header, values):
-            columns[name].append(value)
+    try:
+        columns = measure.read_table(path, scale=None, least_rows=10)
+    except measure.MeasureError as error:
+        raise CellPlotError(str(error)) from None
     for name in names:
         if name not in columns:
             raise CellPlotError(f"{path}: no column {name}")

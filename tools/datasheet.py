@@ -15,6 +15,8 @@ import subprocess
 import sys
 import tomllib
 
+import model_fit
+
 CONFIGS = ("dattwin", "array7t")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MODES = ("normal", "hs", "dep")
@@ -67,7 +69,6 @@ BER_FLOOR = 1e-12
 TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "datasheet_template.md")
 MARKER = re.compile(r"^@@(\w+)@@$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-PARAM_LINE = re.compile(r"localparam\s+real\s+([A-Za-z_]\w*)\s*=\s*(\S+?)\s*;\s*(//.*)?")
 COMMIT = re.compile(r"\bcommits? ([0-9a-f]{7,40})\b")
 
 
@@ -764,18 +765,10 @@ def read_params(folder):
     params = {}
     for corner in CORNERS:
         path = os.path.join(folder, f"{corner}.svh")
-        if not os.path.isfile(path):
-            raise DatasheetError(f"no parameter file {path}")
-        values = {}
-        with open(path) as handle:
-            for index, line in enumerate(handle, 1):
-                text = line.strip()
-                if not text or text.startswith("//"):
-                    continue
-                match = PARAM_LINE.fullmatch(text)
-                if not match:
-                    raise DatasheetError(f"{path}:{index}: cannot read '{text}'")
-                values[match.group(1)] = number(match.group(2), f"{path}:{index}")
+        try:
+            values = model_fit.read_params_file(path)
+        except model_fit.FitError as error:
+            raise DatasheetError(str(error)) from None
         needed = [f"{stage}_{part}" for stage in ("CLK_SAE_LATE", "CLK_SAE_EARLY", "SAE_Q_NORMAL",
                                                   "SAE_Q_HS", "SAE_Q_DEP")
                   for part in ("K", "VT", "A")]
@@ -790,9 +783,10 @@ def read_params(folder):
 
 def stage_ns(params, stage, vdd):
     k, vt, a = (params[f"{stage}_{part}"] for part in ("K", "VT", "A"))
-    if not vdd > vt:
-        raise DatasheetError(f"supply {vdd} V is not above {stage}_VT = {vt} V")
-    return k * vdd / (vdd - vt) ** a
+    try:
+        return model_fit.alpha(vdd, k, vt, a)
+    except model_fit.FitError as error:
+        raise DatasheetError(f"{stage}: {error}") from None
 
 
 def access_ns(params, mode, vdd):

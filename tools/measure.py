@@ -18,17 +18,22 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of a wrdata table, keyed by vector name, in file order."""
+def read_table(path, scale="time", least_rows=2):
+    """Columns of a wrdata table, keyed by vector name, in file order.
+
+    With a scale name, the first column must be it and must never fall.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"no table {path}")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
+    if len(lines) < least_rows + 1:
+        raise MeasureError(f"{path}: fewer than {least_rows} rows of data")
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: header must start with time and name each vector once")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a vector is named twice")
+    if scale is not None and names[0] != scale:
+        raise MeasureError(f"{path}: header must start with {scale}")
     columns = {name: [] for name in names}
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
@@ -41,9 +46,10 @@ def read_table(path):
             raise MeasureError(f"{path}:{number}: not a finite number")
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns["time"]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time goes backwards")
+    if scale is not None:
+        steps = columns[scale]
+        if any(later < earlier for earlier, later in zip(steps, steps[1:])):
+            raise MeasureError(f"{path}: {scale} goes backwards")
     return columns
 
 

@@ -18,6 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from PIL import Image  # noqa: E402
 
+import model_fit  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MODES = ("normal", "hs", "dep")
 MODE_NAMES = {"normal": "normal", "hs": "high-speed", "dep": "dependable"}
@@ -54,7 +56,6 @@ DPI = 100
 PALETTE = 48
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-PARAM_LINE = re.compile(r"localparam\s+real\s+([A-Za-z_]\w*)\s*=\s*(\S+?)\s*;\s*(//.*)?")
 LOG_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 
 
@@ -83,21 +84,10 @@ def json_field(entry, key, where):
 # model parameters
 
 def parse_params(path):
-    if not os.path.isfile(path):
-        raise PlotError(f"no parameter file {path}")
-    values = {}
-    with open(path) as handle:
-        for index, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text or text.startswith("//"):
-                continue
-            match = PARAM_LINE.fullmatch(text)
-            if not match:
-                raise PlotError(f"{path}:{index}: cannot read '{text}'")
-            name = match.group(1)
-            if name in values:
-                raise PlotError(f"{path}:{index}: {name} is set twice")
-            values[name] = number(match.group(2), f"{path}:{index}")
+    try:
+        values = model_fit.read_params_file(path)
+    except model_fit.FitError as error:
+        raise PlotError(str(error)) from None
     for name in PARAM_NAMES:
         if name not in values:
             raise PlotError(f"{path}: no {name}")
@@ -118,9 +108,10 @@ def read_params(folder):
 def alpha(params, stage, v):
     stem = stage.upper()
     k, vt, a = (params[f"{stem}_{part}"] for part in ("K", "VT", "A"))
-    if not v > vt:
-        raise PlotError(f"supply {v} V is not above {stem}_VT = {vt} V")
-    return k * v / (v - vt) ** a
+    try:
+        return model_fit.alpha(v, k, vt, a)
+    except model_fit.FitError as error:
+        raise PlotError(f"{stem}: {error}") from None
 
 
 def access_ns(params, mode, v):
