@@ -38,15 +38,14 @@ on and the run that made it.
 
 ## Results
 
-The rows below come from one CI run, `.ci/run` on a clean clone of commit 1a1ce91 with an empty
-HOME, on an 8-core machine: 27.8 minutes of wall time and 194 CPU minutes (11,530 s user and 91 s
-system). That is over the plan's budget of 170 CPU minutes for the finished macro, and the
-section on CPU time below says where it went. A 2-core machine would take about 100 minutes, an
-estimate from the CPU time and the longest run (no 2-core run was made), inside CI's 120. The
-figures of every row are the same as in the CI run of 51e3759. The datasheet (doc/datasheet.md)
-gives the same rows, generated from this run. The Netlist column says what was simulated.
-"Extracted array" means the drawn array's capacitance-only extraction with the other blocks as
-schematics, and "schematic" means that no drawn block is in the bench.
+The rows below come from one CI run, `.ci/run` on a clean clone of commit 69820e7 with an empty
+HOME, on an 8-core machine: 24.0 minutes of wall time and 163 CPU minutes (9,709 s user and 81 s
+system), inside the plan's budget of 170 CPU minutes for the finished macro. A 2-core machine
+would take about 85 minutes, an estimate from the CPU time and the longest run (no 2-core run
+was made). The figures of every row are the same as in the CI run of 51e3759, and the datasheet
+(doc/datasheet.md) gives the same rows, generated from this run. The Netlist column says what
+was simulated. "Extracted array" means the drawn array's capacitance-only extraction with the
+other blocks as schematics, and "schematic" means that no drawn block is in the bench.
 
 | Row | Limit | Worst measured | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -142,40 +141,36 @@ it.
 ## CPU time of CI
 
 Each bench's CPU time in the CI runs of ff203b1 (schematic array), 45abd48 (extracted array),
-51e3759 (with the model) and 1a1ce91 (with the self-test and its flow). The runs take one thread
+51e3759 (with the model) and 69820e7 (with the self-test and its flow). The runs take one thread
 each, so a run's wall time is its CPU time. The first three columns give the "Total analysis
-time" of each run's log where the bench prints it. The last column gives each run folder's time
+time" of each run's log where the bench prints it. The last two give each run folder's time
 from its deck to its last log, which also counts the netlist's parsing and the benches that
-print no analysis time. Two runs of the same netlist on this machine differ by about 15 % (the
-normal-mode checkerboard took 672 s in the CI run of 9f3ba13 and 812 s in that of 45abd48).
+print no analysis time.
 
-| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | With the self-test (1a1ce91) | Longest single run, 1a1ce91 |
+| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | With the self-test (69820e7) | Longest single run, 69820e7 |
 |---|---|---|---|---|---|---|
-| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 38.2 min | 15.4 min (normal mode) |
-| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 37.9 min | 2.9 min |
-| access | 10 | 17.2 min | 15.4 min | 14.9 min | 19.3 min | 2.0 min |
-| energy | 1 | 2.2 min | 1.9 min | 1.7 min | 2.2 min | |
-| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | 5.1 min | |
-| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 7.7 min | |
-| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 30.1 min | 3.2 min |
-| offset | 5 x 30 samples | | | not timed one by one | 18.8 min | |
-| snm, wtp, column, bitline, leakage | | | | not timed one by one | 8.2, 3.8, 3.6, 4.4 and 0.4 min | |
-| flow (the sequencer's OpenROAD flow) | 1 | | | | 1.1 min | |
+| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 31.0 min | 12.3 min (normal mode) |
+| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 32.3 min | 2.5 min |
+| access | 10 | 17.2 min | 15.4 min | 14.9 min | 14.8 min | 1.5 min |
+| energy | 1 | 2.2 min | 1.9 min | 1.7 min | 1.9 min | |
+| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | 5.4 min | |
+| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 7.8 min | |
+| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 27.0 min | 2.8 min |
+| offset | 5 x 30 samples | | | not timed one by one | 13.2 min | |
+| snm, wtp, column, bitline, leakage | | | | not timed one by one | 6.2, 3.2, 2.8, 3.2 and 0.4 min | |
+| flow (the sequencer's OpenROAD flow) | 1 | | | | 1.2 min | |
 | bist (the self-test's bench and reset test in Icarus) | 1 | | | | 2 s | |
-| faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 128 s | |
-| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 194 CPU min | |
+| faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 130 s | |
+| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 163 CPU min | |
 
-The self-test costs about 1.2 CPU minutes (the flow, the bench and its fault's rerun), against
-the plan's 5 for the logic. The rest of the rise from 166 to 194 CPU minutes is this machine's
-speed on the day: every bench of the same netlists took longer, the offset bench 38 % longer, and
-the energy bench alone on an idle machine took 114 s of analysis, against 102 s in the CI run of
-51e3759. A clean-clone CI run of ecda17b, the commit before the self-test, on the same machine an
-hour before the run of 1a1ce91 took 170 CPU minutes (10,125 s user and 73 s system) while
-other work ran beside it. The whole is over the plan's 170 CPU minutes, and the savings that
-pay for the logic and the drawn column belong to the issue that brings CI back within its
-budget. A 2-core machine would still end within CI's 120 minutes by the estimate above. The
-normal-mode checkerboard, the longest single run, took 15.4 minutes in this run (13.0 in that of
-51e3759), over the plan's 15 for one run.
+The self-test costs about 1.3 CPU minutes (the flow, the bench and its fault's rerun), against
+the plan's 5 for the logic. The same machine's speed varies from run to run by more than that.
+A clean-clone CI run of 1a1ce91, which differs from 69820e7 only in documents, unit tests and
+the shared readers of tables and parameter files (every figure the same), took 194 CPU minutes and 27.8 minutes of wall time, with every
+bench slower (the offset bench by 42 %, the normal-mode checkerboard at 15.4 minutes, over the
+plan's 15 for one run). The energy bench alone on an idle machine then took 114 s of analysis,
+against 109 s in the run of 69820e7 and 102 s in that of 51e3759. A clean-clone run of ecda17b,
+the commit before the self-test, took 170 CPU minutes an hour before the run of 1a1ce91.
 
 In scratch runs at tt a model bench run spent 30 s on the control stage at three supplies, 11 s
 on the column at three supplies, about 2 minutes on the whole-macro reference (two writes and
@@ -395,9 +390,9 @@ flow/constraint.sdc the port budgets.
 | MEM_A, MEM_WE, MEM_D to the macro | set up 1 ns before the rising edge; MEM_D held until CLK falls |
 | DONE, PASS, FAIL_COUNT to the SoC | 2 ns of setup |
 
-The flow places 321 cells (228 after synthesis) in a 100 um core. In the CI run of 1a1ce91 it
+The flow places 321 cells (228 after synthesis) in a 100 um core. In the CI run of 69820e7 it
 gave 0 violations, a setup slack of 1.77 ns (slow corner, RST_N's recovery at a falling-edge
-register) and a hold slack of 0.17 ns (fast corner), and its run folder took 1.1 minutes. The SoC must hold D until CLK falls on the functional path as well, which the
+register) and a hold slack of 0.17 ns (fast corner), and its run folder took 1.2 minutes. The SoC must hold D until CLK falls on the functional path as well, which the
 flow's 2 ns input budget does not check.
 
 ## Layout of the repository

@@ -79,32 +79,32 @@ for it belongs to the shortened-wordline screen of later work.
 
 ## Results
 
-The rows of signoff/dattwin.toml come from the dattwin sign-off run of 1a1ce91, 2026-12-24, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of 1a1ce91, 2026-12-24, whose verdict was OPEN.
+The rows of signoff/dattwin.toml come from the dattwin sign-off run of 69820e7, 2026-12-24, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of 69820e7, 2026-12-24, whose verdict was OPEN.
 
 signoff prints a row as "met on the schematic" while any block in its bench is undrawn, which
 is every row here, and the Netlist column gives what the bench simulated.
 
 | Row | Limit | Worst | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, 1a1ce91 |
-| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, 1a1ce91 |
-| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.0852 ns | ss, 70 C | extracted | met on the schematic | dattwin, 1a1ce91 |
-| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic | dattwin, 1a1ce91 |
-| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic (stretch) | dattwin, 1a1ce91 |
-| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 1a1ce91 |
-| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 1a1ce91 |
-| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.5265 mV | ss (sigma of 30 samples) | schematic | met on the schematic | dattwin, 1a1ce91 |
-| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | schematic | met on the schematic (stretch) | dattwin, 1a1ce91 |
-| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2888 nA | ff, 70 C | extracted | met on the schematic | dattwin, 1a1ce91 |
-| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.8496 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, 1a1ce91 |
-| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 9.29 % | ss, sample 1 | model | met on the schematic | dattwin, 1a1ce91 |
-| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 1a1ce91 |
-| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 1a1ce91 |
-| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, 1a1ce91 |
-| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 1a1ce91 |
-| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 1a1ce91 |
-| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 1a1ce91 |
-| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.074 % | ff, 0 C | extracted | met on the schematic; pending: the precharge, senseamp and write driver that load the bitlines are not drawn, so the row counts as schematic; on the extracted array it is met, worst 45.1 % at ff 0 C (30 % needed) | array7t, 1a1ce91 |
+| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, 69820e7 |
+| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, 69820e7 |
+| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.0852 ns | ss, 70 C | extracted | met on the schematic | dattwin, 69820e7 |
+| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic | dattwin, 69820e7 |
+| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic (stretch) | dattwin, 69820e7 |
+| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 69820e7 |
+| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 69820e7 |
+| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.5265 mV | ss (sigma of 30 samples) | schematic | met on the schematic | dattwin, 69820e7 |
+| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | schematic | met on the schematic (stretch) | dattwin, 69820e7 |
+| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2888 nA | ff, 70 C | extracted | met on the schematic | dattwin, 69820e7 |
+| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.8496 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, 69820e7 |
+| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 9.29 % | ss, sample 1 | model | met on the schematic | dattwin, 69820e7 |
+| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 69820e7 |
+| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 69820e7 |
+| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, 69820e7 |
+| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 69820e7 |
+| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 69820e7 |
+| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 69820e7 |
+| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.074 % | ff, 0 C | extracted | met on the schematic; pending: the precharge, senseamp and write driver that load the bitlines are not drawn, so the row counts as schematic; on the extracted array it is met, worst 45.1 % at ff 0 C (30 % needed) | array7t, 69820e7 |
 
 ## Corners, mismatch and crossings
 
@@ -137,7 +137,7 @@ time per mode is the sum of two alpha-power stages, CLK to SAE and SAE to Q, fit
 1.2 and 1.32 V at every corner. Its bit-error rate follows 0.5 erfc((V - mu) / (s sqrt 2)),
 with mu and s fitted to the cell's margins under mismatch near their failure.
 
-The parameters are model/params as last committed in 51e3759 (2026-12-23). The rebuilt check of the dattwin sign-off run of 1a1ce91, 2026-12-24 held these files equal to make model's output.
+The parameters are model/params as last committed in 51e3759 (2026-12-23). The rebuilt check of the dattwin sign-off run of 69820e7, 2026-12-24 held these files equal to make model's output.
 
 Read access time of the model, CLK to the last Q, at each corner's own supply (tag: model):
 
@@ -182,7 +182,7 @@ Lowest supply at which the model's bit-error rate per cell and access is 1e-12 o
 
 The bit cell is 3.04 x 3.225 um, and the array with its three columns of substrate and well
 ties is 51.3 x 52.3 um.
-LVS measures the drawn array at 2,682.5 um2 (array7t sign-off run of 1a1ce91, 2026-12-24).
+LVS measures the drawn array at 2,682.5 um2 (array7t sign-off run of 69820e7, 2026-12-24).
 
 **One pair of rows, two cells, as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in dcb6f4e (2026-12-23))
 
