@@ -170,11 +170,11 @@ Lowest supply at which the model's bit-error rate per cell and access is 1e-12 o
 
 ![model_fit.png](img/model_fit.png)
 
-**Read butterfly of one pair, ties on and off, at the dependable SNM condition** (tag: schematic; run: make cell-plots on b8aa8b3, 2026-12-24)
+**Read butterfly of one pair, ties on and off, at the dependable SNM condition** (tag: schematic; run: make cell-plots on 3e7028a, 2026-12-24)
 
 ![cell_butterfly.png](img/cell_butterfly.png)
 
-**Storage nodes of one pair against the falling bitline, at the high-speed write condition** (tag: schematic; run: make cell-plots on b8aa8b3, 2026-12-24)
+**Storage nodes of one pair against the falling bitline, at the high-speed write condition** (tag: schematic; run: make cell-plots on 3e7028a, 2026-12-24)
 
 ![cell_write_trip.png](img/cell_write_trip.png)
 
