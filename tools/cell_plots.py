@@ -131,19 +131,10 @@ def _along_diagonals(points):
 
 
 def _interpolate(cs, xs, c):
-    low, high = 0, len(cs) - 1
-    if not cs[low] <= c <= cs[high]:
+    """x on a curve at x - y = c, or None off its ends."""
+    if not cs[0] <= c <= cs[-1]:
         return None
-    while high - low > 1:
-        middle = (low + high) // 2
-        if cs[middle] <= c:
-            low = middle
-        else:
-            high = middle
-    span = cs[high] - cs[low]
-    if span <= 0:
-        return xs[low]
-    return xs[low] + (c - cs[low]) * (xs[high] - xs[low]) / span
+    return measure.value_at(cs, xs, c)
 
 
 def diagonal_gaps(x_side, q_side, step=STEP):
