@@ -64,10 +64,10 @@ other blocks as schematics, and "schematic" means that no drawn block is in the 
 | model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 9.29 % | ss, sample 1 | model against extracted array | met |
 | model_alone (the project's own row): failed checks of the model's bench | 0 | 0 | Icarus, tt parameters | model | met |
 | bist_bench: failed checks of the self-test's bench around the model | 0 | 0 (26 cases) | Icarus, tt parameters | model | met |
-| bist_reset: unknown outputs after reset | 0 | 0 | Icarus | sequencer RTL | met |
-| flow_violations: routing DRC and antenna violations | 0 | 0 | routed sequencer | extracted wiring of the sequencer | met |
-| flow_setup_slack, worst of slow and fast, 5 % derate | 0 ns | 1.77 ns | slow, 1.08 V, 125 C | extracted wiring of the sequencer | met |
-| flow_hold_slack, worst of slow and fast, 5 % derate | 0 ns | 0.17 ns | fast, 1.32 V, -40 C | extracted wiring of the sequencer | met |
+| bist_reset: unknown outputs after reset | 0 | 0 | Icarus | model (the sequencer's RTL alone) | met |
+| flow_violations: routing DRC and antenna violations | 0 | 0 | routed sequencer | extracted (the sequencer's routed wiring) | met |
+| flow_setup_slack, worst of slow and fast, 5 % derate | 0 ns | 1.77 ns | slow, 1.08 V, 125 C | extracted (the sequencer's routed wiring) | met |
+| flow_hold_slack, worst of slow and fast, 5 % derate | 0 ns | 0.17 ns | fast, 1.32 V, -40 C | extracted (the sequencer's routed wiring) | met |
 
 signoff prints every row as "met on the schematic" while any block in its bench is undrawn,
 which is every row here, and signoff/dattwin.toml now ends with SIGNOFF PASS. The array's own row
