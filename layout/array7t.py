@@ -25,6 +25,9 @@ LAYERS = {
     "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.text": (30, 25),
 }
 
 # Cell pitch, um. Row 2k runs from its pair's VSS rail (y = 0) to the shared edge
