@@ -28,6 +28,8 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
 }
 
 # Cell pitch, um. Row 2k runs from its pair's VSS rail (y = 0) to the shared edge
@@ -37,6 +39,17 @@ HALF = 1.52
 WIDTH = 2 * HALF
 HEIGHT = 3.225
 TAP = 0.6
+
+# supply straps of a tie column, x from its left edge: Metal2 in the end columns, Metal4
+# in the middle one, whose Metal2 and Metal3 carry the wordline strap contacts
+VSS_STRAP = TAP / 2 - 0.205
+VDD_STRAP = TAP / 2 + 0.205
+VSS_STRAP_HIGH = 0.08
+VDD_STRAP_HIGH = TAP - 0.08
+
+# wordline ports and strap ends, beyond the end tie columns
+PORT_OFFSET = 0.50
+STRAP_HALF = 0.10
 
 LEFT = HALF / 2              # left half: pass gate to BL
 RIGHT = LEFT + HALF          # right half: pass gate to BLB
@@ -170,23 +183,51 @@ def draw_bitcell(layout):
     return d.cell
 
 
-def substrate_tie(d, x, y):
+def substrate_tie(d, x, y, strap_x=None):
     """Tie on a VSS rail in a tie column starting at x, with the rail and its strap via."""
     middle = x + TAP / 2
     d.box("Activ", middle - 0.15, y - 0.25, middle + 0.15, y + 0.25)
     d.box("pSD", middle - 0.30, y - 0.35, middle + 0.30, y + 0.35)
     d.contact(middle, y)
     d.box("Metal1", x - 0.10, y - 0.13, x + TAP + 0.10, y + 0.13)
-    d.via1(middle - 0.205, y)
+    d.via1(x + (VSS_STRAP if strap_x is None else strap_x), y)
 
 
-def draw_tap(layout):
-    """Substrate and well ties for one pair, between two column groups."""
-    d = Drawing(layout, "tap7t")
+def via2(d, x, y):
+    d.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def strap_contact(d, x, y):
+    """Poly to the Metal3 strap: contact, Via1 and Via2 stacked on pads of their minimum areas."""
+    d.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    d.contact(x, y)
+    d.box("Metal1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    d.via1(x, y)
+    d.box("Metal2", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+    via2(d, x, y)
+
+
+def supply_stack(d, x, y):
+    """Rail to a Metal4 strap: Via1 to Via3 stacked on pads of their minimum areas."""
+    d.via1(x, y)
+    d.box("Metal2", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+    via2(d, x, y)
+    d.box("Metal3", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
+    d.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def draw_tap(layout, name="tap7t", strapped=False):
+    """Substrate and well ties for one pair, between two column groups.
+
+    The strapped tie column also joins each wordline's poly to its Metal3 strap, and its
+    supply straps go up to Metal4 to leave room for that contact.
+    """
+    d = Drawing(layout, name)
     middle = TAP / 2
     pair = 2 * HEIGHT
+    rails = ((VSS_STRAP_HIGH, 0), (VDD_STRAP_HIGH, VDD_Y), (VDD_STRAP_HIGH, pair - VDD_Y))
 
-    substrate_tie(d, 0, 0)
+    substrate_tie(d, 0, 0, None if not strapped else VSS_STRAP_HIGH)
 
     # well ties on both rows' VDD rails
     for y in (VDD_Y, pair - VDD_Y):
@@ -201,11 +242,24 @@ def draw_tap(layout):
         d.box("GatPoly", 0, low, TAP, high)
 
     # straps joining the rails of every row
-    d.box("Metal2", middle - 0.305, -0.15, middle - 0.105, pair)
-    d.box("Metal2", middle + 0.105, 0, middle + 0.305, pair)
-    d.via1(middle + 0.205, VDD_Y)
-    d.via1(middle + 0.205, pair - VDD_Y)
+    if strapped:
+        for y in wordline_rows():
+            strap_contact(d, middle, y)
+        for x, y in rails:
+            supply_stack(d, x, y)
+        d.box("Metal4", VSS_STRAP_HIGH - 0.10, -0.20, VSS_STRAP_HIGH + 0.10, pair)
+        d.box("Metal4", VDD_STRAP_HIGH - 0.10, 0, VDD_STRAP_HIGH + 0.10, pair)
+    else:
+        d.box("Metal2", VSS_STRAP - 0.10, -0.15, VSS_STRAP + 0.10, pair)
+        d.box("Metal2", VDD_STRAP - 0.10, 0, VDD_STRAP + 0.10, pair)
+        d.via1(VDD_STRAP, VDD_Y)
+        d.via1(VDD_STRAP, pair - VDD_Y)
     return d.cell
+
+
+def wordline_rows():
+    """y of WLA and WLB in a pair, um from the pair's VSS rail."""
+    return (sum(WL) / 2, 2 * HEIGHT - sum(WL) / 2)
 
 
 def column_origins():
@@ -217,11 +271,22 @@ def column_origins():
     return origins
 
 
+def strap_ends():
+    """x of the wordline strap contacts left and right of the array."""
+    return -PORT_OFFSET, tap_origins()[2] + TAP + PORT_OFFSET
+
+
+def strap_contacts():
+    """x of every contact between a wordline's poly and its strap, left to right."""
+    left, right = strap_ends()
+    return [left, tap_origins()[1] + TAP / 2, right]
+
+
 def tap_origins():
     return [0.0, TAP + (COLUMNS // 2) * WIDTH, 2 * TAP + COLUMNS * WIDTH]
 
 
-def draw_array(layout, bitcell, tap):
+def draw_array(layout, bitcell, tap, strapped_tap):
     d = Drawing(layout, "array7t")
     top = d.cell
     dbu = layout.dbu
@@ -235,31 +300,44 @@ def draw_array(layout, bitcell, tap):
             trans = db.Trans(round(x / dbu), round(y / dbu))
         top.insert(db.CellInstArray(cell.cell_index(), trans))
 
+    taps = tap_origins()
     for k in range(PAIRS):
         base = k * pair
         for x in origins:
             place(bitcell, x, base)
             place(bitcell, x + WIDTH, base + pair, rotated=True)
-        for x in tap_origins():
-            place(tap, x, base)
+        for x in taps:
+            place(strapped_tap if x == taps[1] else tap, x, base)
 
     # substrate ties on the last VSS rail
-    for x in tap_origins():
-        substrate_tie(d, x, ROWS * HEIGHT)
-        middle = x + TAP / 2
-        d.box("Metal2", middle - 0.305, ROWS * HEIGHT - 0.30, middle - 0.105, ROWS * HEIGHT + 0.15)
+    top_rail = ROWS * HEIGHT
+    for x in taps:
+        if x == taps[1]:
+            substrate_tie(d, x, top_rail, VSS_STRAP_HIGH)
+            supply_stack(d, x + VSS_STRAP_HIGH, top_rail)
+            d.box("Metal4", x + VSS_STRAP_HIGH - 0.10, top_rail - 0.30, x + VSS_STRAP_HIGH + 0.10, top_rail + 0.20)
+        else:
+            substrate_tie(d, x, top_rail)
+            d.box("Metal2", x + VSS_STRAP - 0.10, top_rail - 0.30, x + VSS_STRAP + 0.10, top_rail + 0.15)
 
-    # wordline and tie-gate ports, contacted left of the array
-    pad_x = -0.40
+    # wordline and tie-gate ports, contacted left of the array; each wordline's poly
+    # is also joined to its Metal3 strap there, in the middle tie column and right of
+    # the array
+    left, right = strap_ends()
     for k in range(PAIRS):
         base = k * pair
-        lines = (("WLA", base + sum(WL) / 2), ("CTRLB", base + HEIGHT),
-                 ("WLB", base + pair - sum(WL) / 2))
-        for name, y in lines:
-            d.box("GatPoly", pad_x, y - 0.065, 0, y + 0.065)
-            d.poly_contact(pad_x, y, metal=False)
-            d.box("Metal1", pad_x - 0.20, y - 0.125, pad_x + 0.20, y + 0.125)
-            d.label("Metal1.text", f"{name}{k}", pad_x, y)
+        wla, wlb = (base + y for y in wordline_rows())
+        for name, y in (("WLA", wla), ("CTRLB", base + HEIGHT), ("WLB", wlb)):
+            d.box("GatPoly", left, y - 0.065, 0, y + 0.065)
+            if name == "CTRLB":
+                d.poly_contact(left, y, metal=False)
+                d.box("Metal1", left - 0.20, y - 0.125, left + 0.20, y + 0.125)
+            else:
+                strap_contact(d, left, y)
+                strap_contact(d, right, y)
+                d.box("GatPoly", right - 0.15, y - 0.065, taps[2] + TAP, y + 0.065)
+                d.box("Metal3", left - 0.20, y - STRAP_HALF, right + 0.20, y + STRAP_HALF)
+            d.label("Metal1.text", f"{name}{k}", left, y)
 
     # bitline ports at the foot of each column
     for column, x in enumerate(origins):
@@ -277,7 +355,8 @@ def build():
     layout.dbu = 0.001
     bitcell = draw_bitcell(layout)
     tap = draw_tap(layout)
-    draw_array(layout, bitcell, tap)
+    strapped_tap = draw_tap(layout, "tap7t_strap", strapped=True)
+    draw_array(layout, bitcell, tap, strapped_tap)
     return layout
 
 

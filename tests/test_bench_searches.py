@@ -1,9 +1,10 @@
-"""Known-answer tests of the searches inside the offset, snm and wtp benches.
+"""Known-answer tests of the searches inside the offset, snm, wtp and column benches.
 
 Each case copies the project, changes the copy's bench by a known amount (a shifted
 bitline, a biased noise source, a sweep too short to flip), and runs it at tt without
 mismatch through signoff sim. A shift must move the figure by the same amount with the
-right sign, and a search that cannot find its flip must give no figure.
+right sign, and a search that cannot find its flip must give no figure. The column
+benches run on the schematic, because the copy has no drawn cells.
 """
 
 import concurrent.futures
@@ -15,6 +16,9 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+COLUMN_BENCHES = ("sa_offset_mean", "column_write")
 
 
 def run_bench(bench, edits):
@@ -31,9 +35,11 @@ def run_bench(bench, edits):
             text = text.replace(old, new)
         with open(deck, "w") as handle:
             handle.write(text)
-        result = subprocess.run(["signoff", "sim", "signoff/dattwin.toml", bench,
-                                 "--corner", "tt", "--samples", "0"],
-                                cwd=folder, capture_output=True, text=True, timeout=900)
+        if bench in COLUMN_BENCHES:
+            command = ["signoff", "sim", "signoff/column.toml", bench, "--corner", "tt", "--schematic"]
+        else:
+            command = ["signoff", "sim", "signoff/dattwin.toml", bench, "--corner", "tt", "--samples", "0"]
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=900)
     number = r"-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?"
     figures = {name: float(value) for name, value in
                re.findall(rf"([a-z0-9_]+)=({number})(?=,|\s|$)", result.stdout)}
@@ -59,6 +65,14 @@ CASES = {
     "wtp_shift": ("wtp", [("Xr0 bl blb", "Xr0 blc blb", 1), ("Xr1 blb bl ", "Xr1 blb blc ", 1),
                           ("VBLB blb 0", "Vshift bl blc 0.03\nVBLB blb 0", 1)]),
     "wtp_short": ("wtp", [("{settle+ramp} 0)", "{settle+ramp} 0.9)", 1)]),
+    "mean_base": ("sa_offset_mean", []),
+    "mean_q0_blb": ("sa_offset_mean", [("Rs_blb0 blb_src blb0", "Vshift blb_src blb_shift 0.01\nRs_blb0 blb_shift blb0", 1)]),
+    "mean_q1_bl": ("sa_offset_mean", [("Rs_bl1 bl_src bl1", "Vshift bl_src bl_shift 0.01\nRs_bl1 bl_shift bl1", 1)]),
+    "mean_wide": ("sa_offset_mean", [("Rs_blb0 blb_src blb0", "Vshift blb_src blb_shift 0.06\nRs_blb0 blb_shift blb0", 1)]),
+    "write_base": ("column_write", []),
+    "write_late": ("column_write", [("1.2n 0 1.3n {vdd} 2.9n {vdd} 3.0n 0)", "1.3n 0 1.4n {vdd} 3.0n {vdd} 3.1n 0)", 2)]),
+    "write_one": ("column_write", [("Xb_dl dl low_src", "Xb_dl dl high_src", 1)]),
+    "write_offset": ("column_write", [("Xpre bl15 blb15", "Vofs bl15 bl15_pre 0.02\nXpre bl15_pre blb15", 1)]),
 }
 
 
@@ -105,6 +119,34 @@ class BenchSearches(unittest.TestCase):
     def test_wtp_without_a_flip_gives_no_figure(self):
         figures, log = self.results["wtp_short"]
         self.assertNotIn("wtp_mv", figures, log)
+
+
+    def test_offset_mean_follows_each_state_alone(self):
+        base = {name: self.figure("mean_base", name) for name in ("offset_q0_mv", "offset_q1_mv", "offset_mean_mv")}
+        self.assertAlmostEqual(base["offset_mean_mv"], (base["offset_q0_mv"] + base["offset_q1_mv"]) / 2, delta=0.01)
+        self.assertAlmostEqual(self.figure("mean_q0_blb", "offset_q0_mv") - base["offset_q0_mv"], -10.0, delta=0.5)
+        self.assertAlmostEqual(self.figure("mean_q0_blb", "offset_q1_mv"), base["offset_q1_mv"], delta=0.3)
+        self.assertAlmostEqual(self.figure("mean_q0_blb", "offset_mean_mv") - base["offset_mean_mv"], -5.0, delta=0.3)
+        self.assertAlmostEqual(self.figure("mean_q1_bl", "offset_q1_mv") - base["offset_q1_mv"], 10.0, delta=0.5)
+        self.assertAlmostEqual(self.figure("mean_q1_bl", "offset_mean_mv") - base["offset_mean_mv"], 5.0, delta=0.3)
+
+    def test_offset_mean_without_a_bracket_gives_no_figure(self):
+        figures, log = self.results["mean_wide"]
+        self.assertNotIn("offset_mean_mv", figures, log)
+
+    def test_write_pull_counts_from_wen(self):
+        base = self.figure("write_base", "write_pull_ps")
+        self.assertGreater(base, 20.0)
+        self.assertAlmostEqual(self.figure("write_late", "write_pull_ps"), base, delta=3.0)
+
+    def test_write_that_leaves_the_cell_gives_no_figure(self):
+        figures, log = self.results["write_one"]
+        self.assertNotIn("write_pull_ps", figures, log)
+
+    def test_eq_residual_sees_a_bitline_offset(self):
+        base = self.figure("write_base", "eq_residual_mv")
+        self.assertLess(base, 5.0)
+        self.assertAlmostEqual(self.figure("write_offset", "eq_residual_mv"), 20.0 + base, delta=1.5)
 
 
 if __name__ == "__main__":
