@@ -54,8 +54,113 @@ def column_origins():
     return array7t.column_origins()
 
 
+# precharge geometry, left half; the right half is its mirror about WIDTH / 2
+PRECHARGE_VDD_Y = 3.31           # pull-up sources on the VDD rail
+PRECHARGE_ACTIV_X = 0.66         # NWell 0.35 in from the cell edge, plus its 0.31 enclosure
+PRECHARGE_CONTACT_X = 0.86
+PRECHARGE_STRAP_X = 0.35         # lower BL drain to the upper one, outside the column
+
+
+def precharge_mirror(x):
+    return WIDTH - x
+
+
+def precharge_box(d, layer, x1, y1, x2, y2):
+    """A box and its mirror image about the column's middle."""
+    d.box(layer, x1, y1, x2, y2)
+    d.box(layer, precharge_mirror(x1), y1, precharge_mirror(x2), y2)
+
+
 def draw_precharge(layout):
     d = Drawing(layout, "precharge")
+    vdd_y = PRECHARGE_VDD_Y
+    left = PRECHARGE_ACTIV_X
+    cx = PRECHARGE_CONTACT_X
+    middle = WIDTH / 2
+
+    # rows of the device column, from the VDD source down
+    pchb_gate = (vdd_y - 0.32, vdd_y - 0.19)
+    bl_y = vdd_y - 0.54
+    bridge = (vdd_y - 0.69, vdd_y - 0.39)
+    iso_gates = ((vdd_y - 0.89, vdd_y - 0.76), (vdd_y - 1.40, vdd_y - 1.27))
+    sl_y = vdd_y - 1.08
+    low_bl_y = vdd_y - 1.59
+    isob_y = low_bl_y - 0.37
+    pchb_y = isob_y - 0.46
+    vss_y = pchb_y - 0.39
+    height = vdd_y + 1.11
+
+    # device column: pull-up (W 0.5) over two isolation fingers (W 0.4 each)
+    precharge_box(d, "Activ", left, bridge[0], left + 0.50, vdd_y + 0.15)
+    precharge_box(d, "Activ", left, low_bl_y - 0.15, left + 0.40, bridge[0])
+    for y in (vdd_y, bl_y, sl_y, low_bl_y):
+        d.contact(cx, y)
+        d.contact(precharge_mirror(cx), y)
+
+    # equaliser between the two BL drains, gated by a PCHB branch down the middle;
+    # the BL row is stretched so that the bridge keeps 0.07 from both gates' poly
+    d.box("Activ", left + 0.50, bridge[0], precharge_mirror(left + 0.50), bridge[1])
+    d.box("GatPoly", left - 0.18, pchb_gate[0], precharge_mirror(left - 0.18), pchb_gate[1])
+    d.box("GatPoly", middle - 0.065, pchb_y, middle + 0.065, pchb_gate[1])
+    d.poly_contact(middle, pchb_y, metal=False)
+
+    # isolation fingers joined outside the column and taken down to ISOB
+    isob_x = 1.115
+    bar = (left + 0.47, left + 0.60)
+    for low, high in iso_gates:
+        precharge_box(d, "GatPoly", left - 0.18, low, bar[1], high)
+    precharge_box(d, "GatPoly", bar[0], isob_y, bar[1], iso_gates[0][1])
+    for x in (isob_x, precharge_mirror(isob_x)):
+        d.poly_contact(x, isob_y, metal=False)
+
+    # BL: upper drain to the bitline, lower drain through the outer strap
+    strap = PRECHARGE_STRAP_X
+    precharge_box(d, "Metal1", strap - 0.08, bl_y - 0.105, cx + 0.13, bl_y + 0.105)
+    precharge_box(d, "Metal1", strap - 0.08, low_bl_y - 0.08, cx + 0.13, low_bl_y + 0.08)
+    precharge_box(d, "Metal1", strap - 0.08, low_bl_y, strap + 0.08, bl_y)
+
+    # SL: middle drain down to the sense amplifier
+    precharge_box(d, "Metal1", LEFT - 0.105, sl_y - 0.145, cx + 0.13, sl_y + 0.145)
+
+    for x in (LEFT, RIGHT):
+        d.via1(x, bl_y)
+        d.via1(x, sl_y)
+        d.box("Metal2", x - 0.10, bl_y - 0.145, x + 0.10, height)
+        d.box("Metal2", x - 0.10, 0, x + 0.10, sl_y + 0.145)
+
+    # horizontal lines
+    d.box("Metal1", 0, vdd_y - 0.13, WIDTH, vdd_y + 0.13)
+    d.box("Metal1", 0, isob_y - 0.08, WIDTH, isob_y + 0.08)
+    d.box("Metal1", 0, pchb_y - 0.08, WIDTH, pchb_y + 0.08)
+    d.box("Metal1", 0, vss_y - 0.13, WIDTH, vss_y + 0.13)
+
+    # well tie above the rail, because pSD must keep 0.30 around the PCHB gates'
+    # ends and 0.03 off the tie
+    tie = (vdd_y + 0.10, vdd_y + 0.52)
+    d.box("Activ", middle - 0.15, tie[0], middle + 0.15, tie[1])
+    d.contact(middle, vdd_y + 0.31)
+    d.box("Metal1", middle - 0.08, vdd_y, middle + 0.08, vdd_y + 0.44)
+
+    # substrate tie on VSS, below the well
+    d.box("Activ", middle - 0.35, vss_y - 0.15, middle + 0.35, vss_y + 0.15)
+    d.contact(middle - 0.17, vss_y)
+    d.contact(middle + 0.17, vss_y)
+    d.box("pSD", middle - 0.40, vss_y - 0.18, middle + 0.40, vss_y + 0.18)
+
+    # implant, cut back around the well tie, and well
+    psd_low = low_bl_y - 0.15 - 0.18
+    psd_high = vdd_y + 0.33
+    notch = (middle - 0.18, middle + 0.18)
+    d.box("pSD", left - 0.30, psd_low, precharge_mirror(left - 0.30), vdd_y + 0.07)
+    precharge_box(d, "pSD", left - 0.30, vdd_y + 0.07, notch[0], psd_high)
+    d.box("NWell", 0.35, low_bl_y - 0.15 - 0.31, WIDTH - 0.35, tie[1] + 0.24)
+
+    # ports
+    for name, x, y in (("BL", LEFT, height - 0.2), ("BLB", RIGHT, height - 0.2),
+                       ("SL", LEFT, 0.2), ("SLB", RIGHT, 0.2)):
+        d.label("Metal2.text", name, x, y)
+    for name, y in (("VDD", vdd_y), ("ISOB", isob_y), ("PCHB", pchb_y), ("VSS", vss_y)):
+        d.label("Metal1.text", name, 0.2, y)
     return d.cell
 
 
