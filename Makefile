@@ -4,6 +4,7 @@ CONFIG := signoff/dattwin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/layout/array7t.gds
 EXTRACTED := build/extracted/array7t_reduced.spice
+COLUMN_CELLS := precharge senseamp wdriver
 MODEL_CORNERS := tt,ss,ff,sf,fs
 CORNER ?= tt
 MODE ?= normal
@@ -15,7 +16,7 @@ MODE_NUMBER = $(or $(MODE_$(MODE)),$(error MODE must be normal, hs or dep))
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: gds extract model-update model-plots cell-plots layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist flow datasheet clean
+.PHONY: elmore gds extract model-update model-plots cell-plots layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist flow datasheet clean
 
 # whole macro, checkerboard and inverse, one corner and mode
 sim: extract
@@ -63,22 +64,42 @@ unit:
 signoff: extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the drawn array, built from its script; never committed
+# the drawn array and column cells, built from their scripts; never committed
 gds:
 	$(PYTHON) layout/array7t.py
+	$(PYTHON) layout/column.py
 
-# Magic's extraction of the array, through signoff, with its smallest couplings moved to ground
-$(EXTRACTED): layout/array7t.py tools/reduce_couplings.py spice/array7t.sp spice/bitcell7t.sp
+# Magic's extraction of the array and the column cells, through signoff, with their smallest
+# couplings moved to ground
+$(EXTRACTED): layout/array7t.py layout/column.py tools/reduce_couplings.py spice/array7t.sp \
+  spice/bitcell7t.sp $(COLUMN_CELLS:%=spice/%.sp)
 	$(MAKE) extract
 
 extract: gds
 	signoff extract signoff/array7t.toml array7t
 	$(PYTHON) tools/reduce_couplings.py build/extracted/array7t.spice build/extracted/array7t_reduced.spice \
 	  --cell array7t --ground VSS --below 50e-18
+	signoff extract signoff/column.toml $(COLUMN_CELLS)
+	for cell in $(COLUMN_CELLS); do \
+	  $(PYTHON) tools/reduce_couplings.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice \
+	    --cell $$cell --ground VSS --below 50e-18 || exit 1; \
+	done
 
-# draw the array, then DRC, LVS, extraction and its row
-layout: gds
-	signoff run signoff/array7t.toml
+# draw the array and the column, then DRC, LVS, extraction and the rows of both
+layout: extract
+	@status=0; for config in signoff/array7t.toml signoff/column.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
+
+# the wordline's Elmore delay before and after its strap, from one cell's wordline load at tt
+elmore: extract
+	signoff sim signoff/array7t.toml wordline_load --corner tt --out build/elmore > build/elmore.txt
+	@load=$$(sed -n 's/.*cell_load_ff=\([0-9.eE+-]*\).*/\1/p' build/elmore.txt); \
+	[ -n "$$load" ] || { echo "elmore: no cell load in build/elmore.txt" >&2; exit 1; }; \
+	echo "cell load $$load fF"; \
+	echo "unstrapped poly, wire of the unstrapped extraction (6.0 fF):"; \
+	$(PYTHON) tools/wordline_elmore.py --cell-load-ff $$load --wire-ff 6.0 --unstrapped && \
+	echo "strapped, wire of this extraction:" && \
+	$(PYTHON) tools/wordline_elmore.py --cell-load-ff $$load --extracted build/extracted/array7t.spice
 
 # pictures of the drawn array for the README and the datasheet (generated, committed)
 layout-png: gds

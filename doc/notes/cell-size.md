@@ -14,4 +14,20 @@ The VSS contacts are shared with the neighbouring pair and the bitline contacts 
 - The X column's upper contact must clear the left pull-up's gate end cap (Gat.c 0.18 um plus Gat.b 0.18 um to its contact pad), which puts it 0.585 um left of the device column and the half-cell pitch at 1.52 um.
 - Logic rules apply everywhere: 0.07 um of Activ around each contact (the kit's SRAM value of 0.006 um is not used), 0.07 um from a dog-bone Activ step to the gate, and 0.31 um each way between the well and the nMOS Activ.
 
-The wire loads come out below the schematic's estimates of 0.2 fF/um on the planned pitch: 7.9 to 9.3 fF on a bitline (10.2 estimated), 6.0 fF on a wordline (8.3) and 5.7 fF on CTRLB (8.3), from `signoff extract signoff/array7t.toml array7t`, summed over every capacitor on the net. The wordline and CTRLB are silicided poly across 16 cells (51 um) with no metal strap. The capacitance-only extraction leaves out their resistance, so the extracted runs do not see the wordline RC; a strap on Metal3 is the fix if a later, longer array needs it.
+The wire loads come out below the schematic's estimates of 0.2 fF/um on the planned pitch: 7.9 to 9.3 fF on a bitline (10.2 estimated), 6.0 fF on a wordline (8.3) and 5.7 fF on CTRLB (8.3), from `signoff extract signoff/array7t.toml array7t`, summed over every capacitor on the net. The wordline and CTRLB are silicided poly across 16 cells (51 um).
+
+## Wordline strap
+
+The capacitance-only extraction leaves out wire resistance, and the unstrapped poly wordline is about 2.7 kohm end to end (7 ohm per square, 0.13 um wide). Spread along the extracted wordline, that resistance cut the far column's high-speed speedup from 45.1 to 30.3 % at ff and 0 C, which no extracted run could show. So every WLA and WLB now has a Metal3 strap (0.2 um wide) along its row, tied to its poly at three places: at the port pad left of the array, in the middle tie column, and on a pad 0.5 um right of the array. Each tie is a contact, Via1 and Via2 stacked on pads of their minimum areas. No pass gate is then more than four cells of poly from a tie.
+
+The Elmore delay from the driver's pad to the worst pass gate comes from tools/wordline_elmore.py (`make elmore`). It builds the network from the drawn positions in layout/array7t.py (a node at every pass gate and at each tie), with the kit's typical resistances (poly 7 ohm per square, Metal3 0.088, a contact 15 ohm, Via1 and Via2 9 ohm a cut), the extracted wire capacitance spread along the poly, and 0.518 fF per cell from the wordline_load bench (both pass gates, a 0 stored, both bitlines high, tt).
+
+| Wordline | Wire capacitance | Worst pass gate | Elmore delay |
+|---|---|---|---|
+| Poly alone, driven from the left | 6.0 fF | column 15, 49.1 um | 19.7 ps |
+| Strapped | 10.9 fF | column 12, 38.4 um | 2.4 ps |
+
+The strap adds about 5 fF to each wordline (Metal3 to the substrate and to the bitlines it crosses), so the driver now carries about 19 fF instead of 14 fF. That slows its own edge a little, and the extraction does show it. The far column's speedup on the strapped extraction is 44.8 % at ff and 0 C (`signoff sim signoff/array7t.toml array_bitline --corner ff --at temp=0`, before the column was drawn), against 45.1 % before the strap.
+
+CTRLB stays on poly. It changes only in the idle cycles around a mode change, where its 60 ps does not matter.
+
