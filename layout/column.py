@@ -64,8 +64,146 @@ def draw_senseamp(layout):
     return d.cell
 
 
+def wdriver_contact_column(d, x, bottom, top):
+    """Contacts up an Activ column, centred between bottom and top."""
+    count = int((top - bottom - 0.14 + 0.18) // 0.34)
+    pitch = 0.34
+    first = (bottom + top) / 2 - (count - 1) * pitch / 2
+    for i in range(count):
+        d.contact(x, first + i * pitch)
+
+
+def wdriver_contact_row(d, y, left, right):
+    """Contacts along an Activ row, spread evenly over it."""
+    count = int((right - left - 0.14 + 0.18) // 0.34)
+    span = right - left - 0.30
+    for i in range(count):
+        d.contact(left + 0.15 + i * span / (count - 1), y)
+
+
 def draw_wdriver(layout):
     d = Drawing(layout, "wdriver")
+    middle = DL_X
+
+    # y of the rows, um, from the bottom: inverter, bitline pull-downs (pull),
+    # enable device (enable), rails at the top. WEN stays 0.31 um below the top
+    # edge because the array's bottom VSS rail hangs 0.13 um into this cell.
+    pull = 2.41
+    enable = pull + 1.00
+    height = enable + 1.51
+    nmos_y = pull - 0.64
+    dl_tap = pull - 1.15
+    pmos_y = pull - 1.60
+    vdd = (pull - 2.17, pull - 1.91)
+    vss = (enable + 0.56, enable + 0.82)
+    wen = (enable + 1.00, enable + 1.20)
+    dlb_y = pull - 0.23
+
+    # bitlines and their jogs over the drains
+    drain = {LEFT: 1.01, RIGHT: WIDTH - 1.01}
+    for x in (LEFT, RIGHT):
+        d.box("Metal2", x - 0.10, 0, x + 0.10, height)
+        inner = drain[x] + (0.10 if x < middle else -0.10)
+        d.box("Metal2", x - 0.10 if x < middle else x + 0.10, pull + 0.055, inner, pull + 0.755)
+
+    # bitline pull-downs: foot | dlb | BL | dlb | foot | DL | BLB | DL | foot,
+    # two 0.75 um fingers a side so that each bitline drain is shared
+    d.box("Activ", 0.35, pull, WIDTH - 0.35, pull + 0.75)
+    gates = (0.69, 1.20, WIDTH - 1.33, WIDTH - 0.82)
+    for x in gates:
+        d.box("GatPoly", x, pull - 0.20, x + 0.13, pull + 0.93)
+    for x in (0.50, middle, WIDTH - 0.50):
+        wdriver_contact_column(d, x, pull, pull + 0.75)
+        d.box("Metal1", x - 0.08, pull + 0.075, x + 0.08, enable + 0.10)
+    for x in drain.values():
+        wdriver_contact_column(d, x, pull, pull + 0.75)
+        d.box("Metal1", x - 0.105, pull + 0.055, x + 0.105, pull + 0.755)
+        d.via1(x, pull + 0.20)
+        d.via1(x, pull + 0.61)
+
+    # gate straps under the pull-downs: dlb left, DL right
+    d.box("GatPoly", gates[0], pull - 0.20, gates[1] + 0.13, pull - 0.07)
+    d.box("GatPoly", gates[2], pull - 0.20, gates[3] + 0.13, pull - 0.07)
+    d.box("GatPoly", 0.44, pull - 0.38, 0.74, pull - 0.07)
+    d.contact(0.59, dlb_y)
+
+    # enable device, one 1.5 um finger: VSS above, foot below
+    d.box("Activ", middle - 0.75, enable, middle + 0.75, enable + 0.81)
+    d.box("GatPoly", 0.45, enable + 0.34, WIDTH - 0.45, enable + 0.47)
+    wdriver_contact_row(d, enable + 0.15, middle - 0.75, middle + 0.75)
+    wdriver_contact_row(d, enable + 0.66, middle - 0.75, middle + 0.75)
+    d.box("Metal1", 0.42, enable + 0.03, WIDTH - 0.42, enable + 0.27)
+
+    # WEN risers, contacted on the WEN line
+    for x in (0.515, WIDTH - 0.515):
+        d.box("GatPoly", x - 0.065, enable + 0.34, x + 0.065, enable + 1.10)
+        d.poly_contact(x, enable + 1.10, metal=False)
+
+    # rails and WEN
+    d.box("Metal1", 0, vss[0], WIDTH, vss[1])
+    d.box("Metal1", 0, wen[0], WIDTH, wen[1])
+    d.box("Metal1", 0, vdd[0], WIDTH, vdd[1])
+
+    # inverter gate (DL), down from the right strap through both devices
+    gate = gates[2]
+    d.box("GatPoly", gate, pull - 1.15, gate + 0.13, pull - 0.07)
+    d.box("GatPoly", gate - 0.18, dl_tap - 0.15, gate + 0.13, dl_tap + 0.15)
+    d.box("GatPoly", gate - 0.07, pmos_y - 0.33, gate + 0.13, pull - 1.00)
+
+    # inverter nMOS, 0.15 um channel between contact heads
+    source = gate - 0.22
+    output = gate + 0.35
+    d.box("Activ", source - 0.15, nmos_y - 0.15, source + 0.15, nmos_y + 0.15)
+    d.box("Activ", source + 0.15, nmos_y - 0.075, output - 0.15, nmos_y + 0.075)
+    d.box("Activ", output - 0.15, nmos_y - 0.15, output + 0.15, nmos_y + 0.15)
+    d.contact(source, nmos_y)
+    d.contact(output, nmos_y)
+
+    # inverter pMOS, source left
+    p_source = gate - 0.07 - 0.19
+    d.box("Activ", p_source - 0.15, pmos_y - 0.15, output + 0.15, pmos_y + 0.15)
+    d.contact(p_source, pmos_y)
+    d.contact(output, pmos_y)
+    d.box("pSD", p_source - 0.33, pmos_y - 0.45, output + 0.33, pmos_y + 0.45)
+
+    # dlb: inverter drains up to the left gate strap
+    d.box("Metal1", output - 0.08, pmos_y - 0.13, output + 0.08, dlb_y + 0.08)
+    d.box("Metal1", 0.46, dlb_y - 0.08, output + 0.08, dlb_y + 0.08)
+
+    # VSS down the middle on Metal2 to the inverter source and the substrate tie
+    d.via1(middle, (vss[0] + vss[1]) / 2)
+    d.box("Metal2", middle - 0.10, nmos_y - 0.145, middle + 0.10, vss[1] + 0.02)
+    d.via1(middle, nmos_y)
+    d.box("Metal1", source - 0.105, nmos_y - 0.145, middle + 0.105, nmos_y + 0.145)
+    tie = 0.935
+    d.box("Activ", tie - 0.195, nmos_y - 0.16, tie + 0.195, nmos_y + 0.16)
+    d.box("pSD", 0.48, nmos_y - 0.19, source - 0.33, nmos_y + 0.19)
+    d.contact(tie, nmos_y)
+    d.box("Metal1", tie - 0.13, nmos_y - 0.08, middle, nmos_y + 0.08)
+
+    # DL: Metal3 from the bottom edge, stacked down to the inverter gate
+    d.box("Metal3", middle - DL_HALF, 0, middle + DL_HALF, dl_tap + 0.145)
+    d.box("Metal2", middle - 0.15, dl_tap - 0.36, middle + 0.15, dl_tap + 0.145)
+    d.via1(middle, dl_tap)
+    d.box("Via2", middle - 0.095, dl_tap - 0.095, middle + 0.095, dl_tap + 0.095)
+    d.box("Metal1", middle - 0.105, dl_tap - 0.145, middle + 0.105, dl_tap + 0.145)
+    d.contact(gate - 0.03, dl_tap)
+    d.box("Metal1", gate - 0.11, dl_tap - 0.13, gate + 0.05, dl_tap + 0.13)
+
+    # VDD: pMOS source and well tie down to the rail, well around both
+    d.box("Metal1", p_source - 0.13, vdd[0], p_source + 0.13, pmos_y + 0.08)
+    d.box("Activ", 0.60, pmos_y - 0.21, 0.90, pmos_y + 0.21)
+    d.contact(0.75, pmos_y)
+    d.box("Metal1", 0.67, vdd[0], 0.83, pmos_y + 0.13)
+    d.box("NWell", 0.35, pull - 2.06, WIDTH - 0.35, pull - 1.12)
+
+    # ports
+    d.label("Metal2.text", "BL", LEFT, height - 0.20)
+    d.label("Metal2.text", "BLB", RIGHT, height - 0.20)
+    d.label("Metal3.text", "DL", middle, 0.20)
+    d.label("Metal1.text", "WEN", middle, sum(wen) / 2)
+    d.label("Metal1.text", "VSS", middle, sum(vss) / 2)
+    d.label("Metal1.text", "VDD", middle, sum(vdd) / 2)
     return d.cell
 
 
