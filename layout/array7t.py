@@ -184,13 +184,17 @@ def draw_bitcell(layout):
 
 
 def substrate_tie(d, x, y, strap_x=None):
-    """Tie on a VSS rail in a tie column starting at x, with the rail and its strap via."""
+    """Tie on a VSS rail in a tie column starting at x, with the rail and its strap via.
+
+    With strap_x given, the strap's own stack lands on the rail and no via is drawn here.
+    """
     middle = x + TAP / 2
     d.box("Activ", middle - 0.15, y - 0.25, middle + 0.15, y + 0.25)
     d.box("pSD", middle - 0.30, y - 0.35, middle + 0.30, y + 0.35)
     d.contact(middle, y)
     d.box("Metal1", x - 0.10, y - 0.13, x + TAP + 0.10, y + 0.13)
-    d.via1(x + (VSS_STRAP if strap_x is None else strap_x), y)
+    if strap_x is None:
+        d.via1(x + VSS_STRAP, y)
 
 
 def via2(d, x, y):
@@ -208,12 +212,19 @@ def strap_contact(d, x, y):
 
 
 def supply_stack(d, x, y):
-    """Rail to a Metal4 strap: Via1 to Via3 stacked on pads of their minimum areas."""
-    d.via1(x, y)
-    d.box("Metal2", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
-    via2(d, x, y)
-    d.box("Metal3", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
-    d.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    """Rail to a Metal4 strap: two cuts at every level, on pads of at least their minimum areas.
+
+    Via1 and Via2 sit side by side along the rail and Via3 one above the other along the
+    strap, which puts the stack at about 14 ohm.
+    """
+    for dx in (-0.205, 0.205):
+        d.via1(x + dx, y)
+        via2(d, x + dx, y)
+    d.box("Metal2", x - 0.36, y - 0.13, x + 0.36, y + 0.13)
+    d.box("Metal3", x - 0.36, y - 0.13, x + 0.36, y + 0.13)
+    d.box("Metal3", x - 0.13, y - 0.36, x + 0.13, y + 0.36)
+    for dy in (-0.205, 0.205):
+        d.box("Via3", x - 0.095, y + dy - 0.095, x + 0.095, y + dy + 0.095)
 
 
 def draw_tap(layout, name="tap7t", strapped=False):
@@ -247,7 +258,7 @@ def draw_tap(layout, name="tap7t", strapped=False):
             strap_contact(d, middle, y)
         for x, y in rails:
             supply_stack(d, x, y)
-        d.box("Metal4", VSS_STRAP_HIGH - 0.10, -0.20, VSS_STRAP_HIGH + 0.10, pair)
+        d.box("Metal4", VSS_STRAP_HIGH - 0.10, -0.36, VSS_STRAP_HIGH + 0.10, pair)
         d.box("Metal4", VDD_STRAP_HIGH - 0.10, 0, VDD_STRAP_HIGH + 0.10, pair)
     else:
         d.box("Metal2", VSS_STRAP - 0.10, -0.15, VSS_STRAP + 0.10, pair)
@@ -315,7 +326,7 @@ def draw_array(layout, bitcell, tap, strapped_tap):
         if x == taps[1]:
             substrate_tie(d, x, top_rail, VSS_STRAP_HIGH)
             supply_stack(d, x + VSS_STRAP_HIGH, top_rail)
-            d.box("Metal4", x + VSS_STRAP_HIGH - 0.10, top_rail - 0.30, x + VSS_STRAP_HIGH + 0.10, top_rail + 0.20)
+            d.box("Metal4", x + VSS_STRAP_HIGH - 0.10, top_rail - 0.40, x + VSS_STRAP_HIGH + 0.10, top_rail + 0.36)
         else:
             substrate_tie(d, x, top_rail)
             d.box("Metal2", x + VSS_STRAP - 0.10, top_rail - 0.30, x + VSS_STRAP + 0.10, top_rail + 0.15)
