@@ -169,138 +169,219 @@ def draw_senseamp(layout):
     return d.cell
 
 
+# write driver sizes, um: the drawing follows them
+WDRIVER_PULL_W = 2.0             # each bitline pull-down, drawn as two fingers
+WDRIVER_PULL_L = 0.13
+WDRIVER_ENABLE_W = 2.0
+WDRIVER_ENABLE_L = 0.13
+WDRIVER_INV_N = (0.15, 0.13)
+WDRIVER_INV_P = (0.6, 0.13)      # folded in two once wider than a contact head
+
+WDRIVER_HEAD = 0.30              # Activ around one contact
+WDRIVER_EDGE = 0.35              # wells and Activ from the cell edges
+
+
 def wdriver_contact_column(d, x, bottom, top):
     """Contacts up an Activ column, centred between bottom and top."""
-    count = int((top - bottom - 0.14 + 0.18) // 0.34)
     pitch = 0.34
+    count = int((top - bottom - 0.14 + 0.18) / pitch + 1e-6)
     first = (bottom + top) / 2 - (count - 1) * pitch / 2
     for i in range(count):
         d.contact(x, first + i * pitch)
+    return first
 
 
 def wdriver_contact_row(d, y, left, right):
     """Contacts along an Activ row, spread evenly over it."""
-    count = int((right - left - 0.14 + 0.18) // 0.34)
+    count = int((right - left - 0.14 + 0.18) / 0.34 + 1e-6)
     span = right - left - 0.30
     for i in range(count):
         d.contact(left + 0.15 + i * span / (count - 1), y)
 
 
+def wdriver_via_column(d, x, bottom, top):
+    """Via1 cuts from bottom to top, both included, spread evenly."""
+    count = int((top - bottom) / 0.41 + 1e-6) + 1
+    for i in range(count):
+        d.via1(x, bottom + (i * (top - bottom) / (count - 1) if count > 1 else 0))
+
+
+def wdriver_gate_offset(width):
+    """Contact centre to gate edge; a channel narrower than its heads keeps them 0.07 off the gate."""
+    return 0.19 if width >= WDRIVER_HEAD - 1e-6 else 0.22
+
+
+def wdriver_strip(d, y, contacts, width):
+    """A horizontal-channel device row: heads on the contacts, the channel band between them."""
+    head = max(width, WDRIVER_HEAD)
+    d.box("Activ", contacts[0], y - width / 2, contacts[-1], y + width / 2)
+    for x in contacts:
+        d.box("Activ", x - 0.15, y - head / 2, x + 0.15, y + head / 2)
+        wdriver_contact_column(d, x, y - head / 2, y + head / 2)
+
+
 def draw_wdriver(layout):
     d = Drawing(layout, "wdriver")
     middle = DL_X
+    finger = WDRIVER_PULL_W / 2
+    inv_n_w, inv_n_l = WDRIVER_INV_N
+    inv_p_w, inv_p_l = WDRIVER_INV_P
 
-    # y of the rows, um, from the bottom: inverter, bitline pull-downs (pull),
-    # enable device (enable), rails at the top. WEN stays 0.31 um below the top
-    # edge because the array's bottom VSS rail hangs 0.13 um into this cell.
-    pull = 2.41
-    enable = pull + 1.00
-    height = enable + 1.51
-    nmos_y = pull - 0.64
-    dl_tap = pull - 1.15
-    pmos_y = pull - 1.60
-    vdd = (pull - 2.17, pull - 1.91)
-    vss = (enable + 0.56, enable + 0.82)
-    wen = (enable + 1.00, enable + 1.20)
-    dlb_y = pull - 0.23
+    # x of the pull-down contacts: foot | BL | foot | BLB | foot, one gate between each
+    pitch = 2 * 0.19 + WDRIVER_PULL_L
+    columns = [middle + k * pitch for k in (-2, -1, 0, 1, 2)]
+    gates = [x + 0.19 for x in columns[:4]]
+    if columns[0] - 0.15 < WDRIVER_EDGE - 1e-6:
+        raise ValueError("bitline pull-downs too long for the column")
+    bl_drain, blb_drain = columns[1], columns[3]
+
+    # pMOS row from the right: well tie abutting the last source, sources on both ends
+    p_fingers = 1 if inv_p_w <= WDRIVER_HEAD + 1e-6 else 2
+    p_width = inv_p_w / p_fingers
+    p_head = max(p_width, WDRIVER_HEAD)
+    p_offset = wdriver_gate_offset(p_width)
+    nwell_right = WIDTH - WDRIVER_EDGE
+    tie_right = nwell_right - 0.24
+    well_tie = tie_right - 0.15
+    psd_edge = well_tie - 0.17
+    p_contacts = [psd_edge - 0.17]
+    p_gates = []
+    for _ in range(p_fingers):
+        right = p_contacts[0] - p_offset
+        p_gates.insert(0, right - inv_p_l)
+        p_contacts.insert(0, right - inv_p_l - p_offset)
+    p_drains = p_contacts[-2::-2]
+    p_sources = p_contacts[-1::-2]
+    nwell_left = p_contacts[0] - 0.15 - 0.31
+    if nwell_left < WDRIVER_EDGE - 1e-6:
+        raise ValueError("inverter pMOS too wide for the column")
+    dl_gate = p_gates[-1] + inv_p_l
+
+    # nMOS of the inverter on the same DL poly, drain left
+    n_offset = wdriver_gate_offset(inv_n_w)
+    n_drain = dl_gate - inv_n_l - n_offset
+    n_source = dl_gate + n_offset
+    n_head = max(inv_n_w, WDRIVER_HEAD)
+
+    # y of the rows, um, from the bottom: VDD, pMOS, DL tap, nMOS, bitline pull-downs
+    # (pull), enable device (enable), WEN at the top
+    vdd = (0.24, 0.50)
+    p_bottom = WDRIVER_EDGE + 0.31
+    p_top = p_bottom + p_head
+    pmos_y = (p_bottom + p_top) / 2
+    nwell_top = p_top + 0.31
+    dl_tap = p_top + 0.265
+    nmos_y = nwell_top + 0.31 + n_head / 2
+    pull = nmos_y + max(n_head / 2, 0.22) + 0.30
+    enable = pull + finger + 0.25
+    enable_gate = (enable + 0.34, enable + 0.34 + WDRIVER_ENABLE_L)
+    enable_source = enable_gate[1] + 0.19
+    height = enable_source + 0.15 + 0.70
+    vss = (enable_source - 0.10, enable_source + 0.16)
+    wen = (height - 0.51, height - 0.31)
 
     # bitlines and their jogs over the drains
-    drain = {LEFT: 1.01, RIGHT: WIDTH - 1.01}
-    for x in (LEFT, RIGHT):
+    for x, drain in ((LEFT, bl_drain), (RIGHT, blb_drain)):
         d.box("Metal2", x - 0.10, 0, x + 0.10, height)
-        inner = drain[x] + (0.10 if x < middle else -0.10)
-        d.box("Metal2", x - 0.10 if x < middle else x + 0.10, pull + 0.055, inner, pull + 0.755)
+        outer = x - 0.10 if x < middle else x + 0.10
+        inner = drain + (0.10 if x < middle else -0.10)
+        d.box("Metal2", outer, pull + 0.055, inner, pull + finger + 0.005)
 
-    # bitline pull-downs: foot | dlb | BL | dlb | foot | DL | BLB | DL | foot,
-    # two 0.75 um fingers a side so that each bitline drain is shared
-    d.box("Activ", 0.35, pull, WIDTH - 0.35, pull + 0.75)
-    gates = (0.69, 1.20, WIDTH - 1.33, WIDTH - 0.82)
+    # bitline pull-downs: foot | dlb | BL | dlb | foot | DL | BLB | DL | foot
+    d.box("Activ", columns[0] - 0.15, pull, columns[-1] + 0.15, pull + finger)
     for x in gates:
-        d.box("GatPoly", x, pull - 0.20, x + 0.13, pull + 0.93)
-    for x in (0.50, middle, WIDTH - 0.50):
-        wdriver_contact_column(d, x, pull, pull + 0.75)
-        d.box("Metal1", x - 0.08, pull + 0.075, x + 0.08, enable + 0.10)
-    for x in drain.values():
-        wdriver_contact_column(d, x, pull, pull + 0.75)
-        d.box("Metal1", x - 0.105, pull + 0.055, x + 0.105, pull + 0.755)
-        d.via1(x, pull + 0.20)
-        d.via1(x, pull + 0.61)
+        d.box("GatPoly", x, pull - 0.20, x + WDRIVER_PULL_L, pull + finger + 0.18)
+    for x in columns[::2]:
+        lowest = wdriver_contact_column(d, x, pull, pull + finger)
+        d.box("Metal1", x - 0.08, lowest - 0.13, x + 0.08, enable + 0.10)
+    for x in (bl_drain, blb_drain):
+        lowest = wdriver_contact_column(d, x, pull, pull + finger)
+        d.box("Metal1", x - 0.105, min(lowest - 0.13, pull + 0.055), x + 0.105, pull + finger + 0.005)
+        wdriver_via_column(d, x, pull + 0.20, pull + finger - 0.14)
 
     # gate straps under the pull-downs: dlb left, DL right
-    d.box("GatPoly", gates[0], pull - 0.20, gates[1] + 0.13, pull - 0.07)
-    d.box("GatPoly", gates[2], pull - 0.20, gates[3] + 0.13, pull - 0.07)
-    d.box("GatPoly", 0.44, pull - 0.38, 0.74, pull - 0.07)
-    d.contact(0.59, dlb_y)
+    strap = (pull - 0.20, pull - 0.07)
+    d.box("GatPoly", gates[0], strap[0], gates[1] + WDRIVER_PULL_L, strap[1])
+    d.box("GatPoly", gates[2], strap[0], gates[3] + WDRIVER_PULL_L, strap[1])
 
-    # enable device, one 1.5 um finger: VSS above, foot below
-    d.box("Activ", middle - 0.75, enable, middle + 0.75, enable + 0.81)
-    d.box("GatPoly", 0.45, enable + 0.34, WIDTH - 0.45, enable + 0.47)
-    wdriver_contact_row(d, enable + 0.15, middle - 0.75, middle + 0.75)
-    wdriver_contact_row(d, enable + 0.66, middle - 0.75, middle + 0.75)
-    d.box("Metal1", 0.42, enable + 0.03, WIDTH - 0.42, enable + 0.27)
+    # enable device, one finger: foot below, VSS above
+    enable_half = WDRIVER_ENABLE_W / 2
+    if middle - enable_half < WDRIVER_EDGE - 1e-6:
+        raise ValueError("enable device too wide for the column")
+    d.box("Activ", middle - enable_half, enable, middle + enable_half, enable_source + 0.15)
+    wdriver_contact_row(d, enable + 0.15, middle - enable_half, middle + enable_half)
+    wdriver_contact_row(d, enable_source, middle - enable_half, middle + enable_half)
+    d.box("Metal1", columns[0] - 0.08, enable + 0.03, columns[-1] + 0.08, enable + 0.27)
 
-    # WEN risers, contacted on the WEN line
-    for x in (0.515, WIDTH - 0.515):
-        d.box("GatPoly", x - 0.065, enable + 0.34, x + 0.065, enable + 1.10)
-        d.poly_contact(x, enable + 1.10, metal=False)
+    # WEN risers outside the enable Activ, contacted on the WEN line
+    riser = min(0.515, middle - enable_half - 0.135)
+    d.box("GatPoly", riser - 0.065, enable_gate[0], WIDTH - riser + 0.065, enable_gate[1])
+    for x in (riser, WIDTH - riser):
+        d.box("GatPoly", x - 0.065, enable_gate[0], x + 0.065, sum(wen) / 2)
+        d.poly_contact(x, sum(wen) / 2, metal=False)
 
     # rails and WEN
     d.box("Metal1", 0, vss[0], WIDTH, vss[1])
     d.box("Metal1", 0, wen[0], WIDTH, wen[1])
     d.box("Metal1", 0, vdd[0], WIDTH, vdd[1])
 
-    # inverter gate (DL), down from the right strap through both devices
-    gate = gates[2]
-    d.box("GatPoly", gate, pull - 1.15, gate + 0.13, pull - 0.07)
-    d.box("GatPoly", gate - 0.18, dl_tap - 0.15, gate + 0.13, dl_tap + 0.15)
-    d.box("GatPoly", gate - 0.07, pmos_y - 0.33, gate + 0.13, pull - 1.00)
+    # inverter pMOS with its abutted well tie, pSD stopping between them
+    wdriver_strip(d, pmos_y, p_contacts, p_width)
+    d.box("Activ", p_contacts[-1], p_bottom, tie_right, p_top)
+    wdriver_contact_column(d, well_tie, p_bottom, p_top)
+    psd_left = min(p_contacts[0] - 0.15 - 0.18, p_gates[0] - 0.30)
+    d.box("pSD", psd_left, p_bottom - 0.30, psd_edge, p_top + 0.30)
+    d.box("NWell", nwell_left, WDRIVER_EDGE, nwell_right, nwell_top)
 
-    # inverter nMOS, 0.15 um channel between contact heads
-    source = gate - 0.22
-    output = gate + 0.35
-    d.box("Activ", source - 0.15, nmos_y - 0.15, source + 0.15, nmos_y + 0.15)
-    d.box("Activ", source + 0.15, nmos_y - 0.075, output - 0.15, nmos_y + 0.075)
-    d.box("Activ", output - 0.15, nmos_y - 0.15, output + 0.15, nmos_y + 0.15)
-    d.contact(source, nmos_y)
-    d.contact(output, nmos_y)
+    # DL poly: pMOS gates joined over the row, up through the nMOS to the right strap
+    bar = (p_top + 0.18, p_top + 0.31)
+    for x in p_gates:
+        d.box("GatPoly", x, p_bottom - 0.18, x + inv_p_l, bar[1])
+    d.box("GatPoly", p_gates[0], bar[0], dl_gate + 0.25, bar[1])
+    d.box("GatPoly", dl_gate - inv_n_l, bar[0], dl_gate, strap[1])
+    if dl_gate < gates[2] + 1e-6:
+        raise ValueError("inverter gate misses the DL strap")
 
-    # inverter pMOS, source left
-    p_source = gate - 0.07 - 0.19
-    d.box("Activ", p_source - 0.15, pmos_y - 0.15, output + 0.15, pmos_y + 0.15)
-    d.contact(p_source, pmos_y)
-    d.contact(output, pmos_y)
-    d.box("pSD", p_source - 0.33, pmos_y - 0.45, output + 0.33, pmos_y + 0.45)
+    # inverter nMOS
+    wdriver_strip(d, nmos_y, [n_drain, n_source], inv_n_w)
 
-    # dlb: inverter drains up to the left gate strap
-    d.box("Metal1", output - 0.08, pmos_y - 0.13, output + 0.08, dlb_y + 0.08)
-    d.box("Metal1", 0.46, dlb_y - 0.08, output + 0.08, dlb_y + 0.08)
+    # substrate tie right of the nMOS; its pSD keeps 0.30 from the pull-down gates
+    substrate_tie = WIDTH - WDRIVER_EDGE - 0.16
+    tie_low = nwell_top + 0.24
+    d.box("Activ", substrate_tie - 0.15, tie_low, substrate_tie + 0.15, tie_low + 0.41)
+    d.contact(substrate_tie, nmos_y)
+    d.box("pSD", substrate_tie - 0.18, tie_low - 0.03, WIDTH - 0.155, tie_low + 0.44)
 
-    # VSS down the middle on Metal2 to the inverter source and the substrate tie
-    d.via1(middle, (vss[0] + vss[1]) / 2)
+    # VDD: sources and well tie down to the rail
+    for x in p_sources:
+        right = well_tie if x == p_contacts[-1] else x
+        d.box("Metal1", x - 0.13, vdd[0], right + 0.13, p_top - 0.07)
+
+    # dlb: pMOS drains up to the nMOS drain, then left to a poly contact under the left strap
+    for x in p_drains:
+        d.box("Metal1", x - 0.08, p_bottom + 0.02, x + 0.08, nmos_y + 0.08)
+    dlb_tap = gates[0] - 0.09
+    d.box("GatPoly", dlb_tap - 0.15, nmos_y - 0.15, dlb_tap + 0.15, strap[1])
+    d.contact(dlb_tap, nmos_y)
+    d.box("Metal1", dlb_tap - 0.13, nmos_y - 0.08, max(p_drains + [n_drain]) + 0.08, nmos_y + 0.08)
+    d.box("Metal1", n_drain - 0.08, nmos_y - n_head / 2 + 0.02, n_drain + 0.08, nmos_y + n_head / 2 - 0.02)
+
+    # VSS: nMOS source and substrate tie, up the middle on Metal2 to the rail
+    vss_via = n_source - 0.13
+    d.box("Metal1", vss_via - 0.145, nmos_y - 0.105, substrate_tie + 0.13, nmos_y + 0.105)
+    d.via1(vss_via, nmos_y)
+    d.box("Metal2", middle - 0.10, nmos_y - 0.145, vss_via + 0.10, nmos_y + 0.145)
     d.box("Metal2", middle - 0.10, nmos_y - 0.145, middle + 0.10, vss[1] + 0.02)
-    d.via1(middle, nmos_y)
-    d.box("Metal1", source - 0.105, nmos_y - 0.145, middle + 0.105, nmos_y + 0.145)
-    tie = 0.935
-    d.box("Activ", tie - 0.195, nmos_y - 0.16, tie + 0.195, nmos_y + 0.16)
-    d.box("pSD", 0.48, nmos_y - 0.19, source - 0.33, nmos_y + 0.19)
-    d.contact(tie, nmos_y)
-    d.box("Metal1", tie - 0.13, nmos_y - 0.08, middle, nmos_y + 0.08)
+    d.via1(middle, sum(vss) / 2)
 
-    # DL: Metal3 from the bottom edge, stacked down to the inverter gate
-    d.box("Metal3", middle - DL_HALF, 0, middle + DL_HALF, dl_tap + 0.145)
-    d.box("Metal2", middle - 0.15, dl_tap - 0.36, middle + 0.15, dl_tap + 0.145)
-    d.via1(middle, dl_tap)
+    # DL: Metal3 from the bottom edge to a stack onto the poly, right of the DL gate
+    tap = dl_gate + 0.10
+    d.poly_contact(tap, dl_tap, metal=False)
+    d.box("Metal1", tap - 0.15, dl_tap - 0.145, tap + 0.22, dl_tap + 0.145)
+    d.via1(tap, dl_tap)
+    d.box("Metal2", middle - 0.15, dl_tap - 0.145, tap + 0.10, dl_tap + 0.145)
     d.box("Via2", middle - 0.095, dl_tap - 0.095, middle + 0.095, dl_tap + 0.095)
-    d.box("Metal1", middle - 0.105, dl_tap - 0.145, middle + 0.105, dl_tap + 0.145)
-    d.contact(gate - 0.03, dl_tap)
-    d.box("Metal1", gate - 0.11, dl_tap - 0.13, gate + 0.05, dl_tap + 0.13)
-
-    # VDD: pMOS source and well tie down to the rail, well around both
-    d.box("Metal1", p_source - 0.13, vdd[0], p_source + 0.13, pmos_y + 0.08)
-    d.box("Activ", 0.60, pmos_y - 0.21, 0.90, pmos_y + 0.21)
-    d.contact(0.75, pmos_y)
-    d.box("Metal1", 0.67, vdd[0], 0.83, pmos_y + 0.13)
-    d.box("NWell", 0.35, pull - 2.06, WIDTH - 0.35, pull - 1.12)
+    d.box("Metal3", middle - DL_HALF, 0, middle + DL_HALF, dl_tap + 0.145)
 
     # ports
     d.label("Metal2.text", "BL", LEFT, height - 0.20)
