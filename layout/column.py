@@ -170,9 +170,9 @@ def draw_senseamp(layout):
 
 
 # write driver sizes, um: the drawing follows them
-WDRIVER_PULL_W = 2.0             # each bitline pull-down, drawn as two fingers
+WDRIVER_PULL_W = 1.5             # each bitline pull-down, drawn as two fingers
 WDRIVER_PULL_L = 0.13
-WDRIVER_ENABLE_W = 2.0
+WDRIVER_ENABLE_W = 1.5
 WDRIVER_ENABLE_L = 0.13
 WDRIVER_INV_N = (0.15, 0.13)
 WDRIVER_INV_P = (0.6, 0.13)      # folded in two once wider than a contact head
