@@ -101,10 +101,13 @@ elmore: extract
 	echo "strapped, wire of this extraction:" && \
 	$(PYTHON) tools/wordline_elmore.py --cell-load-ff $$load --extracted build/extracted/array7t.spice
 
-# pictures of the drawn array for the README and the datasheet (generated, committed)
+# pictures of the drawn array and one column for the README and the datasheet (generated,
+# committed)
 layout-png: gds
 	$(PYTHON) tools/layout_png.py $(GDS) array7t doc/img/array7t_pair.png --window 0.4 -0.4 3.84 6.85 --width 420
 	$(PYTHON) tools/layout_png.py $(GDS) array7t doc/img/array7t.png --width 600
+	$(PYTHON) layout/column.py --stack
+	$(PYTHON) tools/layout_png.py build/layout/column_stack.gds column_stack doc/img/column.png --width 260
 
 stimuli:
 	$(PYTHON) tools/stimulus.py

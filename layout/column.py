@@ -404,6 +404,26 @@ def build(name):
     return layout
 
 
+def build_stack(columns=1):
+    """The array's first columns over their column cells, for pictures only.
+
+    The stack is no signed-off cell: each cell is checked alone.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    dbu = layout.dbu
+    cells = {name: DRAWERS[name](layout) for name in CELLS}
+    stack = layout.create_cell("column_stack")
+    origins = column_origins()[:columns]
+    y = 0.0
+    for name in CELLS:
+        height = cells[name].dbbox().top
+        y -= height
+        for x in origins:
+            stack.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(round(x / dbu), round(y / dbu))))
+    return layout
+
+
 def pins(layout, name):
     """Port labels of a cell: name -> list of (layer, x, y) in um."""
     cell = layout.cell(name)
@@ -423,6 +443,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells to draw")
     parser.add_argument("--folder", default=FOLDER)
+    parser.add_argument("--stack", action="store_true",
+                        help="also write column_stack.gds, one column's cells stacked, for its picture")
     args = parser.parse_args(argv)
     os.makedirs(args.folder, exist_ok=True)
     for name in args.cells:
@@ -433,6 +455,12 @@ def main(argv=None):
         layout.write(path)
         box = layout.cell(name).dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um, written to {os.path.relpath(path, ROOT)}")
+    if args.stack:
+        path = os.path.join(args.folder, "column_stack.gds")
+        layout = build_stack()
+        layout.write(path)
+        box = layout.cell("column_stack").dbbox()
+        print(f"column_stack: {box.width():.2f} x {box.height():.2f} um, written to {os.path.relpath(path, ROOT)}")
     return 0
 
 
