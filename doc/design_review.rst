@@ -296,3 +296,152 @@ low severity and none elsewhere.
      - none
      - No fault.
      - cycle: a read after a write at 10 ns, every corner
+
+Third round: the wordline strap and the drawn column
+----------------------------------------------------
+
+The first case below came from a run on the drawn array, with the wordline's poly resistance
+spread along its extraction. The other five came from a reviewer who had only the
+specification and the revised plan and worked its Layout, Budgets and Model parts by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The wordline was unstrapped silicided poly, about 2.7 kohm across the 16 columns, and
+       the capacitance-only extraction cannot see it. With that resistance spread along the
+       extracted wordline the far column's high-speed speedup fell from 45.1 to 30.3 % at
+       ff and 0 C, and its normal-mode bitline delay rose from 30 to 53 ps.
+     - high
+     - Built: every WLA and WLB has a Metal3 strap tied to its poly at the port pad left of
+       the array, in the middle tie column and on a pad right of the array. The Elmore delay
+       from the port to the worst pass gate is 2.4 ps strapped against 19.7 ps on the poly
+       alone (design note "Drawn bit cell", section Wordline strap).
+     - tests/test_wordline_elmore.py and tests/test_array_strap.py (a tie at every one of the
+       48 places that the Elmore figure assumes); hs_bitline_speedup on the drawn array
+   * - D2
+     - A 1.5 mV limit on the drawn sense amplifier's offset with no mismatch fails on the
+       schematic already, because the output latch moves the offset with the previous Q, and a
+       constant shift cannot move sa_offset_sigma, so the stated reason for the row was wrong.
+     - high
+     - Built: sa_offset_mean_mv is the mean of the offsets searched from Q = 0 and from
+       Q = 1 in one run (schematic at tt -2.4 and +4.1 mV, mean +0.86 mV). What remains of the
+       mean is the layout's asymmetry, which comes off the read split.
+     - sa_offset_mean_mv in signoff/column.toml; tests/test_bench_searches.py (a 10 mV shift on
+       one column's bitline moves that state alone and the mean by half, with the right sign)
+   * - D3
+     - An input pair drawn A B B A in one diffusion gives SL both outer drains, about 0.6 fF
+       more junction than SLB, 3 % of a sense node and about 3 mV over the common-mode dip.
+     - medium
+     - Built: each input device and each load is two fingers placed as a cross-quad, and SL
+       and SLB are routed as mirror images (design note "Drawn column").
+     - sa_offset_mean_mv on the extraction; the sense nodes' extracted capacitance in the
+       design note
+   * - D4
+     - The write driver's row needs a cell fighting it, and a bench that holds the schematic bit
+       cell in a configuration of kind analog counts as schematic, so the row could never pass.
+     - medium
+     - Built: signoff/column.toml lists the drawn array, and its column_write bench writes
+       against row 0's cells on the extracted array with all 16 drawn columns.
+     - eq_residual_mv and write_pull_ps in signoff/column.toml
+   * - D5
+     - The strap's landing needs about 0.62 um between the middle tie column's two Metal2
+       supply straps, which leave 0.21 um, and widening that column would shift columns 8 to 15
+       by 0.41 um away from a column drawn at the old pitch, which no check would notice.
+     - medium
+     - Built, with a change: the plan moved the Metal2 supply straps out over the neighbouring
+       cells' edges, but drawn that way each ran 52 um at 0.21 um from BL8 or BLB7 and doubled
+       their capacitance (17.8 fF against 8.5 to 9.8 fF, design note "Wordline strap: the moved
+       supply straps doubled two bitlines"). The middle tie column's supply straps run on
+       Metal4 over the column instead, and the column keeps its 0.6 um. layout/column.py takes
+       its x positions from array7t.py's column_origins().
+     - tests/test_column_pitch.py (every column pin at the x of the array's foot label of the
+       same name, and a wider tie column is caught)
+   * - D6
+     - The CI budget was already spent, and the drawn column adds signoff/column.toml and about
+       770 couplings to every whole-macro run.
+     - high
+     - The column cells' couplings under 50 aF are moved to ground as the array's are, and the
+       column's benches are short (a few nanoseconds, one wordline).
+     - CI's CPU time, bench by bench, in the README
+
+Review of the changes made while drawing
+----------------------------------------
+
+The changes to the plan made while drawing (supply straps on Metal4, a 0.2 um Metal3 strap,
+the column cells' frame, and the column's two benches) were given to a reviewer with the
+specification, the plan and a description of the changes only, who worked them by hand with
+the kit's rules and sheet values. Nothing of high severity was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A stuck output latch would make one search climb to +40 mV and the other fall to -40
+       mV, a mean of zero that passes.
+     - medium
+     - Already so built: each search first tries both ends of the range and gives no figure
+       when they do not read opposite values.
+     - tests/test_bench_searches.py (a split outside the range gives no figure)
+   * - E2
+     - If trials ran in one transient, each trial would see the previous trial's Q.
+     - medium
+     - Already so built: every trial is a new transient from the same initial state.
+     - tests/test_bench_searches.py (each state moves alone)
+   * - E3
+     - The mean's window is lopsided: the schematic sits at +0.86 mV, so a layout asymmetry
+       of +0.65 mV fails and one of -2.35 mV passes.
+     - medium
+     - None: the limit is the plan's. The schematic's part of the mean is in the design note,
+       beside the drawn figure.
+     - sa_offset_mean_mv
+   * - E4
+     - Ideal sources on the other 15 columns' bitlines stood in for blocks, and one column's
+       WEN is far lighter than the macro's 16.
+     - medium
+     - Built: column_write holds all 16 drawn columns, writes a whole word, and drives WEN from
+       two sg13g2_nor2_2 cells as ctrl does. The write pull then misses (design note "Column
+       write driver: the write pull misses its 150 ps at ss").
+     - write_pull_ps, in signoff/pending
+   * - E5
+     - A missing equaliser or missing pull-ups would still read a small residual.
+     - medium
+     - Partly built: the residual is printed only when both bitlines are within 20 mV of VDD
+       and the wordline is off when PCHB falls. A missing equaliser alone still passes, because
+       the pull-ups restore both lines within the 1 ns.
+     - tests/test_bench_searches.py (a 20 mV offset is read as 20 mV)
+   * - E6
+     - The bench did not state that the wordline and WEN fall before PCHB, or that the ties are
+       off.
+     - low
+     - Built: the residual needs WLA0 below 10 % of VDD when PCHB falls, and every CTRLB is
+       held high.
+     - column_write
+   * - E7
+     - The middle tie column's supply stack of one cut a level is about 27 ohm per rail.
+     - low
+     - Built: two cuts at every level, about 14 ohm.
+     - drc and lvs on array7t
+   * - E8
+     - A strap tie left out is invisible to LVS and to the extraction.
+     - low
+     - Built: a unit test finds every tie at the positions the Elmore figure uses.
+     - tests/test_array_strap.py
+   * - E9
+     - SL and SLB cannot be exact mirror images where they cross in a cross-quad.
+     - low
+     - See the design note "Drawn column" for the crossing and the sense nodes' extracted
+       capacitance.
+     - sa_offset_mean_mv
