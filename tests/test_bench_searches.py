@@ -18,7 +18,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-COLUMN_BENCHES = ("sa_offset_mean", "column_write")
+COLUMN_BENCHES = ("sa_offset_mean", "column_write", "sense_node_cap")
 
 
 def run_bench(bench, edits):
@@ -73,6 +73,9 @@ CASES = {
     "write_late": ("column_write", [("1.2n 0 1.3n {vdd} 2.9n {vdd} 3.0n 0)", "1.3n 0 1.4n {vdd} 3.0n {vdd} 3.1n 0)", 2)]),
     "write_one": ("column_write", [("Xb_dl dl low_src", "Xb_dl dl high_src", 1)]),
     "write_offset": ("column_write", [("Xpre bl15 blb15", "Vofs bl15 bl15_pre 0.02\nXpre bl15_pre blb15", 1)]),
+    "cap_base": ("sense_node_cap", []),
+    "cap_sl": ("sense_node_cap", [("Cl_q q 0 10f", "Cl_q q 0 10f\nCextra sl 0 1f", 1)]),
+    "cap_slb": ("sense_node_cap", [("Cl_q q 0 10f", "Cl_q q 0 10f\nCextra slb 0 1f", 1)]),
 }
 
 
@@ -147,6 +150,17 @@ class BenchSearches(unittest.TestCase):
         base = self.figure("write_base", "eq_residual_mv")
         self.assertLess(base, 5.0)
         self.assertAlmostEqual(self.figure("write_offset", "eq_residual_mv"), 20.0 + base, delta=1.5)
+
+
+    def test_sense_node_capacitance_follows_each_node(self):
+        base_sl = self.figure("cap_base", "sl_ff")
+        base_slb = self.figure("cap_base", "slb_ff")
+        self.assertGreater(base_sl, 5.0)
+        self.assertAlmostEqual(self.figure("cap_base", "mismatch_pct"), 0.0, delta=0.2)
+        self.assertAlmostEqual(self.figure("cap_sl", "sl_ff") - base_sl, 1.0, delta=0.02)
+        self.assertAlmostEqual(self.figure("cap_sl", "slb_ff"), base_slb, delta=0.02)
+        self.assertAlmostEqual(self.figure("cap_slb", "slb_ff") - base_slb, 1.0, delta=0.02)
+        self.assertAlmostEqual(self.figure("cap_slb", "mismatch_pct"), 100.0 / (base_slb + 0.5), delta=0.3)
 
 
 if __name__ == "__main__":
