@@ -167,23 +167,36 @@ def draw_precharge(layout):
 SENSEAMP_MIDDLE = WIDTH / 2
 
 # device sizes of the schematic, um
-SENSEAMP_INPUT_W, SENSEAMP_INPUT_L = 1.0, 0.5        # XNin, XNinb: one finger each of the cross-quad
-SENSEAMP_LOAD_W, SENSEAMP_LOAD_L = 1.0, 0.15         # XPld, XPldb
-SENSEAMP_TAIL_W, SENSEAMP_TAIL_L = 0.5, 0.13         # XNtail, two fingers
-SENSEAMP_SET_W = 1.5                        # XPset, XPrst
-SENSEAMP_CLOCK_W = 1.5                      # XPclk, two fingers
+SENSEAMP_INPUT_L = 0.5          # XNin, XNinb: two 1 um fingers each, one per band
+SENSEAMP_LOAD_L = 0.15          # XPld, XPldb: likewise
+SENSEAMP_FINGER_W = 1.0
+SENSEAMP_SET_W = 1.5            # XPset, XPrst, and each XPclk finger
 SENSEAMP_SMALL_L = 0.13
-SENSEAMP_KEEPER_L = 0.2                     # XPq, XPz
-SENSEAMP_NI_W, SENSEAMP_NQ_W, SENSEAMP_NZ_W = 0.2, 0.25, 0.15
-SENSEAMP_PI_W, SENSEAMP_PQ_W, SENSEAMP_PZ_W = 0.6, 0.3, 0.15
+SENSEAMP_KEEPER_L = 0.2         # XPq, XPz
+SENSEAMP_TAIL_W = 1.0
+SENSEAMP_PI_W, SENSEAMP_NI_W = 0.6, 0.2
+SENSEAMP_PQ_W, SENSEAMP_PZ_W = 0.3, 0.15
+SENSEAMP_NQ_W, SENSEAMP_NZ_W = 0.25, 0.15
 
-SENSEAMP_END = 0.34       # Activ end to gate, across a contacted strip
-SENSEAMP_INNER = 0.38     # gate to gate across a contacted strip
-SENSEAMP_NARROW = 0.07    # extra gap between a gate and a contact pad wider than the gate
-SENSEAMP_HEAD = 0.26      # row edge to gate contact centre
-SENSEAMP_TRACK = 0.105    # half height of a Metal1 track with contacts or vias
-SENSEAMP_SHIELD_GAP = 0.30    # VDD shield to the input pair's outer track, sets the SL/SLB balance
-SENSEAMP_ROW_GAP = 2 * SENSEAMP_HEAD + 2 * SENSEAMP_TRACK + 0.21
+# band rows: drain | gate | shared middle | gate | drain, both bands on the same x
+SENSEAMP_GATE_IN = 0.32         # middle strip half width, leaves 0.07 beside the tail column
+SENSEAMP_END = 0.34             # gate to Activ end across a contact
+SENSEAMP_EDGE_LANE = 0.205      # Metal3 straps along both cell edges
+SENSEAMP_HEAD = 0.15            # half a contact head
+SENSEAMP_DUMMY_GAP = 0.21       # left VDD stub to the tail strap, sets the SL/SLB balance
+SENSEAMP_TAIL_MIRROR = 0.4      # tail pad beside SLB, lengthened to null the offset
+SENSEAMP_VDD_MIRROR = 0.9       # VDD pad beside SL, lengthened to balance SL and SLB
+
+
+def senseamp_band_x(length):
+    """x of a band row: (left drain contact, left gate, right gate, right drain contact, Activ ends)."""
+    x0 = SENSEAMP_MIDDLE
+    inner = SENSEAMP_GATE_IN
+    outer = inner + length
+    left_gate = (x0 - outer, x0 - inner)
+    right_gate = (x0 + inner, x0 + outer)
+    drain = outer + SENSEAMP_END - SENSEAMP_HEAD
+    return x0 - drain, left_gate, right_gate, x0 + drain, (x0 - outer - SENSEAMP_END, x0 + outer + SENSEAMP_END)
 
 
 def senseamp_contacts(w):
@@ -200,328 +213,333 @@ def senseamp_strip(d, x, bottom, w, low=None, high=None):
     y1 = min(middle + offsets[0] - 0.13, low if low is not None else 1e9)
     y2 = max(middle + offsets[-1] + 0.13, high if high is not None else -1e9)
     d.box("Metal1", x - 0.08, y1, x + 0.08, y2)
+    return [middle + o for o in offsets]
 
 
-def senseamp_head(d, x, y, length, edge):
-    """Gate contact at (x, y) on a vertical gate whose Activ edge is at y = edge."""
-    half = max(length, 0.3) / 2
-    d.box("GatPoly", x - length / 2, min(edge, y), x + length / 2, max(edge, y))
-    d.box("GatPoly", x - half, y - 0.15, x + half, y + 0.15)
-    d.contact(x, y)
-
-
-def senseamp_track(d, x1, x2, y, half=SENSEAMP_TRACK):
-    d.box("Metal1", min(x1, x2) - 0.13, y - half, max(x1, x2) + 0.13, y + half)
-
-
-def senseamp_via(d, x, y, wide=False):
+def senseamp_via(d, x, y, across=True):
+    """Via1 with its Metal1 and Metal2; the Metal1 end caps lie across x (or along it)."""
     d.via1(x, y)
-    half = 0.18 if wide else 0.145
-    d.box("Metal1", x - half, y - SENSEAMP_TRACK - (0.025 if wide else 0), x + half, y + SENSEAMP_TRACK + (0.025 if wide else 0))
+    wide, narrow = 0.145, 0.105
+    mx, my = (wide, narrow) if across else (narrow, wide)
+    d.box("Metal1", x - mx, y - my, x + mx, y + my)
     d.box("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
-def senseamp_row(d, centre, bottom, w, lengths):
-    """Row of equal-width gates in series, centred on x = centre; returns strip and gate x."""
-    width = 2 * SENSEAMP_END + sum(lengths) + SENSEAMP_INNER * (len(lengths) - 1)
-    left = centre - width / 2
-    x = left + SENSEAMP_END
-    strips = [left + 0.15]
-    gates = []
-    for k, length in enumerate(lengths):
-        gates.append(x + length / 2)
-        x += length
-        if k < len(lengths) - 1:
-            strips.append(x + SENSEAMP_INNER / 2)
-            x += SENSEAMP_INNER
-    strips.append(x + SENSEAMP_END - 0.15)
-    d.box("Activ", left, bottom, left + width, bottom + w)
-    for g, length in zip(gates, lengths):
-        d.box("GatPoly", g - length / 2, bottom - 0.18, g + length / 2, bottom + w + 0.18)
-    return strips, gates, (left, left + width)
+def senseamp_pad(d, x, y):
+    """Gate contact on a 0.3 um poly pad."""
+    d.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    d.contact(x, y)
 
 
-def senseamp_pair(d, bottom, w, length, outer):
-    """Cross-quad of one device pair: upper row A B, lower row B A, centred on the column.
+def senseamp_narrow_row(d, top, heads, channels, height=0.3):
+    """Row of contact heads joined by channels narrower than or equal to a head, tops aligned.
 
-    Each row is drain, gate, middle, gate, drain. The net named outer takes the tracks
-    above the upper row and below the lower row, the other net the two between them.
-    Returns the y of the two middle vias and the top of the upper row."""
-    lines = {"SL": LEFT, "SLB": RIGHT}
-    other = "SLB" if outer == "SL" else "SL"
-    middles = []
-    upper = bottom + w + SENSEAMP_ROW_GAP
-    for row, base in (("upper", upper), ("lower", bottom)):
-        (left, middle, right), (lgate, rgate), _ = senseamp_row(d, SENSEAMP_MIDDLE, base, w, [length, length])
-        if row == "upper":
-            owner = {"SL": (left, rgate), "SLB": (right, lgate)}
-            sides = {outer: 1, other: -1}
-        else:
-            owner = {"SL": (right, lgate), "SLB": (left, rgate)}
-            sides = {outer: -1, other: 1}
-        for net, (drain, gate) in owner.items():
-            side = sides[net]
-            edge = base + w if side > 0 else base
-            y = edge + side * SENSEAMP_HEAD
-            senseamp_strip(d, drain, base, w, low=y if side < 0 else None, high=y if side > 0 else None)
-            senseamp_head(d, gate, y, length, edge)
-            senseamp_track(d, min(drain, gate, lines[net]), max(drain, gate, lines[net]), y)
-            senseamp_via(d, lines[net], y)
-        senseamp_strip(d, middle, base, w)
-        senseamp_via(d, middle, base + w / 2)
-        middles.append(base + w / 2)
-    return middles, upper + w
-
-
-def senseamp_column_device(d, x, top, w, length, pad=0.3):
-    """nMOS or pMOS with a horizontal gate: source contact at the top, drain at the bottom.
-
-    The Activ narrows to w under the gate. Returns (source y, gate y, drain y, bottom)."""
-    source = top - pad / 2
-    gate_top = top - pad - SENSEAMP_NARROW
-    gate = gate_top - length / 2
-    drain_top = gate_top - length - SENSEAMP_NARROW
-    drain = drain_top - pad / 2
-    bottom = drain_top - pad
-    d.box("Activ", x - pad / 2, top - pad, x + pad / 2, top)
-    d.box("Activ", x - w / 2, drain_top, x + w / 2, top - pad)
-    d.box("Activ", x - pad / 2, bottom, x + pad / 2, drain_top)
-    d.contact(x, source)
-    d.contact(x, drain)
-    return source, gate, drain, bottom
+    heads: x of each contact; channels: (x1, x2, width) between them."""
+    for x in heads:
+        d.box("Activ", x - 0.15, top - height, x + 0.15, top)
+        d.contact(x, top - height / 2)
+    for x1, x2, w in channels:
+        d.box("Activ", x1, top - w, x2, top)
 
 
 def senseamp_stack(d, x, y, up=True):
-    """Via1 and Via2 on one Metal2 pad, for the Metal3 supply straps."""
-    d.box("Metal2", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-    d.via1(x, y - 0.2 if up else y + 0.2)
-    d.box("Metal1", x - 0.105, y - 0.36, x + 0.105, y + 0.06)
-    d.box("Via2", x - 0.095, y + 0.105, x + 0.095, y + 0.295)
+    """Via1 and Via2 on one Metal2 pad, for the supply and tail straps on Metal3."""
+    d.via1(x, y)
+    d.box("Metal2", x - 0.1, y - 0.36 if up else y - 0.6, x + 0.1, y + 0.6 if up else y + 0.36)
+    via2 = y + 0.4 if up else y - 0.4
+    d.box("Via2", x - 0.095, via2 - 0.095, x + 0.095, via2 + 0.095)
+    return via2
 
 
 def draw_senseamp(layout):
     d = Drawing(layout, "senseamp")
     x0 = SENSEAMP_MIDDLE
-    rails = []
+    w = SENSEAMP_FINGER_W
+    lane_left, lane_right = SENSEAMP_EDGE_LANE, WIDTH - SENSEAMP_EDGE_LANE
+    n_drain_l, n_gate_l, n_gate_r, n_drain_r, n_ends = senseamp_band_x(SENSEAMP_INPUT_L)
+    p_drain_l, p_gate_l, p_gate_r, p_drain_r, p_ends = senseamp_band_x(SENSEAMP_LOAD_L)
 
-    # top supply rail and well ties
-    y = 0.0
-    nwell_top = y - 0.35
-    vdd_top = y - 0.62
-    vdd_rail = (vdd_top - 0.3, vdd_top)
-    vdd_y = vdd_top - 0.15
-    d.box("Metal1", 0, vdd_rail[0], WIDTH, vdd_rail[1])
-    for x in (0.815, WIDTH - 0.815):
-        d.box("Activ", x - 0.225, vdd_rail[0], x + 0.225, vdd_rail[1])
-        d.contact(x, vdd_y)
-    d.label("Metal1.text", "VDD", 0.3, vdd_y)
+    # y from the top edge down (the cell is moved up at the end)
+    p1_top = -1.06
+    p1_bottom = p1_top - w
+    head_slb1 = p1_bottom - 0.27
+    head_sl1 = head_slb1 - 0.39
+    n1_top = head_sl1 - 0.23
+    n1_bottom = n1_top - w
+    n2_top = n1_bottom - 0.54
+    n2_bottom = n2_top - w
+    head_sl2 = n2_bottom - 0.27
+    head_slb2 = head_sl2 - 0.52
+    p2_top = head_slb2 - 0.26
+    p2_bottom = p2_top - w
+    latch_top = p2_bottom - 0.58
+    latch_bottom = latch_top - SENSEAMP_SET_W
 
-    # loads, SLB outside
-    load_top = vdd_rail[0] - 0.18 - SENSEAMP_HEAD - SENSEAMP_TRACK - 0.01
-    load_bottom = load_top - 2 * SENSEAMP_LOAD_W - SENSEAMP_ROW_GAP
-    middles, _ = senseamp_pair(d, load_bottom, SENSEAMP_LOAD_W, SENSEAMP_LOAD_L, "SLB")
-    d.box("Metal2", x0 - 0.1, middles[1] - 0.145, x0 + 0.1, vdd_y + 0.145)
-    senseamp_via(d, x0, vdd_y)
-    load_half = (2 * SENSEAMP_END + 2 * SENSEAMP_LOAD_L + SENSEAMP_INNER) / 2
-    d.box("pSD", x0 - load_half - 0.18, load_bottom - 0.30, x0 + load_half + 0.18, load_top + 0.30)
+    # top rail and well ties
+    rail = (p1_top + 0.18, p1_top + 0.54)
+    rail_y = sum(rail) / 2
+    d.box("Metal1", 0, rail[0], WIDTH, rail[1])
+    d.label("Metal1.text", "VDD", 0.3, rail_y)
+    for x1, x2 in ((0.24, 0.66), (WIDTH - 0.66, WIDTH - 0.24)):
+        d.box("Activ", x1, rail_y - 0.15, x2, rail_y + 0.15)
+        d.contact((x1 + x2) / 2, rail_y)
+    nwell_top = rail_y + 0.15 + 0.24
+    strap_top = senseamp_stack(d, lane_right, rail_y, up=False)
+    dummy_top = senseamp_stack(d, lane_left, rail_y, up=False)
 
-    # input pair, SL outside
-    input_top = load_bottom - 1.0
-    input_bottom = input_top - 2 * SENSEAMP_INPUT_W - SENSEAMP_ROW_GAP
-    tails, _ = senseamp_pair(d, input_bottom, SENSEAMP_INPUT_W, SENSEAMP_INPUT_L, "SL")
-    nwell_bottom = load_bottom - 0.48
-    d.box("NWell", 0.35, nwell_bottom, WIDTH - 0.35, nwell_top)
+    # upper band: loads over the input pair, A (drain SL, gate SLB) left, B right
+    d.box("Activ", p_ends[0], p1_bottom, p_ends[1], p1_top)
+    d.box("Activ", n_ends[0], n1_bottom, n_ends[1], n1_top)
+    senseamp_strip(d, x0, p1_bottom, w, high=rail[0] + 0.1)
+    for x in (p_drain_l, p_drain_r):
+        senseamp_strip(d, x, p1_bottom, w)
+    for x in (n_drain_l, n_drain_r):
+        senseamp_strip(d, x, n1_bottom, w)
+    senseamp_via(d, p_drain_l, p1_bottom + w / 2)
+    senseamp_via(d, p_drain_r, p1_bottom + w / 2)
+    senseamp_via(d, 0.62, n1_bottom + w / 2)
+    senseamp_via(d, WIDTH - 0.62, n1_bottom + w / 2)
+    # each input gate stays wide up to 0.08 under the loads, where its contact sits
+    for (nx1, nx2), (px1, px2) in ((n_gate_l, p_gate_l), (n_gate_r, p_gate_r)):
+        d.box("GatPoly", nx1, n1_bottom - 0.18, nx2, p1_bottom - 0.08)
+        d.box("GatPoly", px1, p1_bottom - 0.18, px2, p1_top + 0.18)
 
-    # enable line and tail device
-    # The pair's outer SL track would otherwise face SAE alone, and SAE would kick
-    # SL and not SLB when it rises (0.25 fF against 0.03 fF), so a VDD line shields it.
-    shield_y = input_bottom - SENSEAMP_HEAD - 2 * SENSEAMP_TRACK - SENSEAMP_SHIELD_GAP
-    d.box("Metal1", 0.09, shield_y - SENSEAMP_TRACK, WIDTH - 0.09, shield_y + SENSEAMP_TRACK)
-    sae_y = shield_y - SENSEAMP_TRACK - 0.18 - 0.13
-    d.box("Metal1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
-    d.label("Metal1.text", "SAE", 0.3, sae_y)
-    tail_top = sae_y - SENSEAMP_HEAD
-    tail_bottom = tail_top - SENSEAMP_TAIL_W
-    strips, gates, _ = senseamp_row(d, x0, tail_bottom, SENSEAMP_TAIL_W, [SENSEAMP_TAIL_L, SENSEAMP_TAIL_L])
-    for g in gates:
-        senseamp_head(d, g, sae_y, SENSEAMP_TAIL_L, tail_top)
-    senseamp_strip(d, strips[1], tail_bottom, SENSEAMP_TAIL_W)
-    senseamp_via(d, strips[1], tail_bottom + SENSEAMP_TAIL_W / 2, wide=True)
-    d.box("Metal2", x0 - 0.1, tail_bottom + SENSEAMP_TAIL_W / 2 - 0.145, x0 + 0.1, tails[0] + 0.145)
+    # SLB to the left gates on Metal1, SL to the right gates on Metal2
+    slb_contact = n_gate_l[1] - 0.15
+    d.contact(slb_contact, head_slb1)
+    d.box("Metal1", slb_contact - 0.13, head_slb1 - 0.08, WIDTH - 0.495, head_slb1 + 0.08)
+    senseamp_via(d, WIDTH - 0.64, head_slb1)
+    sl_contact = n_gate_r[0] + 0.15
+    sl_via = 1.82
+    d.contact(sl_contact, head_sl1)
+    d.via1(sl_via, head_sl1)
+    d.box("Metal1", sl_via - 0.145, head_sl1 - 0.11, sl_contact + 0.14, head_sl1 + 0.11)
+    d.box("Metal2", LEFT - 0.1, head_sl1 - 0.1, sl_via + 0.145, head_sl1 + 0.1)
+
+    # upper well and implant; the implant steps back from the ties over the drains
+    well_bottom = n1_top + 0.44
+    d.box("NWell", 0, well_bottom, WIDTH, nwell_top)
+    d.box("pSD", p_ends[0] - 0.18, well_bottom, p_ends[1] + 0.18, p1_top + 0.18)
+    d.box("pSD", p_gate_l[0] - 0.30, p1_top, p_gate_r[1] + 0.30, p1_top + 0.30)
+
+    # tail: the middle strips joined by a column, out to the left strap
+    d.box("Activ", x0 - 0.25, n2_top, x0 + 0.25, n1_bottom)
+    tail_y = (n1_bottom + n2_top) / 2
+    d.contact(x0, tail_y)
+    d.box("Metal1", lane_left - 0.105, tail_y - 0.145, lane_left + 0.105, tail_y + 0.145)
+    d.box("Metal1", lane_left - 0.105, tail_y - 0.105, lane_right + 0.105, tail_y + 0.105)
+    d.box("Metal1", lane_right - 0.105, tail_y - 0.145, lane_right + 0.105, tail_y + 0.145)
+    tail_high = senseamp_stack(d, lane_left, tail_y, up=False)
+
+    # The tail strap and its stack sit beside SL only, and the tail falls while SL and
+    # SLB split, so a tail pad beside SLB mirrors them. Its length nulls the offset.
+    d.via1(lane_right, tail_y)
+    d.box("Metal2", lane_right - 0.1, tail_y - 0.6, lane_right + 0.1, tail_y + 0.36 + SENSEAMP_TAIL_MIRROR)
+
+    # lower band: input pair over the loads, B (drain SLB, gate SL) left, A right
+    d.box("Activ", n_ends[0], n2_bottom, n_ends[1], n2_top)
+    d.box("Activ", p_ends[0], p2_bottom, p_ends[1], p2_top)
+    n_rows = senseamp_strip(d, n_drain_l, n2_bottom, w)
+    senseamp_strip(d, n_drain_r, n2_bottom, w)
+    p_rows = senseamp_strip(d, p_drain_l, p2_bottom, w)
+    senseamp_strip(d, p_drain_r, p2_bottom, w)
+    senseamp_strip(d, x0, p2_bottom, w, low=latch_top - 0.2)
+    strap_l, strap_r = 0.30, WIDTH - 0.30
+    for strap, n_drain, p_drain in ((strap_l, n_drain_l, p_drain_l), (strap_r, n_drain_r, p_drain_r)):
+        d.box("Metal1", min(strap, n_drain) - 0.08, n_rows[0] - 0.08, max(strap, n_drain) + 0.08, n_rows[0] + 0.08)
+        d.box("Metal1", min(strap, p_drain) - 0.08, p_rows[-1] - 0.08, max(strap, p_drain) + 0.08, p_rows[-1] + 0.08)
+        d.box("Metal1", strap - 0.08, p_rows[-1] - 0.08, strap + 0.08, n_rows[0] + 0.08)
+        d.box("Metal1", min(strap, n_drain) - 0.08, n2_bottom + 0.03, max(strap, n_drain) + 0.08, n_rows[0] + 0.08)
+
+    # SL: left gates and the right drains on one Metal1 track
+    d.contact(n_gate_l[0] + 0.15, head_sl2)
+    d.via1(LEFT, head_sl2)
+    d.box("Metal1", LEFT - 0.145, head_sl2 - 0.105, strap_r + 0.08, head_sl2 + 0.105)
+
+    # SLB: right gates, and the left drains through a Metal2 crossing
+    slb_gate = n_gate_r[1] - 0.15
+    d.contact(slb_gate, head_slb2)
+    d.via1(RIGHT, head_slb2)
+    d.box("Metal1", slb_gate - 0.15, head_slb2 - 0.11, RIGHT + 0.18, head_slb2 + 0.11)
+    slb_cross = 0.62
+    d.via1(slb_cross, head_slb2)
+    d.box("Metal1", strap_l - 0.08, head_slb2 - 0.105, slb_cross + 0.145, head_slb2 + 0.105)
+    d.box("Metal2", slb_cross - 0.1, head_slb2 - 0.1, RIGHT + 0.1, head_slb2 + 0.1)
+    d.box("Metal2", slb_cross - 0.1, head_slb2 - 0.145, slb_cross + 0.1, head_slb2 + 0.145)
+
+    # lower band gates, taken on down to the set and reset gates of the latch
+    rst_x = (0.69, 0.69 + SENSEAMP_SMALL_L)
+    set_x = (WIDTH - 0.69 - SENSEAMP_SMALL_L, WIDTH - 0.69)
+    jog = (latch_top + 0.37, latch_top + 0.50)
+    for (nx1, nx2), (px1, px2), (gx1, gx2) in ((n_gate_l, p_gate_l, rst_x), (n_gate_r, p_gate_r, set_x)):
+        d.box("GatPoly", nx1, p2_top + 0.08, nx2, n2_top + 0.18)
+        d.box("GatPoly", px1, jog[0], px2, p2_top + 0.18)
+        d.box("GatPoly", min(px1, gx1), jog[0], max(px2, gx2), jog[1])
+        d.box("GatPoly", gx1, latch_bottom - 0.18, gx2, jog[1])
+
+    # SL and SLB lines from the top edge
+    d.box("Metal2", LEFT - 0.1, head_sl2 - 0.145, LEFT + 0.1, 0)
+    d.box("Metal2", RIGHT - 0.1, head_slb2 - 0.145, RIGHT + 0.1, 0)
+    d.label("Metal2.text", "SL", LEFT, -0.2)
+    d.label("Metal2.text", "SLB", RIGHT, -0.2)
+
+    # output latch: zero | reset | src | clock | VDD | clock | src | set | Q
+    d.box("Activ", 0.35, latch_bottom, WIDTH - 0.35, latch_top)
+    clock = ((1.20, 1.33), (WIDTH - 1.33, WIDTH - 1.20))
+    bar = (latch_bottom - 0.20, latch_bottom - 0.07)
+    for x1, x2 in clock:
+        d.box("GatPoly", x1, bar[0], x2, latch_top + 0.18)
+    zero_x, src_l, src_r, q_x = 0.50, 1.01, WIDTH - 1.01, WIDTH - 0.50
+    for x in (zero_x, src_l, src_r, q_x):
+        senseamp_strip(d, x, latch_bottom, SENSEAMP_SET_W)
+    senseamp_strip(d, x0, latch_bottom, SENSEAMP_SET_W, high=latch_top + 0.2)
+    src_y = latch_top - 0.41
+    senseamp_via(d, src_l, src_y)
+    senseamp_via(d, src_r, src_y)
+    d.box("Metal2", src_l, src_y - 0.1, src_r, src_y + 0.1)
+    out_y = latch_bottom + 0.35
+    zero_lane, q_lane = 0.635, WIDTH - 0.62
+    senseamp_via(d, zero_lane, out_y, across=False)
+    senseamp_via(d, q_lane, out_y, across=False)
+
+    # clock gates joined under the latch, saeb taken on the pad at the left end
+    saeb_x, saeb_y = 1.155, latch_bottom - 0.23
+    d.box("GatPoly", saeb_x, bar[0], clock[1][1], bar[1])
+    d.box("GatPoly", saeb_x - 0.15, saeb_y - 0.15, saeb_x + 0.15, bar[1])
+    d.contact(saeb_x, saeb_y)
+    d.via1(saeb_x, saeb_y)
+    d.box("Metal1", saeb_x - 0.105, saeb_y - 0.145, saeb_x + 0.105, saeb_y + 0.145)
+
+    # XPi, a column with its gate across: saeb on top, VDD below
+    pi_x = (0.335, 0.335 + SENSEAMP_PI_W)
+    pi_top = latch_bottom - 0.25
+    pi_mid = sum(pi_x) / 2
+    pi_saeb = pi_top - 0.15
+    pi_gate = (pi_saeb - 0.19 - SENSEAMP_SMALL_L, pi_saeb - 0.19)
+    pi_vdd = pi_gate[0] - 0.19
+    pi_bottom = pi_vdd - 0.15
+    d.box("Activ", pi_x[0], pi_bottom, pi_x[1], pi_top)
+    d.contact(pi_mid, pi_saeb)
+    d.contact(pi_mid, pi_vdd)
+    sae_edge = (0.09, 0.22)
+    d.box("GatPoly", sae_edge[0], pi_gate[0], pi_x[1] + 0.18, pi_gate[1])
+    d.box("Metal1", pi_mid - 0.13, pi_saeb - 0.08, saeb_x + 0.105, pi_saeb + 0.08)
+    d.box("Metal1", saeb_x - 0.105, pi_saeb - 0.08, saeb_x + 0.105, saeb_y)
+
+    # VDD rail under the latch, with the well tie
+    rail3 = (pi_vdd - 0.47, pi_vdd + 0.13)
+    d.box("Metal1", 0, rail3[0], WIDTH, rail3[1])
+    rail3_y = sum(rail3) / 2
+    d.box("Metal1", x0 - 0.08, rail3[1] - 0.05, x0 + 0.08, latch_bottom + 0.2)
+    strap_low = senseamp_stack(d, lane_right, rail3_y)
+    tie_x = (WIDTH - 0.58, WIDTH - 0.24)
+    tie_y = (rail3[0] - 0.09, rail3[0] + 0.33)
+    d.box("Activ", tie_x[0], tie_y[0], tie_x[1], tie_y[1])
+    d.contact(sum(tie_x) / 2, sum(tie_y) / 2)
+
+    # keepers: XPz, XPq over XNz, XNq on the same poly
+    kz, kvdd, kq = 0.88, x0, WIDTH - 0.94
+    pz = (kz + 0.22, kz + 0.22 + SENSEAMP_KEEPER_L)
+    pq = (kq - 0.19 - SENSEAMP_KEEPER_L, kq - 0.19)
+    nz_c, nq_c = sum(pz) / 2, sum(pq) / 2
+    nz = (nz_c - SENSEAMP_SMALL_L / 2, nz_c + SENSEAMP_SMALL_L / 2)
+    nq = (nq_c - SENSEAMP_SMALL_L / 2, nq_c + SENSEAMP_SMALL_L / 2)
+    kp_top = rail3[0] - 0.2
+    kp_mid = kp_top - 0.15
+    senseamp_narrow_row(d, kp_top, (kz, kvdd, kq),
+                        ((kz + 0.15, kvdd - 0.15, SENSEAMP_PZ_W), (kvdd + 0.15, kq - 0.15, SENSEAMP_PQ_W)))
+    d.box("Metal1", kvdd - 0.08, kp_mid - 0.13, kvdd + 0.08, rail3[0] + 0.05)
+    q_head = kp_top - 0.3 - 0.27
+    zero_head = q_head - 0.40
+    kn_top = zero_head - 0.27
+    kn_mid = kn_top - 0.15
+    senseamp_narrow_row(d, kn_top, (kz, kvdd, kq),
+                        ((kz + 0.15, kvdd - 0.15, SENSEAMP_NZ_W), (kvdd + 0.15, kq - 0.15, SENSEAMP_NQ_W)))
+    for (px1, px2), (nx1, nx2), head in ((pz, nz, q_head), (pq, nq, zero_head)):
+        d.box("GatPoly", px1, head, px2, kp_top + 0.18)
+        d.box("GatPoly", nx1, kn_top - 0.3 - 0.18, nx2, head)
+        senseamp_pad(d, (px1 + px2) / 2, head)
+
+    # keeper wiring: Q track above zero track, each with its lane
+    d.box("Metal1", zero_lane, kp_mid - 0.08, kz + 0.13, kp_mid + 0.08)
+    senseamp_via(d, zero_lane, kp_mid, across=False)
+    d.box("Metal1", kq - 0.08, q_head, kq + 0.08, kp_mid + 0.13)
+    d.box("Metal1", sum(pz) / 2 - 0.13, q_head - 0.105, q_lane + 0.145, q_head + 0.105)
+    d.via1(q_lane, q_head)
+    d.box("Metal2", q_lane - 0.1, q_head - 0.145, q_lane + 0.1, q_head + 0.145)
+    d.box("Metal1", zero_lane - 0.145, zero_head - 0.105, sum(pq) / 2 + 0.13, zero_head + 0.105)
+    d.via1(zero_lane, zero_head)
+    d.box("Metal2", zero_lane - 0.1, zero_head - 0.145, zero_lane + 0.1, zero_head + 0.145)
+    d.box("Metal1", kz - 0.08, kn_mid - 0.13, kz + 0.08, zero_head)
+    d.box("Metal1", kq - 0.13, kn_mid - 0.08, q_lane, kn_mid + 0.08)
+    senseamp_via(d, q_lane, kn_mid)
+    d.box("Metal2", zero_lane - 0.1, zero_head - 0.145, zero_lane + 0.1, out_y)
+
+    # lower well and implant
+    well2_bottom = (kp_top - 0.3 + kn_top) / 2
+    d.box("NWell", 0, well2_bottom, WIDTH, p2_top + 0.45)
+    d.box("pSD", 0, tie_y[1] + 0.03, WIDTH, p2_top + 0.45)
+    d.box("pSD", 0, pi_bottom - 0.18, pi_x[1] + 0.30, p2_top)
+    d.box("pSD", kz - 0.15 - 0.18, well2_bottom, kq + 0.15 + 0.18, p2_top)
 
     # ground rail and substrate tie
-    vss_rail = (tail_bottom - 0.51, tail_bottom - 0.08)
-    vss_y = (vss_rail[0] + vss_rail[1]) / 2
-    d.box("Metal1", 0, vss_rail[0], WIDTH, vss_rail[1])
-    for s in (strips[0], strips[2]):
-        senseamp_strip(d, s, tail_bottom, SENSEAMP_TAIL_W, low=vss_y)
-    tie = (2.39, tail_bottom, 2.69, tail_bottom + 0.45)
-    d.box("Activ", *tie)
-    d.box("pSD", tie[0] - 0.03, tie[1] - 0.125, tie[2] + 0.03, tie[3] + 0.125)
-    d.contact(2.54, tail_bottom + 0.225)
-    d.box("Metal1", 2.46, vss_y, 2.62, tail_bottom + 0.355)
+    vss = (kn_top - 0.3 - 0.16 - 0.26, kn_top - 0.3 - 0.16)
+    vss_y = sum(vss) / 2
+    d.box("Metal1", 0, vss[0], WIDTH, vss[1])
     d.label("Metal1.text", "VSS", 0.3, vss_y)
+    d.box("Metal1", kvdd - 0.08, vss[1] - 0.05, kvdd + 0.08, kn_mid + 0.13)
+    sub_x = (WIDTH - 0.54, WIDTH - 0.24)
+    d.box("Activ", sub_x[0], vss_y - 0.21, sub_x[1], vss_y + 0.21)
+    d.contact(sum(sub_x) / 2, vss_y)
+    d.box("pSD", sub_x[0] - 0.07, vss_y - 0.33, WIDTH - 0.155, vss_y + 0.27)
 
-    # enable on poly under the rail
-    jog = (vss_y - 0.065, vss_y + 0.065)
-    d.box("GatPoly", gates[0] - SENSEAMP_TAIL_L / 2, jog[0], gates[0] + SENSEAMP_TAIL_L / 2, tail_bottom)
-    d.box("GatPoly", 0.10, jog[0], gates[0] + SENSEAMP_TAIL_L / 2, jog[1])
-    channel = (0.10, 0.23)
+    # XNtail and XNi on SAE: tail | tail gate | VSS | XNi | saeb
+    s_top = vss[0] - 0.25
+    tail_c, vss_c = 0.50, 1.01
+    nt = (tail_c + 0.19, tail_c + 0.19 + SENSEAMP_SMALL_L)
+    ni = (vss_c + 0.22, vss_c + 0.22 + SENSEAMP_SMALL_L)
+    ns_c = ni[1] + 0.22
+    d.box("Activ", tail_c - 0.15, s_top - SENSEAMP_TAIL_W, vss_c + 0.15, s_top)
+    d.box("Activ", vss_c + 0.15, s_top - SENSEAMP_NI_W, ns_c - 0.15, s_top)
+    d.box("Activ", ns_c - 0.15, s_top - 0.3, ns_c + 0.15, s_top)
+    rows = senseamp_strip(d, tail_c, s_top - SENSEAMP_TAIL_W, SENSEAMP_TAIL_W)
+    senseamp_strip(d, vss_c, s_top - SENSEAMP_TAIL_W, SENSEAMP_TAIL_W, high=vss[0] + 0.05)
+    d.contact(ns_c, s_top - 0.15)
+    d.box("Metal1", lane_left - 0.105, rows[1] - 0.145, tail_c + 0.08, rows[1] + 0.145)
+    tail_low = senseamp_stack(d, lane_left, rows[1])
+    senseamp_via(d, ns_c, s_top - 0.15, across=False)
+    d.box("Metal1", ns_c - 0.105, s_top - 0.6, ns_c + 0.105, s_top - 0.15)
+    d.box("Metal2", saeb_x - 0.145, saeb_y - 0.1, x0 + 0.1, saeb_y + 0.1)
+    d.box("Metal2", x0 - 0.1, s_top - 0.25, x0 + 0.1, saeb_y + 0.1)
+    d.box("Metal2", x0 - 0.1, s_top - 0.25, ns_c + 0.1, s_top - 0.05)
 
-    # latch nMOS
-    n_top = vss_rail[0] - 0.21
-    _, ni_gate, ni_drain, ni_bottom = senseamp_column_device(d, 0.50, n_top, SENSEAMP_NI_W, SENSEAMP_SMALL_L)
-    d.box("Metal1", 0.42, n_top - 0.28, 0.58, vss_y)
-    d.box("GatPoly", channel[0], ni_gate - SENSEAMP_SMALL_L / 2, 0.50 + SENSEAMP_NI_W / 2 + 0.18, ni_gate + SENSEAMP_SMALL_L / 2)
-    zero_x, nz_x, vss_x, nq_x, q_x = 1.15, 1.56, 1.845, 2.13, 2.54
-    d.box("Activ", zero_x - 0.15, n_top - 0.3, zero_x + 0.15, n_top)
-    d.box("Activ", zero_x + 0.15, n_top - SENSEAMP_NZ_W, vss_x - 0.15, n_top)
-    d.box("Activ", vss_x - 0.15, n_top - 0.3, vss_x + 0.15, n_top)
-    d.box("Activ", vss_x + 0.15, n_top - SENSEAMP_NQ_W, q_x - 0.15, n_top)
-    d.box("Activ", q_x - 0.15, n_top - 0.3, q_x + 0.15, n_top)
-    for x in (zero_x, vss_x, q_x):
-        d.contact(x, n_top - 0.15)
-    d.box("Metal1", vss_x - 0.08, n_top - 0.28, vss_x + 0.08, vss_y)
-    cross_q = n_top - 0.3 - SENSEAMP_HEAD - 0.02
-    cross_zero = cross_q - 0.40
-    joins = cross_zero - 0.40
-    d.box("GatPoly", nz_x - SENSEAMP_SMALL_L / 2, cross_q, nz_x + SENSEAMP_SMALL_L / 2, n_top + 0.18)
-    senseamp_head(d, nz_x, cross_q, SENSEAMP_SMALL_L, n_top - SENSEAMP_NZ_W)
-    d.box("GatPoly", nq_x - SENSEAMP_SMALL_L / 2, cross_zero, nq_x + SENSEAMP_SMALL_L / 2, n_top + 0.18)
-    senseamp_head(d, nq_x, cross_zero, SENSEAMP_SMALL_L, n_top - SENSEAMP_NQ_W)
-    senseamp_track(d, nz_x, q_x, cross_q)
-    senseamp_track(d, zero_x, nq_x, cross_zero)
-    d.box("Metal1", zero_x - 0.08, joins, zero_x + 0.08, n_top - 0.02)
-    d.box("Metal1", q_x - 0.08, joins, q_x + 0.08, n_top - 0.02)
+    # SAE: both gates and the XPi gate down the left edge, contacted on the SAE line
+    sae_y = s_top - SENSEAMP_TAIL_W - 0.30
+    for x1, x2 in (nt, ni):
+        d.box("GatPoly", x1, sae_y, x2, s_top + 0.18)
+        senseamp_pad(d, (x1 + x2) / 2, sae_y)
+    d.box("GatPoly", sae_edge[0], pi_gate[0], sae_edge[1], sae_y + 0.065)
+    d.box("GatPoly", sae_edge[0], sae_y - 0.065, sum(nt) / 2, sae_y + 0.065)
+    d.box("Metal1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
+    d.label("Metal1.text", "SAE", 0.3, sae_y)
 
-    # saeb down the left edge
-    d.box("Metal1", 0.275, ni_drain - 0.08, 0.63, ni_drain + 0.08)
-    saeb_x = 0.355
-
-    # set and reset, fed from SL and SLB
-    set_top = joins - SENSEAMP_TRACK - 0.18 - SENSEAMP_HEAD - 0.16
-    set_bottom = set_top - SENSEAMP_SET_W
-    set_zero, rst_x, src_x, set_x, set_q = 0.855, 1.265, 1.52, 1.775, 2.185
-    d.box("Activ", set_zero - 0.15, set_bottom, set_q + 0.15, set_top)
-    d.box("Metal1", set_zero - 0.08, joins - SENSEAMP_TRACK, zero_x + 0.08, joins + SENSEAMP_TRACK)
-    d.box("Metal1", set_q - 0.08, joins - SENSEAMP_TRACK, q_x + 0.08, joins + SENSEAMP_TRACK)
-    head_y = set_top + SENSEAMP_HEAD
-    lines = {"SL": (LEFT, rst_x), "SLB": (RIGHT, set_x)}
-    for net, (line, gate) in lines.items():
-        d.box("GatPoly", gate - SENSEAMP_SMALL_L / 2, set_bottom - 0.18, gate + SENSEAMP_SMALL_L / 2, set_top)
-        senseamp_head(d, gate, head_y, SENSEAMP_SMALL_L, set_top)
-        d.box("Metal1", gate - 0.145, head_y - 0.16, gate + 0.145, head_y + 0.16)
-        d.via1(gate, head_y)
-        d.box("Metal2", min(line, gate) - 0.1, head_y - 0.145, max(line, gate) + 0.145, head_y + 0.145)
-        d.box("Metal2", line - 0.1, head_y - 0.145, line + 0.1, 0.0)
-        d.label("Metal2.text", net, line, -0.3)
-    gap_y = set_bottom - SENSEAMP_HEAD
-    for x in (set_zero, src_x, set_q):
-        senseamp_strip(d, x, set_bottom, SENSEAMP_SET_W, low=gap_y if x != src_x else None,
-                       high=joins if x != src_x else None)
-
-    # clock device
-    clock_top = set_bottom - 0.60
-    clock_bottom = clock_top - SENSEAMP_CLOCK_W
-    cstrips, cgates, _ = senseamp_row(d, x0, clock_bottom, SENSEAMP_CLOCK_W, [SENSEAMP_SMALL_L, SENSEAMP_SMALL_L])
-    d.box("Metal1", src_x - 0.08, clock_top - 0.4, src_x + 0.08, set_bottom + 0.4)
-    senseamp_strip(d, cstrips[1], clock_bottom, SENSEAMP_CLOCK_W)
-    bar_y = clock_bottom - 0.295
-    d.box("GatPoly", 0.45, bar_y - 0.065, cgates[1] + SENSEAMP_SMALL_L / 2, bar_y + 0.065)
-    for g in cgates:
-        d.box("GatPoly", g - SENSEAMP_SMALL_L / 2, bar_y, g + SENSEAMP_SMALL_L / 2, clock_bottom)
-    bar_contact = bar_y - 0.085
-    for x in (0.60, src_x):
-        d.box("GatPoly", x - 0.15, bar_contact - 0.15, x + 0.15, bar_y + 0.065)
-        d.contact(x, bar_contact)
-    d.box("Metal1", saeb_x - 0.08, bar_contact - 0.08, saeb_x + 0.08, ni_drain + 0.08)
-    d.box("Metal1", saeb_x - 0.08, bar_contact - 0.08, 0.73, bar_contact + 0.08)
-    senseamp_via(d, src_x, bar_contact, wide=True)
-
-    # zero and Q down to the keepers
-    for x in (LEFT, RIGHT):
-        senseamp_via(d, x, gap_y)
-
-    # second supply rail
-    vdd2_top = bar_contact - 0.13 - 0.18
-    vdd2 = (vdd2_top - 0.3, vdd2_top)
-    vdd2_y = vdd2_top - 0.15
-    d.box("Metal1", 0, vdd2[0], WIDTH, vdd2[1])
-    for x in (cstrips[0], cstrips[2]):
-        senseamp_strip(d, x, clock_bottom, SENSEAMP_CLOCK_W, low=vdd2_y)
-    d.box("Activ", 0.59, vdd2[0], 1.04, vdd2[1])
-    d.contact(0.815, vdd2_y)
-
-    # keepers XPz and XPq
-    keep_top = vdd2[0] - 0.45
-    kz, pz, kvdd, pq, kq = 0.88, 1.20, 1.52, 1.81, 2.10
-    d.box("Activ", kz - 0.15, keep_top - 0.3, kz + 0.15, keep_top)
-    d.box("Activ", kz + 0.15, keep_top - SENSEAMP_PZ_W, kvdd - 0.15, keep_top)
-    d.box("Activ", kvdd - 0.15, keep_top - SENSEAMP_PQ_W, kq + 0.15, keep_top)
-    for x in (kz, kvdd, kq):
-        d.contact(x, keep_top - 0.15)
-    lane_y = keep_top + 0.15
-    d.box("Metal1", kz - 0.08, keep_top - 0.28, kz + 0.08, lane_y)
-    d.box("Metal1", kq - 0.08, keep_top - 0.28, kq + 0.08, lane_y)
-    d.box("Metal1", kvdd - 0.08, keep_top - 0.28, kvdd + 0.08, vdd2_y)
-    senseamp_via(d, LEFT, lane_y)
-    senseamp_via(d, RIGHT, lane_y)
-    d.box("Metal1", LEFT, lane_y - SENSEAMP_TRACK, kz + 0.08, lane_y + SENSEAMP_TRACK)
-    d.box("Metal1", kq - 0.08, lane_y - SENSEAMP_TRACK, RIGHT, lane_y + SENSEAMP_TRACK)
-    keep_zero = keep_top - 0.3 - SENSEAMP_HEAD - 0.02
-    keep_q = keep_zero - 0.40
-    d.box("GatPoly", pz - SENSEAMP_KEEPER_L / 2, keep_q, pz + SENSEAMP_KEEPER_L / 2, keep_top + 0.18)
-    senseamp_head(d, pz, keep_q, SENSEAMP_KEEPER_L, keep_top - SENSEAMP_PZ_W)
-    d.box("GatPoly", pq - SENSEAMP_KEEPER_L / 2, keep_zero, pq + SENSEAMP_KEEPER_L / 2, keep_top + 0.18)
-    senseamp_head(d, pq, keep_zero, SENSEAMP_KEEPER_L, keep_top - SENSEAMP_PQ_W)
-    senseamp_track(d, LEFT, pq, keep_zero)
-    senseamp_via(d, LEFT, keep_zero)
-    senseamp_track(d, pz, RIGHT, keep_q)
-    senseamp_via(d, RIGHT, keep_q)
-    for x in (LEFT, RIGHT):
-        d.box("Metal2", x - 0.1, keep_q - 0.145 if x == RIGHT else keep_zero - 0.145, x + 0.1, gap_y + 0.145)
-
-    # enable inverter pMOS
-    pi_top = keep_q - 0.53
-    pi_bottom = pi_top - SENSEAMP_PI_W
-    pstrips, pgates, _ = senseamp_row(d, 1.265, pi_bottom, SENSEAMP_PI_W, [SENSEAMP_SMALL_L])
-    pi_vdd, pi_saeb = pstrips
-    senseamp_strip(d, pi_saeb, pi_bottom, SENSEAMP_PI_W)
-    senseamp_via(d, pi_saeb, pi_bottom + SENSEAMP_PI_W / 2, wide=True)
-    d.box("Metal2", src_x - 0.1, pi_bottom + SENSEAMP_PI_W / 2 - 0.145, src_x + 0.1, bar_contact + 0.145)
-    senseamp_strip(d, pi_vdd, pi_bottom, SENSEAMP_PI_W)
-    pi_vdd_y = pi_bottom + SENSEAMP_PI_W / 2
-    d.box("Metal1", saeb_x - 0.08, pi_vdd_y - 0.08, pi_vdd + 0.08, pi_vdd_y + 0.08)
-    d.box("Metal1", saeb_x - 0.08, pi_vdd_y - 0.08, saeb_x + 0.08, vdd2_y)
-    jog2 = (pi_top + 0.07, pi_top + 0.20)
-    d.box("GatPoly", channel[0], jog2[0], pgates[0] + SENSEAMP_SMALL_L / 2, jog2[1])
-    d.box("GatPoly", pgates[0] - SENSEAMP_SMALL_L / 2, pi_top, pgates[0] + SENSEAMP_SMALL_L / 2, jog2[1])
-    d.box("GatPoly", channel[0], jog2[0], channel[1], vss_y)
-
-    # Q pin
-    q_jog = pi_bottom - 0.30
-    bottom = min(pi_bottom - 0.31 - 0.35, q_jog - 0.6)
-    d.box("Metal2", RIGHT - 0.1, q_jog - 0.1, RIGHT + 0.1, keep_q)
-    d.box("Metal2", x0 - 0.1, q_jog - 0.1, RIGHT + 0.1, q_jog + 0.1)
+    # Q down the right lane, then to the pin at the bottom edge
+    bottom = sae_y - 0.13 - 0.3
+    q_jog = s_top - 0.15 - 0.145 - 0.21 - 0.1
+    d.box("Metal2", q_lane - 0.1, q_jog - 0.1, q_lane + 0.1, out_y)
+    d.box("Metal2", x0 - 0.1, q_jog - 0.1, q_lane + 0.1, q_jog + 0.1)
     d.box("Metal2", x0 - 0.1, bottom, x0 + 0.1, q_jog + 0.1)
     d.label("Metal2.text", "Q", x0, bottom + 0.2)
 
-    # latch wells and implants
-    nwell2_top = set_top + 0.40
-    d.box("NWell", 0.35, pi_bottom - 0.31, WIDTH - 0.35, nwell2_top)
-    d.box("pSD", set_zero - 0.33, clock_bottom - 0.30, set_q + 0.33, set_top + 0.30)
-    d.box("pSD", kz - 0.33, keep_top - 0.60, kq + 0.33, keep_top + 0.30)
-    d.box("pSD", pi_vdd - 0.33, pi_bottom - 0.30, pi_saeb + 0.33, pi_top + 0.30)
-
-    # supply straps on Metal3
-    for x in (0.22, WIDTH - 0.22):
-        senseamp_stack(d, x, vdd_y)
-        senseamp_stack(d, x, vdd2_y)
-        inner = x + 0.05 if x < x0 else x - 0.05
-        d.via1(inner, shield_y)
-        d.box("Metal2", min(x, inner) - 0.1, shield_y - 0.145, max(x, inner) + 0.1, shield_y + 0.575)
-        d.box("Via2", x - 0.095, shield_y + 0.285, x + 0.095, shield_y + 0.475)
-        d.box("Metal3", x - 0.1, vdd2_y - 0.1, x + 0.1, vdd_y + 0.35)
+    # straps on Metal3 along the edges: VDD right, tail left, and a VDD stub over the
+    # upper band that mirrors the right strap for SL, with a Metal2 pad that balances
+    # the tail pad beside SLB
+    d.box("Metal3", lane_right - 0.1, strap_low - 0.145, lane_right + 0.1, strap_top + 0.145)
+    d.box("Metal3", lane_left - 0.1, tail_low - 0.145, lane_left + 0.1, tail_high + 0.145)
+    d.box("Metal3", lane_left - 0.1, tail_high + 0.145 + SENSEAMP_DUMMY_GAP, lane_left + 0.1, dummy_top + 0.145)
+    pad = (tail_y + 0.36 + 0.21, tail_y + 0.36 + 0.21 + SENSEAMP_VDD_MIRROR)
+    d.box("Metal2", lane_left - 0.1, pad[0], lane_left + 0.1, pad[1])
+    d.box("Via2", lane_left - 0.095, pad[1] - 0.245, lane_left + 0.095, pad[1] - 0.055)
 
     d.cell.transform(db.Trans(0, round(-bottom / layout.dbu)))
     return d.cell
