@@ -13,7 +13,11 @@ Frame shared by the three cells (um, the cell's own coordinates):
 - y from 0 (bottom) to the cell's height. The column stacks, from the array's foot down:
   wdriver, precharge, senseamp, each cell's top edge on the bottom edge of the one above.
   Shapes keep half their layer's spacing from y = 0 and the top edge, except the
-  vertical lines that cross it.
+  vertical lines that cross it. The array's bottom Activ and VSS rail hang 0.15 and
+  0.13 um below its y = 0 into the write driver.
+- NWell and pSD may run the full width and join the neighbouring columns' (every well is
+  VDD). Between columns 7 and 8 that leaves a 0.6 um gap under the middle tie column, less
+  than NW.b's 0.62 um, which the macro's top level fills with NWell.
 - BL and BLB (SL and SLB below the precharge) are Metal2 lines 0.2 um wide centred on
   array7t.LEFT and array7t.RIGHT.
 - DL runs on Metal3, 0.3 um wide, centred on WIDTH / 2, from the bottom of the column up
