@@ -339,10 +339,12 @@ specification and the revised plan and worked its Layout, Budgets and Model part
      - An input pair drawn A B B A in one diffusion gives SL both outer drains, about 0.6 fF
        more junction than SLB, 3 % of a sense node and about 3 mV over the common-mode dip.
      - medium
-     - Built: each input device and each load is two fingers placed as a cross-quad, and SL
-       and SLB are routed as mirror images (design note "Drawn column").
-     - sa_offset_mean_mv on the extraction; the sense nodes' extracted capacitance in the
-       design note
+     - Built: each input device and each load is two fingers placed as a cross-quad, so each
+       sense node owns one end diffusion of each quad. Where the two nodes cross they are point
+       images of each other, and two small pads balance the couplings of the tail and VDD
+       (design note "Drawn column: precharge, sense amplifier and write driver"). The total
+       capacitance of SL and SLB (wire, junction and gate) agrees within 0.1 %.
+     - sa_offset_mean_mv and sense_node_mismatch_pct (at most 1 %) in signoff/column.toml
    * - D4
      - The write driver's row needs a cell fighting it, and a bench that holds the schematic bit
        cell in a configuration of kind analog counts as schematic, so the row could never pass.
@@ -442,6 +444,8 @@ the kit's rules and sheet values. Nothing of high severity was found.
    * - E9
      - SL and SLB cannot be exact mirror images where they cross in a cross-quad.
      - low
-     - See the design note "Drawn column" for the crossing and the sense nodes' extracted
-       capacitance.
-     - sa_offset_mean_mv
+     - Built as the reviewer proposed: the crossings differ and small pads balance them. The
+       sense_node_cap bench gives each node's total capacitance, and its row holds them within
+       1 % (0.1 % drawn).
+     - sense_node_mismatch_pct in signoff/column.toml; tests/test_bench_searches.py (1 fF on
+       either node is read as 1 fF on that node alone)
