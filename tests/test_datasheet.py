@@ -212,9 +212,9 @@ class Tags(unittest.TestCase):
     def test_known_tags(self):
         tree = datasheet.Tree(ROOT)
         tags = datasheet.bench_tags(tree, datasheet.load_config(tree, "signoff/dattwin.toml"))
-        for bench in ("pattern", "cycle", "access", "leakage", "energy"):
+        for bench in ("pattern", "cycle", "access", "leakage", "energy", "bitline", "offset", "column"):
             self.assertEqual(tags[bench], "extracted", bench)
-        for bench in ("bitline", "snm", "wtp", "offset", "column"):
+        for bench in ("snm", "wtp"):
             self.assertEqual(tags[bench], "schematic", bench)
         self.assertEqual(tags["model"], "model")
         self.assertEqual(tags["bist"], "model")
