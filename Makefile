@@ -107,7 +107,7 @@ layout-png: gds
 	$(PYTHON) tools/layout_png.py $(GDS) array7t doc/img/array7t_pair.png --window 0.4 -0.4 3.84 6.85 --width 420
 	$(PYTHON) tools/layout_png.py $(GDS) array7t doc/img/array7t.png --width 600
 	$(PYTHON) layout/column.py --stack
-	$(PYTHON) tools/layout_png.py build/layout/column_stack.gds column_stack doc/img/column.png --width 260
+	$(PYTHON) tools/layout_png.py build/layout/column_stack.gds column_stack doc/img/column.png --width 320
 
 stimuli:
 	$(PYTHON) tools/stimulus.py

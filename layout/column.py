@@ -785,7 +785,7 @@ def build(name):
 
 
 def build_stack(columns=1):
-    """The array's first columns over their column cells, for pictures only.
+    """The first columns' cells stacked as they sit under the array, for pictures only.
 
     The stack is no signed-off cell: each cell is checked alone.
     """
@@ -824,7 +824,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=list(CELLS), help="cells to draw")
     parser.add_argument("--folder", default=FOLDER)
     parser.add_argument("--stack", action="store_true",
-                        help="also write column_stack.gds, one column's cells stacked, for its picture")
+                        help="also write column_stack.gds, four columns of cells stacked, for their picture")
     args = parser.parse_args(argv)
     os.makedirs(args.folder, exist_ok=True)
     for name in args.cells:
@@ -837,7 +837,7 @@ def main(argv=None):
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um, written to {os.path.relpath(path, ROOT)}")
     if args.stack:
         path = os.path.join(args.folder, "column_stack.gds")
-        layout = build_stack()
+        layout = build_stack(columns=4)
         layout.write(path)
         box = layout.cell("column_stack").dbbox()
         print(f"column_stack: {box.width():.2f} x {box.height():.2f} um, written to {os.path.relpath(path, ROOT)}")

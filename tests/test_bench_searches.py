@@ -3,8 +3,8 @@
 Each case copies the project, changes the copy's bench by a known amount (a shifted
 bitline, a biased noise source, a sweep too short to flip), and runs it at tt without
 mismatch through signoff sim. A shift must move the figure by the same amount with the
-right sign, and a search that cannot find its flip must give no figure. The column
-benches run on the schematic, because the copy has no drawn cells.
+right sign, and a search that cannot find its flip must give no figure. Every case runs
+on the schematic, because the copy has no drawn cells.
 """
 
 import concurrent.futures
@@ -38,7 +38,8 @@ def run_bench(bench, edits):
         if bench in COLUMN_BENCHES:
             command = ["signoff", "sim", "signoff/column.toml", bench, "--corner", "tt", "--schematic"]
         else:
-            command = ["signoff", "sim", "signoff/dattwin.toml", bench, "--corner", "tt", "--samples", "0"]
+            command = ["signoff", "sim", "signoff/dattwin.toml", bench, "--corner", "tt", "--samples", "0",
+                       "--schematic"]
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=900)
     number = r"-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?"
     figures = {name: float(value) for name, value in

@@ -7,8 +7,9 @@ IEICE Transactions on Electronics, 2009, section 3.2). With CTRL low the macro h
 16-bit words in 7T cells. With CTRL high rows 2k and 2k+1 form one 14T bit, read through both
 wordlines in high-speed mode or through row 2k+1 alone in dependable mode. Every circuit is
 hand-written SPICE on the kit's devices and standard cells, and every figure below comes from
-ngspice on those transistors. The bit-cell array is drawn by a KLayout script
-(layout/array7t.py), and every bench that holds it simulates its capacitance-only extraction.
+ngspice on those transistors. The bit-cell array and the column circuits (precharge, sense
+amplifier and write driver) are drawn by KLayout scripts (layout/array7t.py, layout/column.py),
+and every bench that holds them simulates their capacitance-only extraction.
 For the SoC's own simulations the macro has a timed, real-number SystemVerilog model
 (model/dattwin.sv) whose parameters are fitted on the transistors at every corner, and a
 production tester reaches it through a March C- self-test (rtl/march_bist.sv). The datasheet,
@@ -109,31 +110,50 @@ the last three from the CI run of 51e3759, and the rest from the CI run of 45abd
 
 The bit cell is 3.04 x 3.225 um (9.80 um2) against the plan's 2.6 x 3.2 um. The design note
 "Drawn bit cell" gives its arrangement and why it is 0.44 um wider. The array, with a column of
-substrate and well ties at each end and one in the middle, is 51.3 x 52.3 um, and lvs measures
-2,682.5 um2. `make layout` draws it with layout/array7t.py under the kit's logic rules (no SRAM
-rule is relaxed) and runs `signoff run signoff/array7t.toml`. The kit's KLayout decks find no
-DRC error, LVS matches all 1,792 transistors uniquely, and the planted fault
-(tests/faults/tie_contact.patch) fails lvs. The GDS is written to build/layout/array7t.gds and
-is never committed.
+substrate and well ties at each end and one in the middle, is 51.8 x 52.3 um with its wordline
+pads, and lvs measures 2,712.3 um2. Every WLA and WLB has a Metal3 strap along its row, tied to
+its poly at the port pad left of the array, in the middle tie column and on a pad right of the
+array, so no pass gate is more than four cells of poly from a tie. The Elmore delay from the
+port to the worst pass gate is 2.4 ps, against 19.7 ps on the poly alone (`make elmore`, from
+the drawn positions, the kit's sheet and cut resistances and 0.518 fF of gate per cell). The
+middle tie column's supply straps run on Metal4 to leave its Metal2 and Metal3 to the strap
+contacts. The design notes "Drawn bit cell" (section Wordline strap) and "Wordline strap: the
+moved supply straps doubled two bitlines" give the figures.
 
-The extraction (`signoff extract`, from `make extract`) puts less wire on each line than the
-schematic's estimate of 0.2 fF/um on the planned pitch.
+The column circuits are drawn by layout/column.py, one bit-cell pitch wide, at the array's own
+column positions, and stacked under its foot: write driver (3.04 x 4.76 um), precharge
+(3.04 x 4.42 um) and sense amplifier (3.04 x 15.14 um). The sense amplifier's input pair and
+loads are cross-quads, and the total capacitance of SL and SLB (wire, junction and gate) agrees
+within 0.1 %. The design note "Drawn column: precharge, sense amplifier and write driver" has
+the details. tests/test_column_pitch.py holds every column pin at the x of the array's foot
+label of the same name, and tests/test_array_strap.py finds every strap tie that the Elmore
+figure assumes.
 
-| Net | Extracted | Estimate before drawing |
+`make layout` draws the array and the column cells under the kit's logic rules (no SRAM rule is
+relaxed), extracts them and runs signoff/array7t.toml and signoff/column.toml. The kit's
+KLayout decks find no DRC error in any of the four cells, LVS matches each, and the planted
+fault (tests/faults/tie_contact.patch) fails lvs on the array. The GDS files are written to
+build/layout and are never committed.
+
+The extraction (`signoff extract`, from `make extract`) of the strapped array gives each line:
+
+| Net | Extracted, strapped | Extracted before the strap | Estimate before drawing |
+|---|---|---|---|
+| Bitline (BL or BLB) | 8.4 to 9.7 fF | 7.9 to 9.3 fF | 10.2 fF |
+| Wordline (WLA or WLB) | 10.9 to 11.1 fF | 6.0 fF | 8.3 fF |
+| CTRLB | 5.8 fF | 5.7 fF | 8.3 fF |
+
+The strap adds about 5 fF to each wordline (Metal3 to the substrate and to the bitlines it
+crosses). The benches of signoff/dattwin.toml and signoff/array7t.toml simulate the array and
+the column cells from their extractions with the couplings under 50 aF moved to ground at both
+ends (tools/reduce_couplings.py), because those thousands of tiny capacitors cost 40 % of a
+whole-macro run and moved the access time by 0.03 ps. The design note "Extracted array: CPU
+time of the whole-macro benches" has the trial. signoff/array7t.toml keeps Magic's netlist of
+the array as it is, and signoff/column.toml keeps Magic's netlists of the column cells.
+
+| One pair of rows, two cells | The whole array | Four columns, write driver at the top |
 |---|---|---|
-| Bitline (BL or BLB) | 7.9 to 9.3 fF | 10.2 fF |
-| Wordline (WLA or WLB) | 6.0 fF | 8.3 fF |
-| CTRLB | 5.7 fF | 8.3 fF |
-
-The benches of signoff/dattwin.toml simulate that extraction with its couplings under 50 aF
-moved to ground at both ends (tools/reduce_couplings.py), because those 3,520 tiny capacitors
-cost 40 % of a whole-macro run and moved the access time by 0.03 ps. The design note "Extracted
-array: CPU time of the whole-macro benches" has the trial. signoff/array7t.toml keeps Magic's
-netlist as it is.
-
-| One pair of rows, two cells | The whole array |
-|---|---|
-| ![one pair](doc/img/array7t_pair.png) | ![array](doc/img/array7t.png) |
+| ![one pair](doc/img/array7t_pair.png) | ![array](doc/img/array7t.png) | ![column](doc/img/column.png) |
 
 The pictures are drawn from the GDS by tools/layout_png.py (`make layout-png`) and committed with
 it.
@@ -186,8 +206,9 @@ array: CPU time of the whole-macro benches" give the trials behind each setting.
 The project needs the `signoff` command, which is installed on the build machine and is the
 project's sign-off. It runs every bench of `signoff/dattwin.toml` at the corners and mismatch
 samples that the locked limits name, and holds each figure to its limit. `signoff/array7t.toml`
-holds the drawn array to DRC, LVS and its own bitline row. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+holds the drawn array to DRC, LVS and its own bitline row, with the drawn column cells on its
+bitlines, and `signoff/column.toml` holds the column cells to DRC, LVS and four rows of the
+project's own (below). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which CI prints.
 
 Set up and run the main job (the whole macro writing and reading a checkerboard and its
@@ -198,10 +219,11 @@ make sim CORNER=tt MODE=dep
 make test
 ```
 
-`make test` runs the unit tests of the project's own measurements, draws the array and
-extracts it (`make gds`, `make extract`), fits the model's parameters (`make model`), and then
+`make test` runs the unit tests of the project's own measurements, draws the array and the
+column cells and extracts them (`make gds`, `make extract`), fits the model's parameters (`make model`), and then
 runs `signoff run` on each configuration in signoff/. CI (`.ci/run`) calls `make test` and fails unless each configuration gives a verdict
-and none is FAIL or ERROR. `make layout` draws the array and runs its configuration alone,
+and none is FAIL or ERROR. `make layout` draws the array and the column cells and runs their
+two configurations, `make elmore` gives the wordline's Elmore delay before and after its strap,
 `make bist` runs the self-test's bench and `make flow` the sequencer's OpenROAD flow. `make
 datasheet` writes doc/datasheet.md from the last sign-off runs (build/signoff, or
 `SIGNOFF_RUNS=...`), the corners record and the model's parameters, and `make cell-plots` draws
