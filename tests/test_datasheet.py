@@ -226,6 +226,20 @@ class Tags(unittest.TestCase):
         with self.assertRaisesRegex(datasheet.DatasheetError, "scan has no tag"):
             datasheet.bench_tags(datasheet.Tree(ROOT), config)
 
+    def test_library_layout_draws_a_cell(self):
+        config = {"library": {"cells": ["sa", "cell"], "layout": "build/{cell}.gds"},
+                  "cell": [{"name": "cell", "layout": ""}]}
+        self.assertEqual(datasheet.drawn_cells(config), {"sa"})
+        config["library"]["layout"] = ""
+        self.assertEqual(datasheet.drawn_cells(config), set())
+        config["cell"].append({"name": "sa", "extracted": "build/sa.spice"})
+        self.assertEqual(datasheet.drawn_cells(config), {"sa"})
+
+    def test_column_benches_are_extracted(self):
+        tree = datasheet.Tree(ROOT)
+        tags = datasheet.bench_tags(tree, datasheet.load_config(tree, "signoff/column.toml"))
+        self.assertEqual(set(tags.values()), {"extracted"})
+
     def test_drawn_cell_through_an_include(self):
         with tempfile.TemporaryDirectory() as root:
             os.makedirs(os.path.join(root, "bench"))

@@ -17,7 +17,7 @@ import tomllib
 
 import model_fit
 
-CONFIGS = ("dattwin", "array7t")
+CONFIGS = ("dattwin", "array7t", "column")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MODES = ("normal", "hs", "dep")
 MODE_NUMBERS = {"0": "normal", "1": "high-speed", "2": "dependable"}
@@ -52,6 +52,8 @@ FIGURES = [
     ("array7t_pair.png", "One pair of rows, two cells, as drawn", "drawn layout",
      "make layout-png"),
     ("array7t.png", "The whole array as drawn", "drawn layout", "make layout-png"),
+    ("column.png", "Four columns' write driver, precharge and sense amplifier as drawn, "
+     "top to bottom", "drawn layout", "make layout-png"),
 ]
 CURVES = FIGURES[:5]
 LAYOUT = FIGURES[5:]
@@ -210,8 +212,16 @@ def deck_cells(tree, config, deck):
 
 
 def drawn_cells(config):
-    return {cell["name"].lower() for cell in config["cell"]
-            if cell.get("layout") or cell.get("extracted")}
+    """Cells with a layout or an extracted netlist, their own or the library's default."""
+    library = config.get("library", {})
+    own = {cell["name"].lower(): cell for cell in config.get("cell", [])}
+    drawn = set()
+    for name in set(own) | {name.lower() for name in library.get("cells", [])}:
+        cell = own.get(name, {})
+        layout = cell["layout"] if "layout" in cell else library.get("layout", "")
+        if layout or cell.get("extracted"):
+            drawn.add(name)
+    return drawn
 
 
 def bench_tag(tree, config, bench):

@@ -39,30 +39,30 @@ on and the run that made it.
 
 ## Results
 
-The rows below come from one CI run, `.ci/run` on a clean clone of commit 69820e7 with an empty
-HOME, on an 8-core machine: 24.0 minutes of wall time and 163 CPU minutes (9,709 s user and 81 s
-system), inside the plan's budget of 170 CPU minutes for the finished macro. A 2-core machine
-would take about 85 minutes, an estimate from the CPU time and the longest run (no 2-core run
-was made). The figures of every row are the same as in the CI run of 51e3759, and the datasheet
-(doc/datasheet.md) gives the same rows, generated from this run. The Netlist column says what
-was simulated. "Extracted array" means the drawn array's capacitance-only extraction with the
-other blocks as schematics, and "schematic" means that no drawn block is in the bench.
+The rows below come from one CI run, `.ci/run` on a clean clone of commit d1dbd71 with an empty
+HOME, on an 8-core machine: 32.8 minutes of wall time and 220 CPU minutes (13,107 s user and
+109 s system), over the plan's budget of 170 CPU minutes (see "CPU time of CI" below). A 2-core
+machine would take about 115 minutes, an estimate from the CPU time (no 2-core run was made).
+The datasheet (doc/datasheet.md) gives the same rows, generated from this run. The Netlist
+column says what was simulated. "Extracted" means the capacitance-only extraction of every
+drawn block in the bench (the array and the column cells), with the row decoder and the
+control as schematics, and "schematic" means that no drawn block is in the bench.
 
 | Row | Limit | Worst measured | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt: checkerboard and inverse, errors, modes 0, 1, 2 | 0 | 0 in every mode | tt | extracted array | met |
-| function: back-to-back cycles, errors, modes 0, 1, 2 | 0 | 0 | all 15 corner and mode runs | extracted array | met |
-| read_access: CLK to last Q, normal mode | 5 ns | 2.09 ns | ss, 70 C | extracted array | met |
-| hs_bitline_speedup, on a slice of schematic cells | 30 % | 49.8 % | tt, 0 C | schematic | met |
-| hs_bitline_speedup_stretch | 45 % | 49.8 % | tt, 0 C | schematic | met (stretch) |
-| hs_bitline_speedup of the drawn array (signoff/array7t.toml) | 30 % | 45.1 % | ff, 0 C | extracted array with schematic column blocks | pending, since the column blocks are not drawn |
+| function_tt: checkerboard and inverse, errors, modes 0, 1, 2 | 0 | 0 in every mode | tt | extracted | met |
+| function: back-to-back cycles, errors, modes 0, 1, 2 | 0 | 0 | all 15 corner and mode runs | extracted | met |
+| read_access: CLK to last Q, normal mode | 5 ns | 2.16 ns | ss, 0 C | extracted | met |
+| hs_bitline_speedup, on a slice of schematic cells with drawn column cells | 30 % | 50.0 % | tt, 0 C | extracted (column cells) | met |
+| hs_bitline_speedup_stretch | 45 % | 50.0 % | tt, 0 C | extracted (column cells) | met (stretch) |
+| hs_bitline_speedup of the drawn array (signoff/array7t.toml) | 30 % | 45.1 % | ff, 0 C | extracted | met |
 | dep_read_snm, mean - 3 sigma of 30 samples | 70 mV | 142.8 mV | ff, 1.08 V, 70 C | schematic | met |
 | hs_write_margin, mean - 3 sigma of 30 samples | 100 mV | 279.0 mV | sf, 1.08 V, 0 C | schematic | met |
-| sa_offset_sigma, 30 samples | 12 mV | 5.53 mV | ss | schematic | met |
-| dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | schematic | met (stretch) |
-| standby_leakage per stored bit | 2.5 nA | 2.29 nA | ff, 1.32 V, 70 C | extracted array | met |
-| read_energy per 16-bit read | 3 pJ | 2.85 pJ | tt, 1.2 V | extracted array | met |
-| model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 9.29 % | ss, sample 1 | model against extracted array | met |
+| sa_offset_sigma, 30 samples | 12 mV | 5.18 mV | ss | extracted (column cells) | met |
+| dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | extracted (column cells) | met (stretch) |
+| standby_leakage per stored bit | 2.5 nA | 2.29 nA | ff, 1.32 V, 70 C | extracted | met |
+| read_energy per 16-bit read | 3 pJ | 2.98 pJ | tt, 1.2 V | extracted | met |
+| model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 9.79 % | ss, sample 1 | model against extracted | met |
 | model_alone (the project's own row): failed checks of the model's bench | 0 | 0 | Icarus, tt parameters | model | met |
 | bist_bench: failed checks of the self-test's bench around the model | 0 | 0 (26 cases) | Icarus, tt parameters | model | met |
 | bist_reset: unknown outputs after reset | 0 | 0 | Icarus | model (the sequencer's RTL alone) | met |
@@ -70,27 +70,47 @@ other blocks as schematics, and "schematic" means that no drawn block is in the 
 | flow_setup_slack, worst of slow and fast, 5 % derate | 0 ns | 1.77 ns | slow, 1.08 V, 125 C | extracted (the sequencer's routed wiring) | met |
 | flow_hold_slack, worst of slow and fast, 5 % derate | 0 ns | 0.17 ns | fast, 1.32 V, -40 C | extracted (the sequencer's routed wiring) | met |
 
-signoff prints every row as "met on the schematic" while any block in its bench is undrawn,
-which is every row here, and signoff/dattwin.toml now ends with SIGNOFF PASS. The array's own row
-stays in signoff/pending for that reason, because its configuration is of kind analog. The
-planted faults fail their checks in the same run: rowdec raising only WLB in high-speed mode
-fails hs_bitline_speedup, the tie contact left out of the drawn cell fails lvs on the array, the
-pass gate at 0.15 um fails the rebuilt check of the model's parameters at all five corners, and
-the sequencer that skips its final read element fails bist_bench. The snm and wtp benches hold their bitlines and wordlines with
-ideal sources, because the SNM and the write-trip voltage are defined at fixed bitline and
+signoff/column.toml holds each column cell to one row of the project's own, on the extracted
+cells (with the drawn array for the write driver and the precharge), at tt, ss and ff. Its
+limits come from the plan's budgets, not from the specification.
+
+| Row | Limit | Worst measured | Where | Status |
+|---|---|---|---|---|
+| write_pull_ps: WEN at 50 % to BL below 10 % of VDD, a cell fighting, all 16 columns written | 150 ps | 256 ps (tt 153, ff 102) | ss | missed, pending |
+| eq_residual_mv: BL against BLB 1 ns after PCHB falls after a full-swing write | 5 mV | 0.36 mV | ss | met |
+| sa_offset_mean_mv: offset with no mismatch, mean of both previous-Q states | 1.5 mV | -0.31 mV | ss | met |
+| sense_node_mismatch_pct: SL against SLB total capacitance (wire, junction and gate) | 1 % | 0.096 % | ff | met |
+
+The write pull misses because ctrl's two NOR2 cells take about 300 ps to raise WEN across the
+16 drivers at ss, and because each driver's shared foot must be discharged before its bitline
+moves. The design note "Column write driver: the write pull misses its 150 ps at ss" gives the
+three attempts. In the macro the bitline is below 10 % of VDD 50 ps before the wordline rises at
+ss, so a write never meets the fight that the row assumes. The row stays in signoff/pending.
+
+signoff prints a row of signoff/dattwin.toml as "met on the schematic" while any block in its
+bench is undrawn, which is every row here (the row decoder and the control are schematics), and
+signoff/dattwin.toml ends with SIGNOFF PASS. signoff/array7t.toml ends with SIGNOFF PASS, and
+signoff/column.toml with SIGNOFF OPEN for the write pull. The planted faults fail their checks
+in the same run: rowdec raising only WLB in high-speed mode fails hs_bitline_speedup, the tie
+contact left out of the drawn cell fails lvs on the array, the pass gate at 0.15 um fails the
+rebuilt check of the model's parameters at all five corners, and the sequencer that skips its
+final read element fails bist_bench. The snm and wtp benches hold their bitlines and wordlines
+with ideal sources, because the SNM and the write-trip voltage are defined at fixed bitline and
 wordline levels. Every other bench drives its inputs through kit buffers with real edges and
 loads each block with its next stage.
 
 The read energy was 3.18 pJ in the first cut. On a read the wordline now ends at the early
 sense tap, so it falls about when SAE rises and the bitline swings about 0.5 V instead of
 nearly all of VDD. The design note "Read energy: three attempts on the specification's 3 pJ"
-gives the three attempts and what is left towards the plan's 2.6 pJ. The full checkerboard at
+gives the three attempts and what is left towards the plan's 2.6 pJ. The drawn column raised it
+from 2.85 to 2.98 pJ, 19 fJ under the limit. A first drawing of the sense amplifier had put it
+at 3.09 pJ (design note "Drawn column: precharge, sense amplifier and write driver"). The full checkerboard at
 every corner, the 300-sample mismatch runs and the supply and temperature crossings are in
 "Dattwin corners, mismatch and crossings" (doc/corners.md). All of them passed on the schematic
-array and were not rerun on the extraction.
+array and were not rerun on the extraction or on the drawn column.
 
 Figures printed beside the rows. The first four are from the CI run of ff203b1 on the schematic,
-the last three from the CI run of 51e3759, and the rest from the CI run of 45abd48.
+and the rest from the CI run of d1dbd71.
 
 | Figure | Value | Where |
 |---|---|---|
@@ -98,12 +118,12 @@ the last three from the CI run of 51e3759, and the rest from the CI run of 45abd
 | Bitline delay to 100 mV, normal / high-speed | 48.2 / 24.2 ps at tt, 92.3 / 44.9 ps at ss | 0 C |
 | Split at SAE, normal read, column 0 | 376 to 382 mV on the bitline, 274 to 275 mV on the sense nodes | sf, 1.08 V, 0 C (a scratch copy of the energy bench, not a CI run) |
 | Transistors in the macro | 3,104 (array 1,792, columns 384, rowdec 286, ctrl 642) against the plan's 3,200 | `make count` |
-| Read access at tt | 1.28 to 1.32 ns | 0 and 70 C, extracted array |
-| Energy per read by block group | columns 1.31, ctrl 1.14, rowdec 0.41 pJ | tt, extracted array |
-| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 136 / 157 / 1,007 nA | ff, 70 C, extracted array |
-| Bitline delay of the drawn array, normal / high-speed, column 15 | 47.7 / 25.9 ps | tt, 0 C, `signoff sim signoff/array7t.toml array_bitline` |
-| Model access error, high-speed / dependable mode | up to 10.7 / 9.2 % (the model is 4 to 11 % fast at every corner) | ss, model bench |
-| Model access time / whole macro, normal mode | 1.96 / 2.12 ns at ss 1.08 V, 1.23 / 1.30 ns at tt 1.2 V, 0.88 / 0.92 ns at ff 1.32 V | model bench, sample 1 |
+| Read access at tt | 1.32 to 1.36 ns | 0 and 70 C, extracted |
+| Energy per read by block group | columns 1.40, ctrl 1.17, rowdec 0.42 pJ | tt, extracted |
+| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 136 / 156 / 1,007 nA | ff, 70 C, extracted |
+| Bitline delay of the drawn array, normal / high-speed, column 15 | 52.6 / 28.7 ps | tt, 0 C, signoff/array7t.toml |
+| Model access error, high-speed / dependable mode | up to 11.2 / 9.4 % (the model is 4.5 to 11 % fast at every corner) | ss, model bench |
+| Model access time / whole macro, normal mode | 2.00 / 2.22 ns at ss 1.08 V, 1.26 / 1.37 ns at tt 1.2 V, 0.90 / 0.96 ns at ff 1.32 V | model bench, sample 1 |
 | Read SNM with both wordlines on (the high-speed read case), lowest of 150 samples | 125.4 mV, against 150.4 mV for the dependable read | snm bench, 1.08 V, 70 C |
 
 ## Layout
@@ -161,42 +181,45 @@ it.
 ## CPU time of CI
 
 Each bench's CPU time in the CI runs of ff203b1 (schematic array), 45abd48 (extracted array),
-51e3759 (with the model) and 69820e7 (with the self-test and its flow). The runs take one thread
-each, so a run's wall time is its CPU time. The first three columns give the "Total analysis
-time" of each run's log where the bench prints it. The last two give each run folder's time
-from its deck to its last log, which also counts the netlist's parsing and the benches that
-print no analysis time.
+51e3759 (with the model), 69820e7 (with the self-test and its flow) and d1dbd71 (with the
+wordline strap and the drawn column). The runs take one thread each, so a run's wall time is
+its CPU time. The first three columns give the "Total analysis time" of each run's log where
+the bench prints it. The last three give each run folder's time from its deck to its last log,
+which also counts the netlist's parsing and the benches that print no analysis time.
 
-| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | With the self-test (69820e7) | Longest single run, 69820e7 |
-|---|---|---|---|---|---|---|
-| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 31.0 min | 12.3 min (normal mode) |
-| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 32.3 min | 2.5 min |
-| access | 10 | 17.2 min | 15.4 min | 14.9 min | 14.8 min | 1.5 min |
-| energy | 1 | 2.2 min | 1.9 min | 1.7 min | 1.9 min | |
-| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | 5.4 min | |
-| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 7.8 min | |
-| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 27.0 min | 2.8 min |
-| offset | 5 x 30 samples | | | not timed one by one | 13.2 min | |
-| snm, wtp, column, bitline, leakage | | | | not timed one by one | 6.2, 3.2, 2.8, 3.2 and 0.4 min | |
-| flow (the sequencer's OpenROAD flow) | 1 | | | | 1.2 min | |
-| bist (the self-test's bench and reset test in Icarus) | 1 | | | | 2 s | |
-| faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 130 s | |
-| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 163 CPU min | |
+| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | With the self-test (69820e7) | With the drawn column (d1dbd71) | Longest single run, d1dbd71 |
+|---|---|---|---|---|---|---|---|
+| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 31.0 min | 41.9 min | 16.4 min (normal mode) |
+| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 32.3 min | 40.8 min | 3.4 min |
+| access | 10 | 17.2 min | 15.4 min | 14.9 min | 14.8 min | 21.8 min | 2.5 min |
+| energy | 1 | 2.2 min | 1.9 min | 1.7 min | 1.9 min | 2.4 min | |
+| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | 5.4 min | 6.5 min | |
+| signoff/column.toml (column_write, sa_offset_mean, sense_node_cap) | 9 | | | | | 3.2 min | |
+| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 7.8 min | 9.0 min | |
+| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 27.0 min | 35.0 min | 3.6 min |
+| offset | 5 x 30 samples | | | not timed one by one | 13.2 min | 17.0 min | |
+| snm, wtp, column, bitline, leakage | | | | not timed one by one | 6.2, 3.2, 2.8, 3.2 and 0.4 min | 7.2, 4.0, 3.9, 5.4 and 0.5 min | |
+| flow (the sequencer's OpenROAD flow) | 1 | | | | 1.2 min | 1.2 min | |
+| bist (the self-test's bench and reset test in Icarus) | 1 | | | | 2 s | 2 s | |
+| faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 130 s | 166 s | |
+| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 163 CPU min | 220 CPU min | |
 
-The self-test costs about 1.3 CPU minutes (the flow, the bench and its fault's rerun), against
-the plan's 5 for the logic. The same machine's speed varies from run to run by more than that.
-A clean-clone CI run of 1a1ce91, which differs from 69820e7 only in documents, unit tests and
-the shared readers of tables and parameter files (every figure the same), took 194 CPU minutes and 27.8 minutes of wall time, with every
-bench slower (the offset bench by 42 %, the normal-mode checkerboard at 15.4 minutes, over the
-plan's 15 for one run). The energy bench alone on an idle machine then took 114 s of analysis,
-against 109 s in the run of 69820e7 and 102 s in that of 51e3759. A clean-clone run of ecda17b,
-the commit before the self-test, took 170 CPU minutes an hour before the run of 1a1ce91.
+The run of d1dbd71 is over the plan's 170 CPU minutes by 50, and its normal-mode checkerboard
+took 16.4 minutes, over the plan's 15 for one run. Most of the rise is the machine's speed
+that day rather than the design. The snm and wtp benches, which hold no drawn block and did not
+change, took 16 and 25 % longer than in the run of 69820e7. On the idle machine after that run,
+one access run at tt took 89.5 s of analysis on 69820e7 and 96.8 s on d1dbd71 (the strapped array
+and the drawn column), and 94.5 s on d1dbd71 with the column cells as schematics, with the same
+number of time points. So the drawn column and the strap cost about 8 % of a whole-macro run,
+near the plan's estimate of 9 %. Bringing CI back within 170 CPU minutes and the checkerboard
+under 15 minutes is the next issue's work, and both stand in signoff/pending. A clean-clone run
+of 1a1ce91 (the same circuits as 69820e7) took 194 CPU minutes on a slower day.
 
 In scratch runs at tt a model bench run spent 30 s on the control stage at three supplies, 11 s
 on the column at three supplies, about 2 minutes on the whole-macro reference (two writes and
 four reads, three of them timed, and three mode changes, about 950 time points) and a few
 seconds in Icarus. That is over the plan's "about 2 minutes a corner and sample". make model, at
-1.6 CPU minutes a corner, is under its 2.
+1.8 CPU minutes a corner in the run of d1dbd71, is under its 2.
 
 The design notes "Whole-macro benches: time points in the idle part of a cycle" and "Extracted
 array: CPU time of the whole-macro benches" give the trials behind each setting.

@@ -8,10 +8,11 @@ Transactions on Electronics, 2009). With CTRL low the macro holds sixteen 16-bit
 cells. With CTRL high, rows 2k and 2k+1 form one 14T bit, which is read through both wordlines
 in high-speed mode or through row 2k+1 alone in dependable mode.
 
-Only the bit-cell array is drawn, and every bench that holds the array simulates its
-capacitance-only extraction. The column circuits, the row decoder and the control are
-schematics with estimated wire loads. Each figure below is tagged by what was simulated:
-"extracted" when the bench holds the drawn array, "schematic" when it holds no drawn block,
+The bit-cell array and the column circuits (precharge, sense amplifier and write driver) are
+drawn, and every bench that holds them simulates their capacitance-only extraction. The row
+decoder and the control are schematics with estimated wire loads. Each figure below is tagged
+by what was simulated: "extracted" when the bench holds a drawn block, "schematic" when it
+holds none,
 and "model" when it comes from the SystemVerilog model or its benches, the self-test's
 included. The self-test's flow figures are "extracted" too: they time the sequencer's routed
 layout with its extracted wiring.
@@ -79,32 +80,36 @@ for it belongs to the shortened-wordline screen of later work.
 
 ## Results
 
-The rows of signoff/dattwin.toml come from the dattwin sign-off run of 69820e7, 2026-12-24, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of 69820e7, 2026-12-24, whose verdict was OPEN.
+The rows of signoff/dattwin.toml come from the dattwin sign-off run of d1dbd71, 2026-12-24, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of d1dbd71, 2026-12-24, whose verdict was PASS. The rows of signoff/column.toml come from the column sign-off run of d1dbd71, 2026-12-24, whose verdict was OPEN.
 
 signoff prints a row as "met on the schematic" while any block in its bench is undrawn, which
 is every row here, and the Netlist column gives what the bench simulated.
 
 | Row | Limit | Worst | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, 69820e7 |
-| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, 69820e7 |
-| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.0852 ns | ss, 70 C | extracted | met on the schematic | dattwin, 69820e7 |
-| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic | dattwin, 69820e7 |
-| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.808 % | tt, 0 C | schematic | met on the schematic (stretch) | dattwin, 69820e7 |
-| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 69820e7 |
-| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 69820e7 |
-| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.5265 mV | ss (sigma of 30 samples) | schematic | met on the schematic | dattwin, 69820e7 |
-| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | schematic | met on the schematic (stretch) | dattwin, 69820e7 |
-| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2888 nA | ff, 70 C | extracted | met on the schematic | dattwin, 69820e7 |
-| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.8496 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, 69820e7 |
-| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 9.29 % | ss, sample 1 | model | met on the schematic | dattwin, 69820e7 |
-| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 69820e7 |
-| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 69820e7 |
-| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, 69820e7 |
-| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 69820e7 |
-| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 69820e7 |
-| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 69820e7 |
-| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.074 % | ff, 0 C | extracted | met on the schematic; pending: the precharge, senseamp and write driver that load the bitlines are not drawn, so the row counts as schematic; on the extracted array it is met, worst 45.1 % at ff 0 C (30 % needed) | array7t, 69820e7 |
+| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, d1dbd71 |
+| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, d1dbd71 |
+| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.1563 ns | ss, 0 C | extracted | met on the schematic | dattwin, d1dbd71 |
+| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.989 % | tt, 0 C | extracted | met on the schematic | dattwin, d1dbd71 |
+| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.989 % | tt, 0 C | extracted | met on the schematic (stretch) | dattwin, d1dbd71 |
+| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, d1dbd71 |
+| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, d1dbd71 |
+| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.1809 mV | ss (sigma of 30 samples) | extracted | met on the schematic | dattwin, d1dbd71 |
+| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | extracted | met on the schematic (stretch) | dattwin, d1dbd71 |
+| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2851 nA | ff, 70 C | extracted | met on the schematic | dattwin, d1dbd71 |
+| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.9811 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, d1dbd71 |
+| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 9.793 % | ss, sample 1 | model | met on the schematic | dattwin, d1dbd71 |
+| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, d1dbd71 |
+| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, d1dbd71 |
+| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, d1dbd71 |
+| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, d1dbd71 |
+| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, d1dbd71 |
+| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, d1dbd71 |
+| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.118 % | ff, 0 C | extracted | met | array7t, d1dbd71 |
+| `write_pull_ps`: write driver: WEN at 50 % to BL below 10 % of VDD, one wordline on and its cell fighting (signoff/column.toml) | 150 ps or less | 256.16 ps | ss | extracted | missed; pending: 256 ps at ss (tt 153, ff 102) against 150, with ctrl's two NOR2 cells driving WEN into 16 drawn columns; three attempts in the design note "Column write driver: the write pull misses its 150 ps at ss" (175, 128 with a sharp WEN, 146 to 150 with a NAND2 and a size-8 or size-16 inverter on WEN); in the macro the bitline is below 10 % 50 ps before the wordline rises at ss | column, d1dbd71 |
+| `eq_residual_mv`: precharge: BL against BLB 1 ns after PCHB falls after a full-swing write (signoff/column.toml) | 5 mV or less | 0.355 mV | ss | extracted | met | column, d1dbd71 |
+| `sa_offset_mean_mv`: sense amplifier offset with no mismatch, mean of both previous-Q states (signoff/column.toml) | -1.5 mV or more, 1.5 mV or less | -0.3125 mV | ss | extracted | met | column, d1dbd71 |
+| `sense_node_mismatch_pct`: sense amplifier: SL against SLB total capacitance, relative difference (signoff/column.toml) | 1 % or less | 0.095696 % | ff | extracted | met | column, d1dbd71 |
 
 ## Corners, mismatch and crossings
 
@@ -137,17 +142,17 @@ time per mode is the sum of two alpha-power stages, CLK to SAE and SAE to Q, fit
 1.2 and 1.32 V at every corner. Its bit-error rate follows 0.5 erfc((V - mu) / (s sqrt 2)),
 with mu and s fitted to the cell's margins under mismatch near their failure.
 
-The parameters are model/params as last committed in 51e3759 (2026-12-23). The rebuilt check of the dattwin sign-off run of 69820e7, 2026-12-24 held these files equal to make model's output.
+The parameters are model/params as last committed in d8bf1e7 (2026-12-24). The rebuilt check of the dattwin sign-off run of d1dbd71, 2026-12-24 held these files equal to make model's output.
 
 Read access time of the model, CLK to the last Q, at each corner's own supply (tag: model):
 
 | Corner | Supply | Normal | High-speed | Dependable |
 |---|---|---|---|---|
-| tt | 1.2 V | 1.23 ns | 1.18 ns | 1.23 ns |
-| ss | 1.08 V | 1.96 ns | 1.88 ns | 1.95 ns |
-| ff | 1.32 V | 0.88 ns | 0.85 ns | 0.88 ns |
-| sf | 1.08 V | 1.54 ns | 1.47 ns | 1.53 ns |
-| fs | 1.08 V | 1.60 ns | 1.53 ns | 1.59 ns |
+| tt | 1.2 V | 1.26 ns | 1.21 ns | 1.25 ns |
+| ss | 1.08 V | 2.00 ns | 1.92 ns | 1.99 ns |
+| ff | 1.32 V | 0.90 ns | 0.86 ns | 0.90 ns |
+| sf | 1.08 V | 1.57 ns | 1.51 ns | 1.57 ns |
+| fs | 1.08 V | 1.63 ns | 1.56 ns | 1.63 ns |
 
 Lowest supply at which the model's bit-error rate per cell and access is 1e-12 or less, worst corner (tag: model):
 
@@ -158,7 +163,7 @@ Lowest supply at which the model's bit-error rate per cell and access is 1e-12 o
 
 ## Curves
 
-**Read access time against supply per mode: model lines, with the transistor stage runs of make model and the whole macro of the model bench as points** (tag: model; run: make model-plots; its run is not recorded in the picture, which was last committed in 51e3759 (2026-12-23))
+**Read access time against supply per mode: model lines, with the transistor stage runs of make model and the whole macro of the model bench as points** (tag: model; run: make model-plots; its run is not recorded in the picture, which is not committed as it is)
 
 ![model_access.png](img/model_access.png)
 
@@ -181,13 +186,20 @@ Lowest supply at which the model's bit-error rate per cell and access is 1e-12 o
 ## Layout
 
 The bit cell is 3.04 x 3.225 um, and the array with its three columns of substrate and well
-ties is 51.3 x 52.3 um.
-LVS measures the drawn array at 2,682.5 um2 (array7t sign-off run of 69820e7, 2026-12-24).
+ties and its wordline pads is 51.8 x 52.3 um. Each wordline has a Metal3 strap tied to its
+poly at both ends and in the middle tie column, which puts the Elmore delay from its port to
+the worst pass gate at 2.4 ps. The column cells are one bit-cell pitch wide: write driver
+3.04 x 4.76 um, precharge 3.04 x 4.42 um and sense amplifier 3.04 x 15.14 um.
+LVS measures the drawn array at 2,712.3 um2 (array7t sign-off run of d1dbd71, 2026-12-24).
 
-**One pair of rows, two cells, as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in dcb6f4e (2026-12-23))
+**One pair of rows, two cells, as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in 903a32b (2026-12-24))
 
 ![array7t_pair.png](img/array7t_pair.png)
 
-**The whole array as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in dcb6f4e (2026-12-23))
+**The whole array as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in 903a32b (2026-12-24))
 
 ![array7t.png](img/array7t.png)
+
+**Four columns' write driver, precharge and sense amplifier as drawn, top to bottom** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in d1dbd71 (2026-12-24))
+
+![column.png](img/column.png)

@@ -8,10 +8,11 @@ Transactions on Electronics, 2009). With CTRL low the macro holds sixteen 16-bit
 cells. With CTRL high, rows 2k and 2k+1 form one 14T bit, which is read through both wordlines
 in high-speed mode or through row 2k+1 alone in dependable mode.
 
-Only the bit-cell array is drawn, and every bench that holds the array simulates its
-capacitance-only extraction. The column circuits, the row decoder and the control are
-schematics with estimated wire loads. Each figure below is tagged by what was simulated:
-"extracted" when the bench holds the drawn array, "schematic" when it holds no drawn block,
+The bit-cell array and the column circuits (precharge, sense amplifier and write driver) are
+drawn, and every bench that holds them simulates their capacitance-only extraction. The row
+decoder and the control are schematics with estimated wire loads. Each figure below is tagged
+by what was simulated: "extracted" when the bench holds a drawn block, "schematic" when it
+holds none,
 and "model" when it comes from the SystemVerilog model or its benches, the self-test's
 included. The self-test's flow figures are "extracted" too: they time the sequencer's routed
 layout with its extracted wiring.
@@ -108,7 +109,10 @@ with mu and s fitted to the cell's margins under mismatch near their failure.
 ## Layout
 
 The bit cell is 3.04 x 3.225 um, and the array with its three columns of substrate and well
-ties is 51.3 x 52.3 um.
+ties and its wordline pads is 51.8 x 52.3 um. Each wordline has a Metal3 strap tied to its
+poly at both ends and in the middle tie column, which puts the Elmore delay from its port to
+the worst pass gate at 2.4 ps. The column cells are one bit-cell pitch wide: write driver
+3.04 x 4.76 um, precharge 3.04 x 4.42 um and sense amplifier 3.04 x 15.14 um.
 @@area@@
 
 @@layout@@

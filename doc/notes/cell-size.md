@@ -27,7 +27,9 @@ The Elmore delay from the driver's pad to the worst pass gate comes from tools/w
 | Poly alone, driven from the left | 6.0 fF | column 15, 49.1 um | 19.7 ps |
 | Strapped | 10.9 fF | column 12, 38.4 um | 2.4 ps |
 
-The strap adds about 5 fF to each wordline (Metal3 to the substrate and to the bitlines it crosses), so the driver now carries about 19 fF instead of 14 fF. That slows its own edge a little, and the extraction does show it. The far column's speedup on the strapped extraction is 44.8 % at ff and 0 C (`signoff sim signoff/array7t.toml array_bitline --corner ff --at temp=0`, before the column was drawn), against 45.1 % before the strap.
+The resistive delay is computed, not simulated: the extraction holds capacitance only, so no bench sees either figure.
+
+The strap adds about 5 fF to each wordline (Metal3 to the substrate and to the bitlines it crosses), so the driver now carries about 19 fF instead of 14 fF. That slows its own edge a little, and the extraction does show it. The far column's speedup on the strapped extraction is 44.8 % at ff and 0 C (`signoff sim signoff/array7t.toml array_bitline --corner ff --at temp=0`, before the column was drawn), against 45.1 % before the strap, and 45.1 % with the drawn column cells on the bitlines (CI run of d1dbd71).
 
 CTRLB stays on poly. It changes only in the idle cycles around a mode change, where its 60 ps does not matter.
 
