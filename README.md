@@ -43,7 +43,10 @@ The rows below come from one CI run, `.ci/run` on a clean clone of commit d1dbd7
 HOME, on an 8-core machine: 32.8 minutes of wall time and 220 CPU minutes (13,107 s user and
 109 s system), over the plan's budget of 170 CPU minutes (see "CPU time of CI" below). A 2-core
 machine would take about 115 minutes, an estimate from the CPU time (no 2-core run was made).
-The datasheet (doc/datasheet.md) gives the same rows, generated from this run. The Netlist
+The datasheet (doc/datasheet.md) gives the same rows, generated from this run. A second
+clean-clone run, of 0598bd2 (documents, the datasheet's generator and its tests changed since
+d1dbd71), gave every figure the same, exit 0, 30.8 minutes of wall time and 204 CPU minutes
+(12,160 s user and 107 s system). The Netlist
 column says what was simulated. "Extracted" means the capacitance-only extraction of every
 drawn block in the bench (the array and the column cells), with the row decoder and the
 control as schematics, and "schematic" means that no drawn block is in the bench.
@@ -205,7 +208,8 @@ which also counts the netlist's parsing and the benches that print no analysis t
 | whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 163 CPU min | 220 CPU min | |
 
 The run of d1dbd71 is over the plan's 170 CPU minutes by 50, and its normal-mode checkerboard
-took 16.4 minutes, over the plan's 15 for one run. Most of the rise is the machine's speed
+took 16.4 minutes, over the plan's 15 for one run. The run of 0598bd2 took 204 CPU minutes, with
+the checkerboard at 15.2 minutes. Most of the rise is the machine's speed
 that day rather than the design. The snm and wtp benches, which hold no drawn block and did not
 change, took 16 and 25 % longer than in the run of 69820e7. On the idle machine after that run,
 one access run at tt took 89.5 s of analysis on 69820e7 and 96.8 s on d1dbd71 (the strapped array
