@@ -77,10 +77,8 @@ $(EXTRACTED): layout/array7t.py layout/column.py tools/reduce_couplings.py spice
 
 extract: gds
 	signoff extract signoff/array7t.toml array7t
-	$(PYTHON) tools/reduce_couplings.py build/extracted/array7t.spice build/extracted/array7t_reduced.spice \
-	  --cell array7t --ground VSS --below 50e-18
 	signoff extract signoff/column.toml $(COLUMN_CELLS)
-	for cell in $(COLUMN_CELLS); do \
+	for cell in array7t $(COLUMN_CELLS); do \
 	  $(PYTHON) tools/reduce_couplings.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice \
 	    --cell $$cell --ground VSS --below 50e-18 || exit 1; \
 	done

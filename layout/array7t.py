@@ -88,6 +88,12 @@ class Drawing:
     def via1(self, x, y):
         self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
+    def via2(self, x, y):
+        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def via3(self, x, y):
+        self.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
     def poly_contact(self, x, y, metal=True):
         self.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         self.contact(x, y)
@@ -183,22 +189,18 @@ def draw_bitcell(layout):
     return d.cell
 
 
-def substrate_tie(d, x, y, strap_x=None):
+def substrate_tie(d, x, y, via=True):
     """Tie on a VSS rail in a tie column starting at x, with the rail and its strap via.
 
-    With strap_x given, the strap's own stack lands on the rail and no via is drawn here.
+    Without the via, the middle tie column's own supply stack lands on the rail.
     """
     middle = x + TAP / 2
     d.box("Activ", middle - 0.15, y - 0.25, middle + 0.15, y + 0.25)
     d.box("pSD", middle - 0.30, y - 0.35, middle + 0.30, y + 0.35)
     d.contact(middle, y)
     d.box("Metal1", x - 0.10, y - 0.13, x + TAP + 0.10, y + 0.13)
-    if strap_x is None:
+    if via:
         d.via1(x + VSS_STRAP, y)
-
-
-def via2(d, x, y):
-    d.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def strap_contact(d, x, y):
@@ -208,7 +210,7 @@ def strap_contact(d, x, y):
     d.box("Metal1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
     d.via1(x, y)
     d.box("Metal2", x - 0.20, y - 0.20, x + 0.20, y + 0.20)
-    via2(d, x, y)
+    d.via2(x, y)
 
 
 def supply_stack(d, x, y):
@@ -219,12 +221,12 @@ def supply_stack(d, x, y):
     """
     for dx in (-0.205, 0.205):
         d.via1(x + dx, y)
-        via2(d, x + dx, y)
+        d.via2(x + dx, y)
     d.box("Metal2", x - 0.36, y - 0.13, x + 0.36, y + 0.13)
     d.box("Metal3", x - 0.36, y - 0.13, x + 0.36, y + 0.13)
     d.box("Metal3", x - 0.13, y - 0.36, x + 0.13, y + 0.36)
     for dy in (-0.205, 0.205):
-        d.box("Via3", x - 0.095, y + dy - 0.095, x + 0.095, y + dy + 0.095)
+        d.via3(x, y + dy)
 
 
 def draw_tap(layout, name="tap7t", strapped=False):
@@ -238,7 +240,7 @@ def draw_tap(layout, name="tap7t", strapped=False):
     pair = 2 * HEIGHT
     rails = ((VSS_STRAP_HIGH, 0), (VDD_STRAP_HIGH, VDD_Y), (VDD_STRAP_HIGH, pair - VDD_Y))
 
-    substrate_tie(d, 0, 0, None if not strapped else VSS_STRAP_HIGH)
+    substrate_tie(d, 0, 0, via=not strapped)
 
     # well ties on both rows' VDD rails
     for y in (VDD_Y, pair - VDD_Y):
@@ -324,7 +326,7 @@ def draw_array(layout, bitcell, tap, strapped_tap):
     top_rail = ROWS * HEIGHT
     for x in taps:
         if x == taps[1]:
-            substrate_tie(d, x, top_rail, VSS_STRAP_HIGH)
+            substrate_tie(d, x, top_rail, via=False)
             supply_stack(d, x + VSS_STRAP_HIGH, top_rail)
             d.box("Metal4", x + VSS_STRAP_HIGH - 0.10, top_rail - 0.40, x + VSS_STRAP_HIGH + 0.10, top_rail + 0.36)
         else:

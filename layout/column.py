@@ -229,12 +229,6 @@ def senseamp_via(d, x, y, across=True):
     d.box("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
-def senseamp_pad(d, x, y):
-    """Gate contact on a 0.3 um poly pad."""
-    d.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    d.contact(x, y)
-
-
 def senseamp_narrow_row(d, top, heads, channels, height=0.3):
     """Row of contact heads joined by channels narrower than or equal to a head, tops aligned.
 
@@ -251,7 +245,7 @@ def senseamp_stack(d, x, y, up=True):
     d.via1(x, y)
     d.box("Metal2", x - 0.1, y - 0.36 if up else y - 0.6, x + 0.1, y + 0.6 if up else y + 0.36)
     via2 = y + 0.4 if up else y - 0.4
-    d.box("Via2", x - 0.095, via2 - 0.095, x + 0.095, via2 + 0.095)
+    d.via2(x, via2)
     return via2
 
 
@@ -462,7 +456,7 @@ def draw_senseamp(layout):
     for (px1, px2), (nx1, nx2), head in ((pz, nz, q_head), (pq, nq, zero_head)):
         d.box("GatPoly", px1, head, px2, kp_top + 0.18)
         d.box("GatPoly", nx1, kn_top - 0.3 - 0.18, nx2, head)
-        senseamp_pad(d, (px1 + px2) / 2, head)
+        d.poly_contact((px1 + px2) / 2, head, metal=False)
 
     # keeper wiring: Q track above zero track, each with its lane
     d.box("Metal1", zero_lane, kp_mid - 0.08, kz + 0.13, kp_mid + 0.08)
@@ -521,7 +515,7 @@ def draw_senseamp(layout):
     sae_y = s_top - SENSEAMP_TAIL_W - 0.30
     for x1, x2 in (nt, ni):
         d.box("GatPoly", x1, sae_y, x2, s_top + 0.18)
-        senseamp_pad(d, (x1 + x2) / 2, sae_y)
+        d.poly_contact((x1 + x2) / 2, sae_y, metal=False)
     d.box("GatPoly", sae_edge[0], pi_gate[0], sae_edge[1], sae_y + 0.065)
     d.box("GatPoly", sae_edge[0], sae_y - 0.065, sum(nt) / 2, sae_y + 0.065)
     d.box("Metal1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
@@ -543,7 +537,7 @@ def draw_senseamp(layout):
     d.box("Metal3", lane_left - 0.1, tail_high + 0.145 + SENSEAMP_DUMMY_GAP, lane_left + 0.1, dummy_top + 0.145)
     pad = (tail_y + 0.36 + 0.21, tail_y + 0.36 + 0.21 + SENSEAMP_VDD_MIRROR)
     d.box("Metal2", lane_left - 0.1, pad[0], lane_left + 0.1, pad[1])
-    d.box("Via2", lane_left - 0.095, pad[1] - 0.245, lane_left + 0.095, pad[1] - 0.055)
+    d.via2(lane_left, pad[1] - 0.15)
 
     d.cell.transform(db.Trans(0, round(-bottom / layout.dbu)))
     return d.cell
@@ -760,7 +754,7 @@ def draw_wdriver(layout):
     d.box("Metal1", tap - 0.15, dl_tap - 0.145, tap + 0.22, dl_tap + 0.145)
     d.via1(tap, dl_tap)
     d.box("Metal2", middle - 0.15, dl_tap - 0.145, tap + 0.10, dl_tap + 0.145)
-    d.box("Via2", middle - 0.095, dl_tap - 0.095, middle + 0.095, dl_tap + 0.095)
+    d.via2(middle, dl_tap)
     d.box("Metal3", middle - DL_HALF, 0, middle + DL_HALF, dl_tap + 0.145)
 
     # ports

@@ -13,10 +13,11 @@ Elmore delay for a tree and stays the first moment for the strap's loops.
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
+
+from reduce_couplings import ReduceError, farads
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
@@ -26,7 +27,6 @@ POLY_OHM_SQ = 7.0
 METAL3_OHM_SQ = 0.088
 CONT_OHM = 15.0
 VIA_OHM = 9.0
-UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
 
 
 class ElmoreError(Exception):
@@ -87,12 +87,13 @@ def wire_capacitance(path, net):
             fields = line.split()
             if len(fields) < 4:
                 raise ElmoreError(f"{path}:{number}: capacitor line with {len(fields)} fields")
-            match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpanu]?)[fF]?", fields[3])
-            if not match:
-                raise ElmoreError(f"{path}:{number}: value {fields[3]!r} not read")
+            try:
+                value = farads(fields[3])
+            except ReduceError as error:
+                raise ElmoreError(f"{path}:{number}: {error}") from error
             if net in fields[1:3]:
                 found = True
-                total += float(match.group(1)) * UNITS[match.group(2)]
+                total += value
     if not found:
         raise ElmoreError(f"{path}: no capacitor on net {net}")
     return total
