@@ -99,7 +99,8 @@ contact left out of the drawn cell fails lvs on the array, the pass gate at 0.15
 rebuilt check of the model's parameters at all five corners, and the sequencer that skips its
 final read element fails bist_bench. The snm and wtp benches hold their bitlines and wordlines
 with ideal sources, because the SNM and the write-trip voltage are defined at fixed bitline and
-wordline levels. Every other bench drives its inputs through kit buffers with real edges and
+wordline levels. The sense_node_cap and wordline_load benches measure a node's capacitance
+through the ideal source that drives it, for the same reason. Every other bench drives its inputs through kit buffers with real edges and
 loads each block with its next stage.
 
 The read energy was 3.18 pJ in the first cut. On a read the wordline now ends at the early
