@@ -144,7 +144,7 @@ def ctrl_table(reads, shift=0.0):
     stop = max(t for _, _, t in reads) + 9e-9
     time = [i * step for i in range(int(stop / step) + 1)]
     edges = {"v(clk)": (0.0, 5e-9), "v(pchb)": (0.3e-9, 1.4e-9), "v(isob)": (0.9e-9, 1.6e-9),
-             "v(sae)": (0.9e-9 + shift, 1.5e-9), "v(wlen)": (0.45e-9, 0.7e-9)}
+             "v(sae)": (0.9e-9 + shift, 1.5e-9), "v(xrowdec.ena)": (0.6e-9, 0.85e-9)}
 
     def supply(t):
         for vdd, _, edge in sorted(reads, key=lambda r: r[2], reverse=True):
@@ -177,6 +177,15 @@ class ControlStage(unittest.TestCase):
         self.assertAlmostEqual(rise, 0.3e-9, delta=6e-12)
         self.assertAlmostEqual(fall, 1.4e-9, delta=6e-12)
 
+    def test_shapes_follow_each_edge(self):
+        timing = model_fit.ctrl_timing(ctrl_table(self.READS), self.READS)
+        shape = timing[1.08]["late"]["shapes"]["ena"]
+        self.assertEqual(len(shape), 2 * len(model_fit.SHAPE_FRACTIONS))
+        self.assertEqual([f for _, f in shape[:3]], [0.02, 0.1, 0.2])
+        self.assertEqual([f for _, f in shape[-3:]], [0.2, 0.1, 0.02])
+        self.assertAlmostEqual(shape[0][0], 0.6e-9, delta=6e-12)
+        self.assertAlmostEqual(shape[-1][0], 0.85e-9, delta=6e-12)
+
     def test_missing_pulse_fails(self):
         table = ctrl_table(self.READS)
         table["v(sae)"] = [0.0] * len(table["time"])
@@ -186,6 +195,52 @@ class ControlStage(unittest.TestCase):
     def test_wrong_supply_fails(self):
         with self.assertRaises(model_fit.FitError):
             model_fit.ctrl_timing(ctrl_table(self.READS), ((1.2, "late", 10e-9),))
+
+
+def ramp_pulse(rise, rise_time, fall, fall_time, vdd=1.2, glitch=None):
+    """A trapezoid on a 1 ps grid, with an optional (time, volts) glitch of 10 ps."""
+    time = [i * 1e-12 for i in range(3000)]
+    values = []
+    for t in time:
+        up = min(1.0, max(0.0, (t - rise) / rise_time))
+        down = min(1.0, max(0.0, (t - fall) / fall_time))
+        level = vdd * (up - down)
+        if glitch and glitch[0] <= t < glitch[0] + 10e-12:
+            level = glitch[1]
+        values.append(level)
+    return time, values
+
+
+class EdgeShape(unittest.TestCase):
+    def test_known_slopes_of_both_edges(self):
+        time, values = ramp_pulse(0.5e-9, 50e-12, 1.5e-9, 200e-12)
+        rise = dict((f, t) for t, f in model_fit.edge_shape(time, values, 0.525e-9, 1.2, True))
+        fall = dict((f, t) for t, f in model_fit.edge_shape(time, values, 1.6e-9, 1.2, False))
+        self.assertAlmostEqual(rise[0.9] - rise[0.1], 40e-12, delta=1e-13)
+        self.assertAlmostEqual(fall[0.1] - fall[0.9], 160e-12, delta=1e-13)
+        self.assertAlmostEqual(fall[0.98], 1.5e-9 + 4e-12, delta=1e-13)
+
+    def test_glitch_before_the_edge_is_not_taken(self):
+        time, values = ramp_pulse(0.5e-9, 50e-12, 1.5e-9, 200e-12, glitch=(0.2e-9, 0.6))
+        rise = dict((f, t) for t, f in model_fit.edge_shape(time, values, 0.525e-9, 1.2, True))
+        self.assertAlmostEqual(rise[0.1], 0.505e-9, delta=1e-13)
+
+    def test_edge_that_stops_short_or_runs_the_wrong_way_fails(self):
+        time, values = ramp_pulse(0.5e-9, 50e-12, 1.5e-9, 200e-12)
+        short = [min(v, 1.1) for v in values]
+        with self.assertRaises(model_fit.FitError):
+            model_fit.edge_shape(time, short, 0.525e-9, 1.2, True)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.edge_shape(time, values, 0.525e-9, 1.2, False)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.edge_shape(time, values, 5e-9, 1.2, True)
+
+    def test_replay_source_scales_and_shifts(self):
+        shape = [(0.1e-9, 0.1), (0.2e-9, 0.9), (0.2e-9, 0.98), (0.5e-9, 0.5)]
+        lines = model_fit.shaped_pwl("sae", [[(2e-9 + t, f) for t, f in shape]], 1.08)
+        self.assertEqual(lines[0], "Vs_sae sae 0 pwl(0 0")
+        self.assertEqual(lines[1:-1], ["+ 2.10000n 0.108", "+ 2.20000n 0.972",
+                                        "+ 2.50000n 0.54"])
 
 
 class ColumnStage(unittest.TestCase):
@@ -308,6 +363,13 @@ class ModelError(unittest.TestCase):
         self.assertAlmostEqual(model_bench.error_pct(1.1, 1.0), 10.0)
         self.assertAlmostEqual(model_bench.error_pct(0.9, 1.0), 10.0)
         self.assertAlmostEqual(model_bench.error_pct(1.0, 1.1), 100 * 0.1 / 1.1)
+
+    def test_signed_error_is_negative_when_the_model_is_fast(self):
+        self.assertAlmostEqual(model_bench.signed_error_pct(0.9, 1.0), -10.0)
+        self.assertAlmostEqual(model_bench.signed_error_pct(1.1, 1.0), 10.0)
+        self.assertAlmostEqual(model_bench.signed_error_pct(1.0, 0.9), 100 * 0.1 / 0.9)
+        with self.assertRaises(model_fit.FitError):
+            model_bench.signed_error_pct(1.0, -1.0)
 
     def test_non_positive_reference_fails(self):
         with self.assertRaises(model_fit.FitError):

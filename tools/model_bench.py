@@ -80,10 +80,15 @@ def reference_times(run):
             for mode, kind in MODE_KINDS.items()}
 
 
-def error_pct(model, reference):
+def signed_error_pct(model, reference):
+    """The model's access time against the reference, in %; negative when the model is fast."""
     if not reference > 0:
         raise model_fit.FitError(f"reference access time {reference} is not positive")
-    return 100.0 * abs(model - reference) / reference
+    return 100.0 * (model - reference) / reference
+
+
+def error_pct(model, reference):
+    return abs(signed_error_pct(model, reference))
 
 
 def main():
@@ -102,6 +107,8 @@ def main():
     print(f"access_error_pct = {error_pct(model['normal'], reference['normal']):.4g}")
     for mode in ("hs", "dep"):
         print(f"access_error_{mode}_pct = {error_pct(model[mode], reference[mode]):.4g}")
+    for mode in model_fit.MODES:
+        print(f"signed_error_{mode}_pct = {signed_error_pct(model[mode], reference[mode]):.4g}")
     for mode in model_fit.MODES:
         print(f"model_t_access_{mode}_ns = {model[mode]:.4g}")
         print(f"reference_t_access_{mode}_ns = {reference[mode]:.4g}")

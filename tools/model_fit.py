@@ -276,10 +276,14 @@ class Run:
 
 # access stages
 
-CTRL_SIGNALS = ("v(pchb)", "v(isob)", "v(sae)", "v(wlen)")
+# the control lines that the column stage replays, and the rowdec node of each; ENA is the
+# wordline drivers' enable, two gates behind WLEN
+CTRL_SIGNALS = {"pchb": "v(pchb)", "isob": "v(isob)", "sae": "v(sae)", "ena": "v(xrowdec.ena)"}
 # (supply, tap, CLK edge) of the reads in bench/model/stage_ctrl.sp
 CTRL_READS = ((1.08, "late", 10e-9), (1.08, "early", 30e-9), (1.2, "early", 50e-9),
               (1.2, "late", 70e-9), (1.32, "late", 90e-9), (1.32, "early", 110e-9))
+# fractions of the supply at which an edge's shape is kept for the replay
+SHAPE_FRACTIONS = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.98)
 
 
 def edges(time, values, level, start, stop):
@@ -296,8 +300,44 @@ def edges(time, values, level, start, stop):
         after = t + 1e-15
 
 
+def edge_shape(time, values, middle, vdd, rising, window=1e-9):
+    """(time, fraction of vdd) of one edge at SHAPE_FRACTIONS, walking out from its 50 % time.
+
+    Each point is the nearest crossing of its level on its own side of the middle, within
+    window, so a glitch before or after the edge does not move it.
+    """
+    if not time[0] <= middle <= time[-1]:
+        raise FitError(f"the edge at {middle * 1e9:.3f} ns lies outside the table")
+    first = max(i for i in range(len(time) - 1) if time[i] <= middle)
+    points = []
+    for fraction in SHAPE_FRACTIONS:
+        level = fraction * vdd
+        step = -1 if (fraction < 0.5) == rising else 1
+        index = first
+        while 0 <= index < len(time) - 1 and (index == first or abs(time[index] - middle) <= window
+                                               and abs(time[index + 1] - middle) <= window):
+            low, high = values[index], values[index + 1]
+            if min(low, high) <= level <= max(low, high):
+                span = time[index + 1] - time[index]
+                t = time[index] if high == low else time[index] + (level - low) * span / (high - low)
+                points.append((t, fraction))
+                break
+            index += step
+        else:
+            raise FitError(f"the edge at {middle * 1e9:.3f} ns never reaches "
+                           f"{fraction * 100:.0f} % of {vdd} V within {window * 1e9:g} ns")
+    points.sort()
+    if rising != (points[0][1] < points[-1][1]):
+        raise FitError(f"the edge at {middle * 1e9:.3f} ns runs the wrong way")
+    return points
+
+
 def ctrl_timing(table, reads=CTRL_READS):
-    """Per supply and tap: CLK to SAE, and every control edge of the read (s after CLK)."""
+    """Per supply and tap: CLK to SAE, and each control pulse's edges (s after CLK).
+
+    "edges" holds every line's 50 % rise and fall, and "shapes" the (time, fraction) points
+    of both edges, for the column stage to replay with the macro's slopes.
+    """
     time = measure.column(table, "time")
     supply = measure.column(table, "v(vdd)")
     result = {}
@@ -308,14 +348,19 @@ def ctrl_timing(table, reads=CTRL_READS):
                                after=nominal - 1e-9, before=nominal + 1e-9)
         if clk is None:
             raise FitError(f"no CLK edge near {nominal * 1e9:.0f} ns")
-        signals = {}
-        for name in CTRL_SIGNALS:
-            found = edges(time, measure.column(table, name), vdd / 2, clk, clk + 8e-9)
+        signals, shapes = {}, {}
+        for name, vector in CTRL_SIGNALS.items():
+            values = measure.column(table, vector)
+            found = edges(time, values, vdd / 2, clk, clk + 8e-9)
             if [edge for _, edge in found] != ["rise", "fall"]:
-                raise FitError(f"{name} after the {tap}-tap edge at {vdd} V: expected one "
+                raise FitError(f"{vector} after the {tap}-tap edge at {vdd} V: expected one "
                                f"pulse, found {found}")
-            signals[name[2:-1]] = [t - clk for t, _ in found]
-        result.setdefault(vdd, {})[tap] = {"clk_sae": signals["sae"][0], "edges": signals}
+            signals[name] = [t - clk for t, _ in found]
+            shape = (edge_shape(time, values, found[0][0], vdd, True)
+                     + edge_shape(time, values, found[1][0], vdd, False))
+            shapes[name] = [(t - clk, fraction) for t, fraction in shape]
+        result.setdefault(vdd, {})[tap] = {"clk_sae": signals["sae"][0], "edges": signals,
+                                           "shapes": shapes}
     return result
 
 
@@ -351,15 +396,32 @@ def pwl(name, levels):
     return [f"Vs_{name} {name}_src 0 pwl({points[0]}"] + [f"+ {p}" for p in points[1:]] + ["+ )"]
 
 
-def column_sources(timing):
-    """Sources that replay the control stage's edges for each read of COLUMN_READS."""
-    levels = {name: [] for name in ("pchb", "isob", "sae", "wlen", "sel_wla0", "sel_wla1",
-                                     "sel_wlb0", "sel_wlb1", "ctrlb")}
+def shaped_pwl(name, pulses, vdd):
+    """An ideal source on node name that replays recorded edges, starting low.
+
+    pulses are lists of (time, fraction of vdd); points closer than 0.1 ps to the one
+    before are dropped, since a PWL's times must rise.
+    """
+    points = [(0.0, 0.0)]
+    for pulse in pulses:
+        for t, fraction in pulse:
+            if t > points[-1][0] + 1e-13:
+                points.append((t, fraction))
+    lines = [f"Vs_{name} {name} 0 pwl(0 0"]
+    lines += [f"+ {t * 1e9:.5f}n {fraction * vdd:.5g}" for t, fraction in points[1:]]
+    return lines + ["+ )"]
+
+
+def column_sources(timing, vdd):
+    """Sources for each read of COLUMN_READS: the control stage's PCHB, ISOB, SAE and ENA
+    with their recorded shapes, and buffered steps for the selects and CTRLB."""
+    pulses = {name: [] for name in CTRL_SIGNALS}
+    levels = {name: [] for name in ("sel_wla0", "sel_wla1", "sel_wlb0", "sel_wlb1", "ctrlb")}
     ties_on_from = None
     for index, (mode, tap, selects, ties, _) in enumerate(COLUMN_READS):
         start = COLUMN_FIRST + index * COLUMN_SLOT
-        for name, (rise, fall) in timing[tap]["edges"].items():
-            levels[name] += [(start + rise, 1), (start + fall, 0)]
+        for name, shape in timing[tap]["shapes"].items():
+            pulses[name].append([(start + t, fraction) for t, fraction in shape])
         for select in selects:
             levels[f"sel_{select}"] += [(start - 1e-9, 1), (start + 3e-9, 0)]
         if ties and ties_on_from is None:
@@ -367,6 +429,8 @@ def column_sources(timing):
     # CTRLB is active low: high (ties off) until the first tied read
     levels["ctrlb"] = [(0.2e-9, 1), (ties_on_from, 0)]
     lines = []
+    for name, shapes in pulses.items():
+        lines += shaped_pwl(name, shapes, vdd)
     for name, steps in levels.items():
         lines += pwl(name, steps)
     return lines
@@ -378,7 +442,7 @@ def column_stage(run, vdd, timing, c_bl, c_wl):
     stop = COLUMN_FIRST + len(COLUMN_READS) * COLUMN_SLOT
     name = f"stage_column_{vdd:g}"
     body = [f".param c_bl={c_bl:.6g} c_wl={c_wl:.6g}"]
-    body += column_sources(timing)
+    body += column_sources(timing, vdd)
     body += [f".include {run.bench('bench/model/stage_column.sp')}",
              f".include {run.bench('bench/stim/column_checkerboard.ic')}",
              ".ic v(q)={vdd} v(xsa.zero)=0",

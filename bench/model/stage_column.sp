@@ -1,17 +1,13 @@
 * One column fired by SAE: the output stage of the model's access fit
 
-* The deck that includes this file gives the sources of pchb, isob, sae, wlen, the
-* four wordline selects and ctrlb, the bitline and wordline wire loads c_bl and c_wl,
-* and the initial states. The cells start from column_checkerboard.ic: pair 0 holds 0
-* and pair 1 holds 1.
+* The deck that includes this file gives the sources of pchb, isob, sae and ena, which
+* replay the control stage's recorded edges, slopes included, the four wordline selects
+* and ctrlb, the bitline and wordline wire loads c_bl and c_wl, and the initial states.
+* The cells start from column_checkerboard.ic: pair 0 holds 0 and pair 1 holds 1.
 VDD vdd 0 {vdd}
 Vs_low low_src 0 0
 
 * controls through kit buffers
-Xb_pchb pchb pchb_src vdd 0 sg13g2_buf_2
-Xb_isob isob isob_src vdd 0 sg13g2_buf_2
-Xb_sae sae sae_src vdd 0 sg13g2_buf_2
-Xb_wlen wlen wlen_src vdd 0 sg13g2_buf_2
 Xb_sel_wla0 sel_wla0 sel_wla0_src vdd 0 sg13g2_buf_2
 Xb_sel_wla1 sel_wla1 sel_wla1_src vdd 0 sg13g2_buf_2
 Xb_sel_wlb0 sel_wlb0 sel_wlb0_src vdd 0 sg13g2_buf_2
@@ -19,11 +15,12 @@ Xb_sel_wlb1 sel_wlb1 sel_wlb1_src vdd 0 sg13g2_buf_2
 Xb_ctrlb ctrlb ctrlb_src vdd 0 sg13g2_buf_2
 Xb_low low low_src vdd 0 sg13g2_buf_2
 
-* the row decoder's own wordline drivers for pairs 0 and 1
-Xd_wla0 wla0 sel_wla0 wlen vdd 0 rowdec_wl
-Xd_wla1 wla1 sel_wla1 wlen vdd 0 rowdec_wl
-Xd_wlb0 wlb0 sel_wlb0 wlen vdd 0 rowdec_wl
-Xd_wlb1 wlb1 sel_wlb1 wlen vdd 0 rowdec_wl
+* the row decoder's own wordline drivers for pairs 0 and 1, enabled by ENA as recorded
+* behind the row decoder's enable gates
+Xd_wla0 wla0 sel_wla0 ena vdd 0 rowdec_wl
+Xd_wla1 wla1 sel_wla1 ena vdd 0 rowdec_wl
+Xd_wlb0 wlb0 sel_wlb0 ena vdd 0 rowdec_wl
+Xd_wlb1 wlb1 sel_wlb1 ena vdd 0 rowdec_wl
 
 * one column of 16 cells; odd rows have their bitlines swapped
 Xr0c0 bl blb wla0 ctrlb qb1_0 qb0_0 vdd 0 bitcell7t
