@@ -16,7 +16,7 @@ MODE_NUMBER = $(or $(MODE_$(MODE)),$(error MODE must be normal, hs or dep))
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: elmore gds extract model-update model-plots cell-plots layout-png sim corners mc crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist flow datasheet clean
+.PHONY: elmore gds extract model-update model-plots cell-plots layout-png sim corners mc low-supply crossings crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold test unit signoff stimuli array count layout model bist flow datasheet clean
 
 # whole macro, checkerboard and inverse, one corner and mode
 sim: extract
@@ -29,9 +29,11 @@ corners: extract
 	  --out runs/corners > runs/corners.txt 2>&1; status=$$?; cat runs/corners.txt; exit $$status
 
 # long mismatch runs of the cell and sense-amplifier margins; results kept, failures too
+# (MC_BENCHES=offset runs the sense amplifier's part alone)
+MC_BENCHES ?= snm wtp offset
 mc: extract
 	@mkdir -p runs
-	signoff sim $(CONFIG) snm wtp offset --corner tt,ss,ff,sf,fs --samples 300 -j $(JOBS) \
+	signoff sim $(CONFIG) $(MC_BENCHES) --corner tt,ss,ff,sf,fs --samples 300 -j $(JOBS) \
 	  --out runs/mc > runs/mc.txt 2>&1; status=$$?; cat runs/mc.txt; exit $$status
 
 # shortest bench of each block, nominal, at the supply and temperature ends that the
@@ -40,6 +42,12 @@ CROSSING_BENCHES := cycle snm wtp offset bitline
 crossing = @mkdir -p runs; signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner $(1) \
   --at vdd=$(2) --at temp=$(3) --samples 0 -j 2 --out runs/$@ > runs/$@.txt 2>&1; \
   status=$$?; cat runs/$@.txt; exit $$status
+
+# the cycle bench below the supply range, at every corner and mode; a record, not a row
+low-supply: extract
+	@mkdir -p runs
+	signoff sim $(CONFIG) cycle --corner tt,ss,ff,sf,fs --at vdd=0.9,0.8 --at mode=0,1,2 -j $(JOBS) \
+	  --out runs/low-supply > runs/low-supply.txt 2>&1; status=$$?; cat runs/low-supply.txt; exit $$status
 
 crossings: crossing-ff-low-hot crossing-ff-high-cold crossing-sf-hot crossing-fs-cold
 

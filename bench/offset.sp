@@ -7,9 +7,9 @@
 VDD vdd 0 {vdd}
 
 * control lines from PWL sources through kit buffers
-Vpchb pchb_src 0 pwl(0 0 1.0n 0 1.05n {vdd} 5.1n {vdd} 5.15n 0)
-Visob isob_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 5.1n {vdd} 5.15n 0)
-Vsae sae_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 5.0n {vdd} 5.05n 0)
+Vpchb pchb_src 0 pwl(0 0 0.6n 0 0.65n {vdd} 3.6n {vdd} 3.65n 0)
+Visob isob_src 0 pwl(0 0 1.8n 0 1.85n {vdd} 3.6n {vdd} 3.65n 0)
+Vsae sae_src 0 pwl(0 0 1.8n 0 1.85n {vdd} 3.5n {vdd} 3.55n 0)
 Vlow low_src 0 0
 Xb_pchb pchb pchb_src vdd 0 sg13g2_buf_2
 Xb_isob isob isob_src vdd 0 sg13g2_buf_2
@@ -50,8 +50,8 @@ Xl_q qload q vdd 0 sg13g2_inv_1
 Cl_q q 0 10f
 
 * the split: after precharge, one bitline is pulled down by vin through 2 kohm
-Vs_bl bl_src 0 pwl(0 {vdd} 1.2n {vdd} 1.4n {vdd - dbl} 5.1n {vdd - dbl} 5.2n {vdd})
-Vs_blb blb_src 0 pwl(0 {vdd} 1.2n {vdd} 1.4n {vdd - dblb} 5.1n {vdd - dblb} 5.2n {vdd})
+Vs_bl bl_src 0 pwl(0 {vdd} 0.8n {vdd} 1.0n {vdd - dbl} 3.6n {vdd - dbl} 3.7n {vdd})
+Vs_blb blb_src 0 pwl(0 {vdd} 0.8n {vdd} 1.0n {vdd - dblb} 3.6n {vdd - dblb} 3.7n {vdd})
 Rs_bl bl_src bl 2k
 Rs_blb blb_src blb 2k
 
@@ -96,8 +96,8 @@ Rs_blb blb_src blb 2k
 .save v(q)
 
 .control
-let lo = -40
-let hi = 40
+let lo = -32
+let hi = 32
 let mid = 0
 let level = 0
 let held = 0
@@ -107,21 +107,21 @@ let lo_tried = 0
 let hi_tried = 0
 let ran = 1
 
-* A trial reads at vin_mv, takes Q at 4.95 ns, before SAE falls, and checks
-* at 6 ns that Q still holds after ISOB and PCHB have restored the sense nodes
+* A trial reads at vin_mv, takes Q at 3.45 ns, before SAE falls, and checks
+* at 4.5 ns that Q still holds after ISOB and PCHB have restored the sense nodes
 * (linearize puts the samples on the 5 ps grid). The binary search runs to
 * 0.5 mV, and a trial still undecided when SAE falls sits on the flip.
 while (hi - lo > 0.5) & (decided = 1) & (ran = 1)
   let mid = (lo + hi) / 2
   alterparam vin_mv = $&mid
   reset
-  tran 5p 6n 0 50p
-  if time[length(time) - 1] < 5.99e-9
+  tran 5p 4.5n 0 50p
+  if time[length(time) - 1] < 4.49e-9
     let ran = 0
   end
   linearize v(q)
-  let level = v(q)[990] / vdd_cs
-  let held = v(q)[1200] / vdd_cs
+  let level = v(q)[690] / vdd_cs
+  let held = v(q)[900] / vdd_cs
   if (level > 0.9) & (held > 0.9)
     let hi = mid
     let hi_tried = 1
@@ -136,18 +136,18 @@ while (hi - lo > 0.5) & (decided = 1) & (ran = 1)
   destroy all
 end
 
-* An end of the +-40 mV range that no trial reached is read now, so a flip
+* An end of the +-32 mV range that no trial reached is read now, so a flip
 * outside the range gives no figure.
 if (decided = 1) & (ran = 1) & (hi_tried = 0)
   alterparam vin_mv = $&hi
   reset
-  tran 5p 6n 0 50p
-  if time[length(time) - 1] < 5.99e-9
+  tran 5p 4.5n 0 50p
+  if time[length(time) - 1] < 4.49e-9
     let ran = 0
   end
   linearize v(q)
-  let level = v(q)[990] / vdd_cs
-  let held = v(q)[1200] / vdd_cs
+  let level = v(q)[690] / vdd_cs
+  let held = v(q)[900] / vdd_cs
   if (level < 0.9) | (held < 0.9)
     let bracket = 0
   end
@@ -156,13 +156,13 @@ end
 if (decided = 1) & (ran = 1) & (lo_tried = 0)
   alterparam vin_mv = $&lo
   reset
-  tran 5p 6n 0 50p
-  if time[length(time) - 1] < 5.99e-9
+  tran 5p 4.5n 0 50p
+  if time[length(time) - 1] < 4.49e-9
     let ran = 0
   end
   linearize v(q)
-  let level = v(q)[990] / vdd_cs
-  let held = v(q)[1200] / vdd_cs
+  let level = v(q)[690] / vdd_cs
+  let held = v(q)[900] / vdd_cs
   if (level > 0.1) | (held > 0.1)
     let bracket = 0
   end
@@ -171,12 +171,12 @@ end
 
 * a trial that stopped short (ngspice gives up and goes on) leaves no figure
 if ran = 0
-  echo "offset search: a trial stopped before 6 ns, no figure"
+  echo "offset search: a trial stopped before 4.5 ns, no figure"
   quit
 end
 
 if bracket = 0
-  echo "offset search: no flip between -40 and +40 mV, no figure"
+  echo "offset search: no flip between -32 and +32 mV, no figure"
   quit
 end
 
