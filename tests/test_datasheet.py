@@ -337,6 +337,35 @@ class Model(unittest.TestCase):
         params = datasheet.read_params(os.path.join(ROOT, "model", "params"))
         self.assertEqual(set(params), set(datasheet.CORNERS))
 
+    def error_runs(self, folder, logs):
+        for name, text in logs.items():
+            run = os.path.join(folder, "spec", "model", name)
+            os.makedirs(run)
+            with open(os.path.join(run, "command.log"), "w") as handle:
+                handle.write(text)
+
+    LOG = ("access_error_pct = 2.5\nsigned_error_normal_pct = -2.5\n"
+           "signed_error_hs_pct = 1.25\nsigned_error_dep_pct = {dep}\n")
+
+    def test_signed_errors_per_corner_and_sample(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.error_runs(folder, {"ss_sample_2": self.LOG.format(dep="-0.5"),
+                                     "tt_sample_1": self.LOG.format(dep="3")})
+            errors = datasheet.model_errors(folder)
+            self.assertEqual(errors[("ss", 2)], {"normal": -2.5, "hs": 1.25, "dep": -0.5})
+            table = datasheet.model_errors_table(errors)
+            self.assertEqual(table[2], "| tt | 1 | -2.50 % | +1.25 % | +3.00 % |")
+            self.assertEqual(table[3], "| ss | 2 | -2.50 % | +1.25 % | -0.50 % |")
+
+    def test_missing_or_garbled_signed_error_fails(self):
+        for logs in ({"tt_sample_1": "access_error_pct = 2.5\n"},
+                     {"tt_sample_1": self.LOG.format(dep="x")}, {}):
+            with tempfile.TemporaryDirectory() as folder:
+                self.error_runs(folder, logs)
+                os.makedirs(os.path.join(folder, "spec", "model"), exist_ok=True)
+                with self.assertRaises(datasheet.DatasheetError):
+                    datasheet.model_errors(folder)
+
 
 class Wording(unittest.TestCase):
     def test_places(self):

@@ -863,7 +863,51 @@ def params_origin(root, folder, origin):
     return text
 
 
-def model_section(params, supplies, source):
+SIGNED_ERROR = re.compile(r"^signed_error_(normal|hs|dep)_pct = (\S+)$")
+MODEL_RUN = re.compile(r"^(tt|ss|ff|sf|fs)_sample_(\d+)$")
+
+
+def model_errors(folder):
+    """The model bench's signed error per mode, by (corner, sample), from its run folders."""
+    spec = os.path.join(folder, "spec", "model")
+    if not os.path.isdir(spec):
+        raise DatasheetError(f"no model bench runs in {spec}")
+    errors = {}
+    for name in sorted(os.listdir(spec)):
+        match = MODEL_RUN.match(name)
+        if not match:
+            continue
+        log = os.path.join(spec, name, "command.log")
+        if not os.path.isfile(log):
+            raise DatasheetError(f"no {log}")
+        values = {}
+        with open(log) as handle:
+            for line in handle:
+                found = SIGNED_ERROR.match(line.strip())
+                if found:
+                    try:
+                        values[found.group(1)] = float(found.group(2))
+                    except ValueError:
+                        raise DatasheetError(f"{log}: cannot read '{line.strip()}'") from None
+        if set(values) != set(MODES):
+            raise DatasheetError(f"{log}: the signed error of every mode is not there")
+        errors[(match.group(1), int(match.group(2)))] = values
+    if not errors:
+        raise DatasheetError(f"no model bench runs in {spec}")
+    return errors
+
+
+def model_errors_table(errors):
+    lines = ["| Corner | Sample | Normal | High-speed | Dependable |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for (name, sample), values in sorted(errors.items()):
+            if name == corner:
+                cells = [f"{values[mode]:+.2f} %" for mode in MODES]
+                lines.append(f"| {corner} | {sample} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def model_section(params, supplies, source, errors=None, errors_source=""):
     lines = [f"The parameters are {source}.", "",
              "Read access time of the model, CLK to the last Q, at each corner's own supply "
              "(tag: model):", "",
@@ -881,6 +925,11 @@ def model_section(params, supplies, source):
             corner = max(CORNERS, key=lambda name: ber_supply(params[name], operation, mode))
             cells.append(f"{ber_supply(params[corner], operation, mode):.3f} V ({corner})")
         lines.append(f"| {operation} | " + " | ".join(cells) + " |")
+    if errors:
+        lines += ["", f"The model bench's signed error of the model's access time against the "
+                  f"whole macro's, per corner and mismatch sample ({errors_source}); negative "
+                  f"means the model is fast (tag: model):", ""]
+        lines += model_errors_table(errors)
     return "\n".join(lines)
 
 
@@ -978,7 +1027,9 @@ def build(root, signoff, record_path, params_folder, images, out, template=TEMPL
         "results": results_table(results, origins),
         "corners": corners_section(root, record_path),
         "model": model_section(params, corner_supplies(configs["dattwin"]),
-                               params_origin(root, params_folder, origins["dattwin"])),
+                               params_origin(root, params_folder, origins["dattwin"]),
+                               model_errors(os.path.join(signoff, "dattwin")),
+                               origin_text(origins["dattwin"])),
         "curves": pictures(root, images, CURVES, os.path.dirname(out)),
         "layout": pictures(root, images, LAYOUT, os.path.dirname(out)),
         "area": (f"LVS measures the drawn array at {formatted(area, 1)} um2 "
