@@ -40,3 +40,40 @@ mode (1.342 against 1.338 ns in normal mode), against 5.5 to 6.0 % fast before.
 
 The column stage takes about 9 s a supply against 4 s before, because every replayed point
 is a breakpoint.
+
+## Mismatch: one column against the worst of sixteen
+
+The model bench runs each corner at two mismatch samples, and its reference is the slowest Q
+bit of the word. The column stage is one column, with its own draw. After the fix the bench
+gave (signoff sim ... model, --samples 2, commit e4d282d, run on a busy machine):
+
+| Corner | Sample 1, normal / high-speed / dependable | Sample 2 |
+|---|---|---|
+| tt | -2.68 / -3.24 / -2.37 % | +0.39 / -0.01 / -0.96 % |
+| ss | -2.72 / -3.92 / -2.39 % | +0.23 / -0.22 / -1.48 % |
+| ff | -2.86 / -2.91 / -2.77 % | -0.67 / -0.89 / -1.04 % |
+| sf | -1.81 / -3.21 / -2.50 % | +1.28 / -0.20 / +0.05 % |
+| fs | -3.31 / -3.78 / -2.48 % | +0.56 / -0.47 / -1.04 % |
+
+Every error is within the 5 % target, but sample 1 is 1.8 to 3.8 % fast at every corner, over
+the 2 % that the plan allows. The same seed draws the same devices at every corner, and in
+sample 1 the stage's column is a fast one. At tt the whole macro's slowest bit moved from
+1.338 ns (nominal) to 1.373 ns (sample 1) and 1.351 ns (sample 2), while the stage's column
+gave 1.336 and 1.356 ns.
+
+Scratch copies of sample 1's column stage at tt and 1.2 V with more columns, each a full
+column with its own cells, precharge, sense amplifier, write driver and Q load, on the same
+replayed lines and shared wordlines:
+
+| Columns in the stage | Slowest SAE to Q, normal | Model against the macro, normal / high-speed / dependable | CPU time of the stage at one supply |
+|---|---|---|---|
+| 1 (as committed) | 381 ps | -2.76 / -3.21 / -2.36 % | 11 s |
+| 4 | 405 ps | -1.03 / -1.41 / -0.79 % | 41 s |
+| 16 | 405 ps | -1.00 / -1.41 / -0.80 % | not timed alone (3 minutes of wall time on the busy machine) |
+
+With four columns the model meets the target in this sample, but the stage runs at three
+supplies in every model bench run, in make model and in the pass-gate fault's rebuild, so
+four columns would add about 30 CPU minutes to CI, which is already over its budget. The
+stage stays at one column, and the 2 % target stands missed in signoff/pending with these
+three attempts: the missing path (adopted), and four and sixteen columns (measured, not
+adopted).
