@@ -1,12 +1,17 @@
 """Known-answer tests of the model's fits and bit-error rate in tools/model_fit.py."""
 
+import contextlib
+import io
 import json
 import math
 import os
 import random
+import statistics
 import sys
 import tempfile
+import types
 import unittest
+from unittest import mock
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -341,6 +346,232 @@ class CellFigures(unittest.TestCase):
                         model_fit.cell_figures(Stub(folder, log), "snm", 1001, 0.3)
                 finally:
                     model_fit.run_deck = original
+
+
+class FakeWrite:
+    """Write trips of ten fake samples, slope * (V - vmin) in mV.
+
+    A sample loses its data below `hold` and is not written where its trip is under `cliff`.
+    `broken` supplies give a plain error, as a crashed deck would.
+    """
+
+    def __init__(self, vmins, slope=260.0, hold=0.0, cliff=0.0, broken=()):
+        self.vmins = dict(zip(model_fit.FIT_SEEDS, vmins))
+        self.slope, self.hold, self.cliff, self.broken = slope, hold, cliff, broken
+        self.calls = []
+
+    def __call__(self, run, bench, seed, vdd):
+        self.calls.append((seed, vdd))
+        if bench != "wtp":
+            raise AssertionError(f"unexpected bench {bench}")
+        if vdd in self.broken:
+            raise model_fit.FitError(f"ngspice failed at {vdd} V")
+        if vdd < self.hold - 1e-9:
+            raise model_fit.DataLost(f"lost at {vdd} V")
+        trip = self.slope * (vdd - self.vmins[seed])
+        if trip <= self.cliff:
+            raise model_fit.WriteFailed(f"not written at {vdd} V")
+        return {"wtp_tied_mv": trip, "wtp_untied_mv": trip, "wtp_mv": trip}
+
+
+def spread(centre, scale, first=0.0):
+    """Ten minimum supplies around centre; the first seed's offset is `first` sigmas."""
+    return [centre + scale * z for z in (first, -1.5, 1.5, -1.0, 0.9, -0.5, 0.5, -0.2, 0.2,
+                                         -1.1 + (1.2 - first))]
+
+
+def write_fit(fake):
+    run = types.SimpleNamespace(figures={})
+    with mock.patch.object(model_fit, "run_cell_deck", fake), \
+            contextlib.redirect_stderr(io.StringIO()):
+        return model_fit.mismatch_fit(run, benches=("wtp",))
+
+
+class WriteFloor(unittest.TestCase):
+    def check_every_mode(self, result, mu, s, supplies):
+        for mode in model_fit.MODES:
+            entry = result[f"write_{mode}"]
+            with self.subTest(mode=mode):
+                self.assertAlmostEqual(model_fit.model_mu(entry), mu, places=9)
+                self.assertAlmostEqual(entry["s"] / s, 1.0, places=6)
+                self.assertEqual(entry["supplies"], supplies)
+
+    def params(self, result):
+        mismatch = {f"read_{mode}": {"mu": 0.2, "s": 0.02} for mode in model_fit.MODES}
+        mismatch.update(result)
+        return model_fit.params_text("fs", ParameterFile.FITS, mismatch)
+
+    def test_floor_where_the_cell_stops_holding(self):
+        # the mean stays 8 sigma from zero down to 0.15 V, and every sample loses its data
+        # at 0.1 V
+        vmins = spread(-0.03, 0.02, first=1.2)
+        fake = FakeWrite(vmins, hold=0.15)
+        result = write_fit(fake)
+        self.check_every_mode(result, 0.15, statistics.stdev(vmins), [0.15, 0.25])
+        entry = result["write_normal"]
+        self.assertAlmostEqual(entry["mu"], statistics.fmean(vmins), places=9)
+        self.assertIn("holds its data", entry["floor"]["cause"])
+        self.assertEqual(min(vdd for _, vdd in fake.calls), 0.1)
+        self.assertEqual(len(fake.calls), len(set(fake.calls)), "a deck ran twice")
+
+        text = self.params(result)
+        self.assertIn("// write normal: mu held at 0.15 V, the lowest supply at which every "
+                      "sample holds its data (10 of 10 lose it at 0.1 V)", text)
+        self.assertIn("localparam real WRITE_NORMAL_MU = 0.15;", text)
+        self.assertIn("reaches zero at -0.03 V", text)
+        self.assertEqual(text.count("// write "), 3)
+        self.assertNotIn("// read ", text)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "fs.svh")
+            with open(path, "w") as handle:
+                handle.write(text)
+            values = model_fit.read_params_file(path)
+            self.assertEqual(values["WRITE_HS_MU"], 0.15)
+            self.assertEqual(len(values), 2 + 15 + 12)
+            self.assertEqual(len(model_bench.ber_lines(path)), 12)
+
+    def test_floor_at_the_end_of_the_search(self):
+        # one outlier sets the low supply at 0.2 V; the mean stays over 3 sigma down to 0.1 V
+        vmins = [0.08] + [-0.05 + 0.005 * z for z in (-1.5, 1.5, -1.0, 1.0, -0.5, 0.5, -0.2,
+                                                       0.2, 0.0)]
+        fake = FakeWrite(vmins)
+        result = write_fit(fake)
+        self.check_every_mode(result, 0.1, statistics.stdev(vmins), [0.1, 0.2])
+        self.assertIn("end of the search", result["write_dep"]["floor"]["cause"])
+        self.assertEqual(min(vdd for _, vdd in fake.calls), 0.1)
+
+    def test_search_stops_within_three_sigma(self):
+        # mean over sigma is 4.2 at 0.25 V and 2.6 at 0.2 V, with every sample written
+        vmins = spread(0.12, 0.035)
+        fake = FakeWrite(vmins)
+        result = write_fit(fake)
+        self.check_every_mode(result, 0.2, statistics.stdev(vmins), [0.2, 0.3])
+        entry = result["write_hs"]
+        self.assertAlmostEqual(entry["mu"], statistics.fmean(vmins), places=9)
+        self.assertIn("within 3 sigma", entry["floor"]["cause"])
+        lowest = min(vdd for _, vdd in fake.calls)
+        self.assertEqual(lowest, 0.2)
+        self.assertGreaterEqual(model_fit.model_mu(entry), lowest)
+
+    def test_search_stops_where_samples_are_not_written(self):
+        # as at fs: 3.2 sigma at 0.2 V, then two samples not written at 0.15 V
+        vmins = spread(-0.03, 0.07, first=1.2)
+        fake = FakeWrite(vmins, cliff=30.0)
+        result = write_fit(fake)
+        self.check_every_mode(result, 0.15, statistics.stdev(vmins), [0.2, 0.3])
+        entry = result["write_normal"]
+        self.assertAlmostEqual(entry["mu"], statistics.fmean(vmins), places=9)
+        self.assertEqual(entry["floor"]["cause"], "where 2 of 10 samples are not written")
+        self.assertEqual(min(vdd for _, vdd in fake.calls), 0.15)
+        self.assertIn("// write dep: mu held at 0.15 V, where 2 of 10 samples are not written; "
+                      "the line through 0.2 and 0.3 V", self.params(result))
+
+    def test_linear_mu_inside_the_data_is_unchanged(self):
+        # the first sample is not written at 0.4 V, so the fit moves up to 0.45 and 0.55 V
+        # and its mu of 0.405 V lies above the lowest supply run
+        vmins = spread(0.405, 0.01)
+        fake = FakeWrite(vmins, slope=1000.0)
+        result = write_fit(fake)
+        entry = result["write_normal"]
+        self.assertNotIn("floor", entry)
+        self.assertEqual(entry["supplies"], [0.45, 0.55])
+        self.assertAlmostEqual(entry["mu"], statistics.fmean(vmins), places=9)
+        self.assertEqual((entry["mu"], entry["s"]),
+                         model_fit.normal_fit(0.45, entry["low"], 0.55, entry["high"]))
+        self.assertEqual(min(vdd for _, vdd in fake.calls), 0.4)
+        self.assertEqual([call for call in fake.calls if call[1] == 0.4], [(1001, 0.4)],
+                         "the search ran below the fit")
+        text = self.params(result)
+        self.assertNotIn("// write", text)
+        self.assertIn("localparam real WRITE_NORMAL_MU = 0.405;", text)
+
+    def test_lost_data_outranks_a_failed_write_in_either_order(self):
+        entry = {"mu": -0.03, "s": 0.02, "supplies": [0.2, 0.3], "figure": "wtp_mv",
+                 "low": [50.0 + i for i in range(10)], "high": [80.0 + i for i in range(10)]}
+        for first, second in ((model_fit.DataLost, model_fit.WriteFailed),
+                              (model_fit.WriteFailed, model_fit.DataLost)):
+            def fake(run, bench, seed, vdd, first=first, second=second):
+                if seed == 1003:
+                    raise first("first")
+                if seed == 1007:
+                    raise second("second")
+                return {"wtp_mv": 40.0 + seed % 10}
+
+            run = types.SimpleNamespace(figures={})
+            with self.subTest(first=first.__name__), \
+                    mock.patch.object(model_fit, "run_cell_deck", fake):
+                floored = model_fit.write_floor(run, "wtp_mv", entry, 0.2)
+                self.assertEqual(floored["floor"]["supply"], 0.2)
+                self.assertIn("1 of 10 lose it at 0.15 V", floored["floor"]["cause"])
+
+    def test_crashed_deck_in_the_search_fails(self):
+        fake = FakeWrite(spread(-0.03, 0.07, first=1.2), broken=(0.15,))
+        with self.assertRaises(model_fit.FitError) as caught:
+            write_fit(fake)
+        self.assertNotIsInstance(caught.exception, (model_fit.DataLost, model_fit.WriteFailed))
+
+    def test_floor_never_lowers_mu(self):
+        # the straight line's zero above the stop stays, in both orders
+        low = [50.0 + i for i in range(10)]
+        for line_mu, expect in ((0.17, 0.17), (0.12, 0.15)):
+            high = [x + 100.0 for x in low]
+            entry = {"mu": line_mu, "s": 0.02, "supplies": [0.2, 0.3], "figure": "wtp_mv",
+                     "low": low, "high": high}
+
+            def fake(run, bench, seed, vdd):
+                if seed == 1001:
+                    raise model_fit.WriteFailed("not written")
+                return {"wtp_mv": 10.0 + seed % 10}
+
+            run = types.SimpleNamespace(figures={})
+            with self.subTest(line_mu=line_mu), \
+                    mock.patch.object(model_fit, "run_cell_deck", fake):
+                result = model_fit.write_floor(run, "wtp_mv", entry, 0.2)
+                self.assertAlmostEqual(model_fit.model_mu(result), expect)
+
+
+class WriteVerdicts(unittest.TestCase):
+    LOST = "wtp: ties off 0, row 2k+1 did not hold the first write\n"
+    UNWRITTEN = "wtp: ties off 1, row 2k never flipped\n"
+
+    def verdict(self, bench, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "deck.log")
+            with open(path, "w") as handle:
+                handle.write("Circuit: * model fit\n" + text + "ngspice-45 done\n")
+            return model_fit.deck_failure(bench, path, "no figures")
+
+    def test_lost_unwritten_and_plain(self):
+        self.assertIsInstance(self.verdict("wtp", self.LOST), model_fit.DataLost)
+        self.assertIsInstance(self.verdict("wtp", self.UNWRITTEN), model_fit.WriteFailed)
+        self.assertIsInstance(self.verdict("wtp", self.LOST + self.UNWRITTEN),
+                              model_fit.DataLost)
+        self.assertIsInstance(self.verdict("wtp", self.UNWRITTEN + self.LOST),
+                              model_fit.DataLost)
+        for bench, text in (("wtp", "wtp_row0_tied_mv = 12\n"),
+                            ("snm", "snm: case 0, bit 1 never flipped\n"),
+                            ("wtp", "wtp: ties off 0, row 2k flipped oddly\n")):
+            with self.subTest(bench=bench, text=text):
+                error = self.verdict(bench, text)
+                self.assertIs(type(error), model_fit.FitError)
+
+    def test_missing_log_is_a_plain_failure(self):
+        error = model_fit.deck_failure("wtp", "/nonexistent/deck.log", "no figures")
+        self.assertIs(type(error), model_fit.FitError)
+
+    def test_failed_deck_runs_once(self):
+        calls = []
+
+        def fake(run, bench, seed, vdd):
+            calls.append(vdd)
+            raise model_fit.WriteFailed("not written")
+
+        run = types.SimpleNamespace(figures={})
+        with mock.patch.object(model_fit, "run_cell_deck", fake):
+            for _ in range(2):
+                with self.assertRaises(model_fit.WriteFailed):
+                    model_fit.cell_figures(run, "wtp", 1001, 0.15)
+        self.assertEqual(calls, [0.15])
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@
 Access time per mode is the sum of two stages, each t = k V / (V - vt)^a through three
 supplies. The bit-error rate per mode and operation follows the paper's equation 1, with
 the mean and sigma of each cell's minimum operating voltage taken from ten mismatch samples
-of the snm and wtp benches at two low supplies near the failure.
+of the snm and wtp benches at two low supplies near the failure. A write mu that the straight
+line puts below every supply run is held at the supply where a search further down stops.
 """
 
 import argparse
@@ -33,6 +34,14 @@ SEARCH_STEP = 0.05
 SEARCH_LIMITS = (0.1, 1.0)
 STAGE_GAP_V = 0.1
 
+# Below the write fit's low supply the search stops once the mean trip is within this many
+# sigma of zero, or where a sample fails.
+FLOOR_SIGMAS = 3.0
+
+# what bench/wtp.sp echoes instead of its figures
+WTP_LOST = "did not hold the first write"
+WTP_UNWRITTEN = "never flipped"
+
 READ_FIGURES = {"normal": "snm_ties_off_mv", "hs": "snm_hs_mv", "dep": "snm_mv"}
 WRITE_FIGURES = {"normal": "wtp_untied_mv", "hs": "wtp_mv", "dep": "wtp_mv"}
 
@@ -43,6 +52,14 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
 
 class FitError(Exception):
     pass
+
+
+class DataLost(FitError):
+    """The write-trip bench's pair did not hold the first write."""
+
+
+class WriteFailed(FitError):
+    """The write-trip bench's pair held its data but a row never flipped."""
 
 
 # alpha-power stage delay
@@ -445,12 +462,18 @@ def array_loads(run):
 def cell_figures(run, bench, seed, vdd):
     """The snm or wtp bench's figures for one sample at one supply.
 
-    The supply search and the ten samples meet the same seed and supply more than once, so
-    each deck runs once per run folder.
+    The supply search, the ten samples and the write floor meet the same seed and supply
+    more than once, so each deck runs once per run folder. A deck without figures raises its
+    error again at every later call.
     """
     key = (bench, seed, vdd)
     if key not in run.figures:
-        run.figures[key] = run_cell_deck(run, bench, seed, vdd)
+        try:
+            run.figures[key] = run_cell_deck(run, bench, seed, vdd)
+        except FitError as error:
+            run.figures[key] = error
+    if isinstance(run.figures[key], FitError):
+        raise run.figures[key]
     return run.figures[key]
 
 
@@ -463,11 +486,25 @@ def run_cell_deck(run, bench, seed, vdd):
                                          [line for line in body if line.strip() != ".end"],
                                          seed=seed, vdd=vdd))
     names, figures_of = measure.LOGGED[bench]
+    log = os.path.join(run.folder, f"{name}.log")
     try:
-        values = measure.logged_values(os.path.join(run.folder, f"{name}.log"), names)
+        values = measure.logged_values(log, names)
     except measure.MeasureError as error:
-        raise FitError(f"{bench} at {vdd} V, seed {seed}: {error}") from None
+        raise deck_failure(bench, log, f"{bench} at {vdd} V, seed {seed}: {error}") from None
     return dict(figures_of(values))
+
+
+def deck_failure(bench, log, message):
+    """The error of a cell deck without figures, with the write-trip bench's verdicts apart."""
+    if bench == "wtp" and os.path.isfile(log):
+        with open(log) as handle:
+            text = handle.read()
+        verdicts = re.findall(r"^wtp: ties off \d, row 2k(?:\+1)? (.+?)\s*$", text, re.M)
+        if WTP_LOST in verdicts:
+            return DataLost(f"{message} ({WTP_LOST})")
+        if WTP_UNWRITTEN in verdicts:
+            return WriteFailed(f"{message} ({WTP_UNWRITTEN})")
+    return FitError(message)
 
 
 def low_supply(run, bench):
@@ -480,12 +517,15 @@ def low_supply(run, bench):
         except FitError:
             return True
 
+    # Grid points are rounded before they meet the limits: unrounded, 0.15 - 0.05 falls
+    # short of 0.1 and the lowest grid point was never tried.
     vdd = rule["start"]
     if near(vdd):
-        while vdd + SEARCH_STEP <= SEARCH_LIMITS[1] and near(round(vdd + SEARCH_STEP, 3)):
-            vdd = round(vdd + SEARCH_STEP, 3)
+        above = round(vdd + SEARCH_STEP, 3)
+        while above <= SEARCH_LIMITS[1] and near(above):
+            vdd, above = above, round(above + SEARCH_STEP, 3)
         return vdd
-    while vdd - SEARCH_STEP >= SEARCH_LIMITS[0]:
+    while round(vdd - SEARCH_STEP, 3) >= SEARCH_LIMITS[0]:
         vdd = round(vdd - SEARCH_STEP, 3)
         if near(vdd):
             return vdd
@@ -507,20 +547,90 @@ def mismatch_samples(run, bench, v_low):
     raise FitError(f"{bench}: no pair of supplies gave ten complete samples")
 
 
+def lowest_run(run, bench):
+    supplies = [vdd for name, _, vdd in run.figures if name == bench]
+    if not supplies:
+        raise FitError(f"{bench}: no deck has run")
+    return min(supplies)
+
+
+def write_outcomes(run, vdd):
+    """Write figures of every sample at one supply, and the seeds that lost or kept their 1."""
+    figures, lost, unwritten = {}, [], []
+    for seed in FIT_SEEDS:
+        try:
+            figures[seed] = cell_figures(run, "wtp", seed, vdd)
+        except DataLost:
+            lost.append(seed)
+        except WriteFailed:
+            unwritten.append(seed)
+    return figures, lost, unwritten
+
+
+def write_floor(run, figure, entry, lowest):
+    """A write fit whose mu lies below every supply run, searched further down the grid.
+
+    The search stops at the first supply where the mean trip is within FLOOR_SIGMAS sigma of
+    zero or a sample is not written, or above the first one where a sample loses the first
+    write. The fit moves to the lowest supply with every figure, and mu is held at the stop.
+    """
+    if entry["mu"] >= lowest:
+        return entry
+    low = entry["supplies"][0]
+    supply, values = low, entry["low"]
+    count = len(FIT_SEEDS)
+    while True:
+        if statistics.fmean(values) <= FLOOR_SIGMAS * statistics.stdev(values):
+            stop, cause = supply, f"where the mean is within {FLOOR_SIGMAS:g} sigma of zero"
+            break
+        below = round(supply - SEARCH_STEP, 3)
+        if below < SEARCH_LIMITS[0]:
+            stop, cause = supply, "the end of the search, where every sample still writes"
+            break
+        figures, lost, unwritten = write_outcomes(run, below)
+        if lost:
+            stop = supply
+            cause = (f"the lowest supply at which every sample holds its data ({len(lost)} of "
+                     f"{count} lose it at {below:g} V)")
+            break
+        if unwritten:
+            stop, cause = below, f"where {len(unwritten)} of {count} samples are not written"
+            break
+        supply, values = below, [figures[seed][figure] for seed in FIT_SEEDS]
+
+    if supply != low:
+        above = round(supply + STAGE_GAP_V, 3)
+        values_above = [cell_figures(run, "wtp", seed, above)[figure] for seed in FIT_SEEDS]
+        mu, s = normal_fit(supply, values, above, values_above)
+        entry = dict(entry, mu=mu, s=s, supplies=[supply, above], low=values,
+                     high=values_above)
+    if entry["mu"] < stop:
+        entry = dict(entry, floor={"supply": stop, "cause": cause})
+    return entry
+
+
+def model_mu(entry):
+    """mu of the model: the straight line's zero, or the supply where the write search stopped."""
+    return entry["floor"]["supply"] if entry.get("floor") else entry["mu"]
+
+
 def mismatch_fit(run, benches=("snm", "wtp")):
     result = {}
     for bench, figures in (("snm", READ_FIGURES), ("wtp", WRITE_FIGURES)):
         if bench not in benches:
             continue
         low, high, samples = mismatch_samples(run, bench, low_supply(run, bench))
+        lowest = lowest_run(run, bench)
+        operation = "read" if bench == "snm" else "write"
         for mode, figure in figures.items():
             values_low = [sample[figure] for sample in samples[low]]
             values_high = [sample[figure] for sample in samples[high]]
             mu, s = normal_fit(low, values_low, high, values_high)
-            operation = "read" if bench == "snm" else "write"
-            result[f"{operation}_{mode}"] = {"mu": mu, "s": s, "supplies": [low, high],
-                                            "figure": figure, "low": values_low,
-                                            "high": values_high}
+            entry = {"mu": mu, "s": s, "supplies": [low, high], "figure": figure,
+                     "low": values_low, "high": values_high}
+            if bench == "wtp":
+                entry = write_floor(run, figure, entry, lowest)
+            result[f"{operation}_{mode}"] = entry
     return result
 
 
@@ -578,7 +688,12 @@ def params_text(corner, fits, mismatch, access_only=False):
         for mode in MODES:
             entry = mismatch[f"{operation}_{mode}"]
             stem = f"{operation}_{mode}".upper()
-            lines += [f"localparam real {stem}_MU = {sig4(entry['mu'])};",
+            if entry.get("floor"):
+                low, high = entry["supplies"]
+                lines.append(f"// {operation} {mode}: mu held at {entry['floor']['supply']:g} V, "
+                             f"{entry['floor']['cause']}; the line through {low:g} and "
+                             f"{high:g} V reaches zero at {sig4(entry['mu'])} V")
+            lines += [f"localparam real {stem}_MU = {sig4(model_mu(entry))};",
                       f"localparam real {stem}_S = {sig4(entry['s'])};"]
     return "\n".join(lines) + "\n"
 
@@ -609,7 +724,7 @@ def command_fit():
         with open(os.path.join(run.folder, "mismatch.json"), "w") as handle:
             json.dump(result, handle, indent=1)
         for name, entry in result.items():
-            print(f"{name}_mu_v = {entry['mu']:.6g}")
+            print(f"{name}_mu_v = {model_mu(entry):.6g}")
             print(f"{name}_s_v = {entry['s']:.6g}")
     elif seed == STAGE_SAMPLE:
         vdd = float(os.environ["SIGNOFF_VDD"])
