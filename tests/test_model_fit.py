@@ -236,7 +236,7 @@ class ParameterFile(unittest.TestCase):
             "sae_q_dep": (0.14834, 0.4088, 2.034)}
 
     def mismatch(self):
-        return {f"{op}_{mode}": {"mu": 0.3456789, "s": 0.0212345}
+        return {f"{op}_{mode}": {"mu": 0.3456789, "s": 0.0212345, "lowest": 0.3}
                 for op in ("read", "write") for mode in model_fit.MODES}
 
     def test_four_significant_digits(self):
@@ -500,7 +500,7 @@ class WriteFloor(unittest.TestCase):
             run = types.SimpleNamespace(figures={})
             with self.subTest(first=first.__name__), \
                     mock.patch.object(model_fit, "run_cell_deck", fake):
-                floored = model_fit.write_floor(run, "wtp_mv", entry, 0.2)
+                floored = model_fit.floor_search(run, "wtp", entry, 0.2)
                 self.assertEqual(floored["floor"]["supply"], 0.2)
                 self.assertIn("1 of 10 lose it at 0.15 V", floored["floor"]["cause"])
 
@@ -526,8 +526,246 @@ class WriteFloor(unittest.TestCase):
             run = types.SimpleNamespace(figures={})
             with self.subTest(line_mu=line_mu), \
                     mock.patch.object(model_fit, "run_cell_deck", fake):
-                result = model_fit.write_floor(run, "wtp_mv", entry, 0.2)
+                result = model_fit.floor_search(run, "wtp", entry, 0.2)
                 self.assertAlmostEqual(model_fit.model_mu(result), expect)
+
+
+class FakeRead:
+    """Static noise margins of ten fake samples, slope * (V - vmin - shift) in mV.
+
+    Every figure is printed, at or below zero too, as bench/snm.sp prints a lobe whose flip
+    comes before zero noise. A sample loses its data below `hold`, and `broken` supplies give
+    a plain error, as a crashed deck would. `shift` moves one figure's minimum supply.
+    """
+
+    def __init__(self, vmins, slope=300.0, hold=0.0, broken=(), shift=None):
+        self.vmins = dict(zip(model_fit.FIT_SEEDS, vmins))
+        self.slope, self.hold, self.broken = slope, hold, broken
+        self.shift = shift or {}
+        self.calls = []
+
+    def __call__(self, run, bench, seed, vdd):
+        self.calls.append((seed, vdd))
+        if bench != "snm":
+            raise AssertionError(f"unexpected bench {bench}")
+        if vdd in self.broken:
+            raise model_fit.FitError(f"ngspice failed at {vdd} V")
+        if vdd < self.hold - 1e-9:
+            raise model_fit.DataLost(f"lost at {vdd} V")
+        return {figure: self.slope * (vdd - self.vmins[seed] - self.shift.get(figure, 0.0))
+                for figure in model_fit.READ_FIGURES.values()}
+
+
+def read_fit(fake):
+    run = types.SimpleNamespace(figures={})
+    with mock.patch.object(model_fit, "run_cell_deck", fake), \
+            contextlib.redirect_stderr(io.StringIO()):
+        return model_fit.mismatch_fit(run, benches=("snm",))
+
+
+def narrow(centre, first):
+    """Nine minimum supplies within 8 mV of centre, after a first seed of its own."""
+    return [first] + [centre + 0.005 * z for z in (-1.5, 1.5, -1.0, 1.0, -0.5, 0.5, -0.2, 0.2,
+                                                    0.0)]
+
+
+class ReadFloor(unittest.TestCase):
+    def check_every_mode(self, result, mu, s, supplies, lowest):
+        for mode in model_fit.MODES:
+            entry = result[f"read_{mode}"]
+            with self.subTest(mode=mode):
+                self.assertAlmostEqual(model_fit.model_mu(entry), mu, places=9)
+                self.assertAlmostEqual(entry["s"] / s, 1.0, places=6)
+                self.assertEqual(entry["supplies"], supplies)
+                self.assertEqual(entry["lowest"], lowest)
+
+    def params(self, result):
+        mismatch = {f"write_{mode}": {"mu": 0.3, "s": 0.05} for mode in model_fit.MODES}
+        mismatch.update(result)
+        return model_fit.params_text("ff", ParameterFile.FITS, mismatch)
+
+    def test_floor_where_the_cell_stops_holding(self):
+        # the mean stays 8 sigma from zero down to 0.15 V, and every sweep loses its states
+        # at 0.1 V, which also ends the first seed's probe
+        vmins = spread(-0.03, 0.02, first=1.2)
+        fake = FakeRead(vmins, hold=0.15)
+        result = read_fit(fake)
+        self.check_every_mode(result, 0.15, statistics.stdev(vmins), [0.15, 0.25], 0.1)
+        entry = result["read_dep"]
+        self.assertAlmostEqual(entry["mu"], -0.03, places=9)
+        self.assertEqual(entry["floor"]["cause"], "the lowest supply at which every sample "
+                         "holds its data (10 of 10 lose it at 0.1 V)")
+        self.assertEqual(len(fake.calls), len(set(fake.calls)), "a deck ran twice")
+
+        text = self.params(result)
+        self.assertIn("// read dep: mu held at 0.15 V, the lowest supply at which every sample "
+                      "holds its data (10 of 10 lose it at 0.1 V); the line through 0.15 and "
+                      "0.25 V reaches zero at -0.03 V", text)
+        self.assertEqual(text.count("// read "), 3)
+        self.assertNotIn("// write ", text)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "ff.svh")
+            with open(path, "w") as handle:
+                handle.write(text)
+            values = model_fit.read_params_file(path)
+            self.assertEqual(values["READ_NORMAL_MU"], 0.15)
+            self.assertEqual(values["WRITE_NORMAL_MU"], 0.3)
+            self.assertEqual(len(values), 2 + 15 + 12)
+            self.assertEqual(len(model_bench.ber_lines(path)), 12)
+
+    def test_floor_at_the_end_of_the_search(self):
+        # the first seed sets the fit at 0.1 and 0.2 V, where the mean is still 3.7 sigma
+        # from zero and every sample reads
+        vmins = narrow(-0.08, 0.06)
+        fake = FakeRead(vmins)
+        result = read_fit(fake)
+        self.check_every_mode(result, 0.1, statistics.stdev(vmins), [0.1, 0.2], 0.1)
+        entry = result["read_normal"]
+        self.assertAlmostEqual(entry["mu"], statistics.fmean(vmins), places=9)
+        self.assertEqual(entry["floor"]["cause"], "the end of the search grid, where every "
+                         "sample still reads and holds its data")
+        self.assertIn("// read hs: mu held at 0.1 V, the end of the search grid, where every "
+                      "sample still reads and holds its data;", self.params(result))
+
+    def test_search_stops_within_three_sigma(self):
+        # mean over sigma is 3.6 at 0.2 V and 1.8 at 0.15 V, where every sample still reads;
+        # the fit moves down to 0.15 and 0.25 V
+        vmins = spread(0.1, 0.025, first=1.5)
+        fake = FakeRead(vmins)
+        result = read_fit(fake)
+        self.check_every_mode(result, 0.15, statistics.stdev(vmins), [0.15, 0.25], 0.15)
+        entry = result["read_hs"]
+        self.assertAlmostEqual(entry["mu"], 0.1, places=9)
+        self.assertEqual(entry["floor"]["cause"], "where the mean is within 3 sigma of zero")
+        self.assertEqual(min(vdd for _, vdd in fake.calls), 0.15)
+        self.assertEqual(sorted(seed for seed, vdd in fake.calls if vdd == 0.15),
+                         list(model_fit.FIT_SEEDS))
+
+    def test_search_stops_where_a_sample_flips_when_read(self):
+        # the weakest sample's margin is 9 mV at 0.2 V and -6 mV at 0.15 V, while the mean
+        # stays 2.5 sigma from zero; the fit stays at 0.2 and 0.3 V
+        vmins = narrow(-0.05, 0.17)
+        fake = FakeRead(vmins)
+        result = read_fit(fake)
+        self.check_every_mode(result, 0.15, statistics.stdev(vmins), [0.2, 0.3], 0.15)
+        self.assertEqual(result["read_normal"]["floor"]["cause"],
+                         "where 1 of 10 samples flip when read")
+        self.assertIn("// read normal: mu held at 0.15 V, where 1 of 10 samples flip when "
+                      "read; the line through 0.2 and 0.3 V reaches zero at -0.028 V",
+                      self.params(result))
+
+    def test_linear_mu_inside_the_data_is_unchanged(self):
+        # the line reaches zero at 0.27 V, above the fit's low supply of 0.25 V; the
+        # dependable figure's zero at 0.22 V is searched, stops at 0.2 V where its margins
+        # fall below zero, and is not lowered or held
+        vmins = spread(0.27, 0.01)
+        fake = FakeRead(vmins, slope=1000.0, shift={"snm_mv": -0.05})
+        result = read_fit(fake)
+        for mode in ("normal", "hs"):
+            entry = result[f"read_{mode}"]
+            with self.subTest(mode=mode):
+                self.assertNotIn("floor", entry)
+                self.assertEqual(entry["supplies"], [0.25, 0.35])
+                self.assertEqual(entry["lowest"], 0.25)
+                self.assertAlmostEqual(entry["mu"], 0.27, places=9)
+                self.assertEqual((entry["mu"], entry["s"]),
+                                 model_fit.normal_fit(0.25, entry["low"], 0.35, entry["high"]))
+        entry = result["read_dep"]
+        self.assertNotIn("floor", entry)
+        self.assertAlmostEqual(model_fit.model_mu(entry), 0.22, places=9)
+        self.assertEqual(entry["lowest"], 0.2)
+        self.assertEqual(sorted({vdd for _, vdd in fake.calls}), [0.2, 0.25, 0.3, 0.35])
+        text = self.params(result)
+        self.assertNotIn("// read", text)
+        self.assertIn("localparam real READ_HS_MU = 0.27;", text)
+        self.assertIn("localparam real READ_DEP_MU = 0.22;", text)
+        model_fit.check_floor(dict(result, **{f"write_{mode}": {"mu": 0.3, "s": 0.05,
+                                                                 "lowest": 0.3}
+                                              for mode in model_fit.MODES}))
+
+    def test_crashed_deck_in_the_search_fails(self):
+        fake = FakeRead(narrow(-0.05, 0.17), broken=(0.15,))
+        with self.assertRaises(model_fit.FitError) as caught:
+            read_fit(fake)
+        self.assertIs(type(caught.exception), model_fit.FitError)
+
+
+class FloorCheck(unittest.TestCase):
+    def result(self):
+        return {f"{operation}_{mode}": {"mu": 0.2, "s": 0.02, "lowest": 0.15,
+                                        "supplies": [0.2, 0.3]}
+                for operation in ("read", "write") for mode in model_fit.MODES}
+
+    def test_mu_at_or_above_the_lowest_supply_passes(self):
+        result = self.result()
+        result["read_dep"] = {"mu": 0.15, "s": 0.02, "lowest": 0.15}
+        result["write_hs"] = {"mu": 0.05, "s": 0.02, "lowest": 0.15,
+                              "floor": {"supply": 0.2, "cause": "test"}}
+        model_fit.check_floor(result)
+
+    def test_mu_below_the_lowest_supply_fails_for_reads_and_writes(self):
+        for name in ("read_normal", "write_dep"):
+            for mu, floor in ((0.149, None), (0.05, {"supply": 0.1, "cause": "test"})):
+                result = self.result()
+                result[name] = {"mu": mu, "s": 0.02, "lowest": 0.15}
+                if floor:
+                    result[name]["floor"] = floor
+                with self.subTest(name=name, mu=mu), \
+                        self.assertRaises(model_fit.FitError) as caught:
+                    model_fit.check_floor(result, "ff mismatch.json")
+                self.assertIn(f"{name} mu", str(caught.exception))
+                self.assertIn("ff mismatch.json", str(caught.exception))
+
+    def test_missing_or_garbled_entries_fail(self):
+        cases = {"no lowest": ("read_hs", "lowest", None), "text": ("write_normal", "mu", "0.2"),
+                 "not finite": ("read_dep", "lowest", float("nan")),
+                 "flag": ("write_hs", "s", True),
+                 "floor without supply": ("read_normal", "floor", {"cause": "test"}),
+                 "floor not a table": ("write_dep", "floor", 0.2)}
+        for label, (name, key, value) in cases.items():
+            result = self.result()
+            if value is None:
+                del result[name][key]
+            else:
+                result[name][key] = value
+            with self.subTest(label), self.assertRaises(model_fit.FitError):
+                model_fit.check_floor(result)
+        result = self.result()
+        del result["write_hs"]
+        with self.assertRaises(model_fit.FitError):
+            model_fit.check_floor(result)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.check_floor([])
+
+    def test_collect_writes_no_file_below_the_lowest_supply(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = os.path.join(folder, "spec", "model_fit")
+            os.makedirs(os.path.join(runs, "ff_sample_1"))
+            os.makedirs(os.path.join(runs, "ff_sample_2"))
+            with open(os.path.join(runs, "ff_sample_1", "stages.json"), "w") as handle:
+                json.dump({"fits": ParameterFile.FITS}, handle)
+            result = self.result()
+            result["read_dep"]["mu"] = 0.094
+            mismatch = os.path.join(runs, "ff_sample_2", "mismatch.json")
+            with open(mismatch, "w") as handle:
+                json.dump(result, handle)
+            out = os.path.join(folder, "out")
+            with self.assertRaises(model_fit.FitError) as caught:
+                model_fit.collect(folder, out, ["ff"])
+            self.assertIn("read_dep mu 0.094 V under 0.15 V", str(caught.exception))
+            self.assertFalse(os.path.exists(os.path.join(out, "ff.svh")))
+
+            with open(mismatch, "w") as handle:
+                handle.write("{garbled")
+            with self.assertRaises(model_fit.FitError):
+                model_fit.collect(folder, out, ["ff"])
+
+            result["read_dep"]["floor"] = {"supply": 0.15, "cause": "test"}
+            with open(mismatch, "w") as handle:
+                json.dump(result, handle)
+            model_fit.collect(folder, out, ["ff"])
+            with open(os.path.join(out, "ff.svh")) as handle:
+                self.assertIn("READ_DEP_MU = 0.15;", handle.read())
 
 
 class WriteVerdicts(unittest.TestCase):
@@ -549,11 +787,22 @@ class WriteVerdicts(unittest.TestCase):
         self.assertIsInstance(self.verdict("wtp", self.UNWRITTEN + self.LOST),
                               model_fit.DataLost)
         for bench, text in (("wtp", "wtp_row0_tied_mv = 12\n"),
-                            ("snm", "snm: case 0, bit 1 never flipped\n"),
-                            ("wtp", "wtp: ties off 0, row 2k flipped oddly\n")):
+                            ("snm", "snm: case 0, bit 1 flipped oddly\n"),
+                            ("wtp", "wtp: ties off 0, row 2k flipped oddly\n"),
+                            ("offset", "snm: case 0, bit 1 never flipped\n")):
             with self.subTest(bench=bench, text=text):
                 error = self.verdict(bench, text)
                 self.assertIs(type(error), model_fit.FitError)
+
+    def test_read_sweep_without_its_states_is_lost(self):
+        for text in ("snm: case 1, bit 0 sweep did not start in its state\n",
+                     "snm: case 2, bit 1 never flipped\n",
+                     "snm: case 0, bit 1 never flipped\nsnm: case 1, bit 0 sweep did not start "
+                     "in its state\n"):
+            with self.subTest(text=text):
+                self.assertIsInstance(self.verdict("snm", text), model_fit.DataLost)
+        self.assertNotIsInstance(self.verdict("wtp", "snm: case 2, bit 1 never flipped\n"),
+                                 model_fit.DataLost)
 
     def test_missing_log_is_a_plain_failure(self):
         error = model_fit.deck_failure("wtp", "/nonexistent/deck.log", "no figures")

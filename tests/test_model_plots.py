@@ -284,6 +284,47 @@ class MismatchRuns(Folder):
             self.read(data)
 
 
+    def test_held_supply_read(self):
+        data = mismatch_data()
+        data["read_dep"]["floor"] = {"supply": 0.2, "cause": "where the mean is within 3 sigma"}
+        result = self.read(data)
+        self.assertEqual(result["read_dep"]["floor"], 0.2)
+        self.assertIsNone(result["read_hs"]["floor"])
+
+    def test_garbled_or_low_held_supply_fails(self):
+        for floor, message in (({"cause": "test"}, "no key 'supply'"),
+                               ({"supply": "0.2"}, "not a number"),
+                               (0.2, "no key 'supply'"),
+                               ({"supply": SAMPLES_MU}, "not above the line's zero"),
+                               ({"supply": 0.1}, "not above the line's zero")):
+            data = mismatch_data()
+            data["write_normal"]["floor"] = floor
+            with self.subTest(floor=floor), \
+                    self.assertRaisesRegex(model_plots.PlotError, message):
+                self.read(data)
+
+    def test_fit_picture_marks_the_held_supply(self):
+        plain = self.read(mismatch_data())
+        data = mismatch_data()
+        data["read_hs"]["floor"] = {"supply": 0.2, "cause": "test"}
+        held = self.read(data)
+        for mismatch, squares in (({c: plain for c in model_plots.CORNERS}, []),
+                                  (dict({c: plain for c in model_plots.CORNERS}, ff=held),
+                                   [0.2 + 0.003 * (model_plots.CORNERS.index("ff") - 2)])):
+            figure = model_plots.draw_fit(mismatch)
+            try:
+                drawn = [line.get_xdata()[0] for axis in figure.axes for line in axis.lines
+                         if line.get_marker() == "s"]
+                caption = " ".join(t.get_text() for t in figure.texts)
+            finally:
+                model_plots.plt.close(figure)
+            with self.subTest(squares=squares):
+                self.assertEqual(len(drawn), len(squares))
+                for got, want in zip(drawn, squares):
+                    self.assertAlmostEqual(got, want, places=9)
+                self.assertEqual("Squares" in caption, bool(squares))
+
+
 class BenchRuns(Folder):
     def test_reference_times_read(self):
         write(self.path("command.log"), BENCH_LOG)

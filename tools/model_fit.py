@@ -4,8 +4,9 @@
 Access time per mode is the sum of two stages, each t = k V / (V - vt)^a through three
 supplies. The bit-error rate per mode and operation follows the paper's equation 1, with
 the mean and sigma of each cell's minimum operating voltage taken from ten mismatch samples
-of the snm and wtp benches at two low supplies near the failure. A write mu that the straight
-line puts below every supply run is held at the supply where a search further down stops.
+of the snm and wtp benches at two low supplies near the failure. A read or write mu that the
+straight line puts below every supply run is held at the supply where a search further down
+stops.
 """
 
 import argparse
@@ -34,13 +35,20 @@ SEARCH_STEP = 0.05
 SEARCH_LIMITS = (0.1, 1.0)
 STAGE_GAP_V = 0.1
 
-# Below the write fit's low supply the search stops once the mean trip is within this many
-# sigma of zero, or where a sample fails.
+# Below a fit's low supply the search stops once the mean figure is within this many sigma
+# of zero, or where a sample fails.
 FLOOR_SIGMAS = 3.0
 
 # what bench/wtp.sp echoes instead of its figures
 WTP_LOST = "did not hold the first write"
 WTP_UNWRITTEN = "never flipped"
+
+# bench/snm.sp echoes one of these for a sweep whose ends are not half the supply apart, and
+# then prints no figure of any case
+SNM_LOST = ("sweep did not start in its state", "never flipped")
+
+OPERATIONS = {"snm": "read", "wtp": "write"}
+FAILED = {"snm": "flip when read", "wtp": "are not written"}
 
 READ_FIGURES = {"normal": "snm_ties_off_mv", "hs": "snm_hs_mv", "dep": "snm_mv"}
 WRITE_FIGURES = {"normal": "wtp_untied_mv", "hs": "wtp_mv", "dep": "wtp_mv"}
@@ -55,7 +63,7 @@ class FitError(Exception):
 
 
 class DataLost(FitError):
-    """The write-trip bench's pair did not hold the first write."""
+    """A cell bench's pair did not hold its data."""
 
 
 class WriteFailed(FitError):
@@ -495,15 +503,22 @@ def run_cell_deck(run, bench, seed, vdd):
 
 
 def deck_failure(bench, log, message):
-    """The error of a cell deck without figures, with the write-trip bench's verdicts apart."""
-    if bench == "wtp" and os.path.isfile(log):
-        with open(log) as handle:
-            text = handle.read()
+    """The error of a cell deck without figures, with the cell benches' verdicts apart."""
+    if bench not in OPERATIONS or not os.path.isfile(log):
+        return FitError(message)
+    with open(log) as handle:
+        text = handle.read()
+    if bench == "wtp":
         verdicts = re.findall(r"^wtp: ties off \d, row 2k(?:\+1)? (.+?)\s*$", text, re.M)
         if WTP_LOST in verdicts:
             return DataLost(f"{message} ({WTP_LOST})")
         if WTP_UNWRITTEN in verdicts:
             return WriteFailed(f"{message} ({WTP_UNWRITTEN})")
+    else:
+        verdicts = re.findall(r"^snm: case \d, bit [01] (.+?)\s*$", text, re.M)
+        for verdict in SNM_LOST:
+            if verdict in verdicts:
+                return DataLost(f"{message} ({verdict})")
     return FitError(message)
 
 
@@ -554,64 +569,105 @@ def lowest_run(run, bench):
     return min(supplies)
 
 
-def write_outcomes(run, vdd):
-    """Write figures of every sample at one supply, and the seeds that lost or kept their 1."""
-    figures, lost, unwritten = {}, [], []
+def floor_outcomes(run, bench, figure, vdd):
+    """One figure of every sample at one supply, the seeds that lost their data, and the seeds
+    whose operation failed (a write that never flipped, or a figure at or below zero)."""
+    figures, lost, failed = {}, [], []
     for seed in FIT_SEEDS:
         try:
-            figures[seed] = cell_figures(run, "wtp", seed, vdd)
+            figures[seed] = cell_figures(run, bench, seed, vdd)[figure]
         except DataLost:
             lost.append(seed)
+            continue
         except WriteFailed:
-            unwritten.append(seed)
-    return figures, lost, unwritten
+            failed.append(seed)
+            continue
+        if figures[seed] <= 0:
+            failed.append(seed)
+    return figures, lost, failed
 
 
-def write_floor(run, figure, entry, lowest):
-    """A write fit whose mu lies below every supply run, searched further down the grid.
+def floor_search(run, bench, entry, lowest):
+    """A fit whose mu lies below every supply its bench ran, searched further down the grid.
 
-    The search stops at the first supply where the mean trip is within FLOOR_SIGMAS sigma of
-    zero or a sample is not written, or above the first one where a sample loses the first
-    write. The fit moves to the lowest supply with every figure, and mu is held at the stop.
+    The search stops at the first supply where a sample fails or the mean figure is within
+    FLOOR_SIGMAS sigma of zero, or above the first one where a sample loses its data. The fit
+    moves to the lowest supply at which every sample passed, mu is held at the stop, and
+    `lowest` becomes the lowest supply that this fit ran.
     """
     if entry["mu"] >= lowest:
-        return entry
+        return dict(entry, lowest=lowest)
+    figure = entry["figure"]
     low = entry["supplies"][0]
     supply, values = low, entry["low"]
     count = len(FIT_SEEDS)
+    failures = sum(1 for value in values if value <= 0)
     while True:
+        if failures:
+            stop, cause = supply, f"where {failures} of {count} samples {FAILED[bench]}"
+            break
         if statistics.fmean(values) <= FLOOR_SIGMAS * statistics.stdev(values):
             stop, cause = supply, f"where the mean is within {FLOOR_SIGMAS:g} sigma of zero"
             break
         below = round(supply - SEARCH_STEP, 3)
         if below < SEARCH_LIMITS[0]:
-            stop, cause = supply, "the end of the search, where every sample still writes"
+            stop = supply
+            cause = (f"the end of the search grid, where every sample still "
+                     f"{OPERATIONS[bench]}s and holds its data")
             break
-        figures, lost, unwritten = write_outcomes(run, below)
+        lowest = min(lowest, below)
+        figures, lost, failed = floor_outcomes(run, bench, figure, below)
         if lost:
             stop = supply
             cause = (f"the lowest supply at which every sample holds its data ({len(lost)} of "
                      f"{count} lose it at {below:g} V)")
             break
-        if unwritten:
-            stop, cause = below, f"where {len(unwritten)} of {count} samples are not written"
+        if failed:
+            stop, cause = below, f"where {len(failed)} of {count} samples {FAILED[bench]}"
             break
-        supply, values = below, [figures[seed][figure] for seed in FIT_SEEDS]
+        supply, values = below, [figures[seed] for seed in FIT_SEEDS]
 
     if supply != low:
         above = round(supply + STAGE_GAP_V, 3)
-        values_above = [cell_figures(run, "wtp", seed, above)[figure] for seed in FIT_SEEDS]
+        values_above = [cell_figures(run, bench, seed, above)[figure] for seed in FIT_SEEDS]
         mu, s = normal_fit(supply, values, above, values_above)
         entry = dict(entry, mu=mu, s=s, supplies=[supply, above], low=values,
                      high=values_above)
+    entry = dict(entry, lowest=lowest)
     if entry["mu"] < stop:
-        entry = dict(entry, floor={"supply": stop, "cause": cause})
+        entry["floor"] = {"supply": stop, "cause": cause}
     return entry
 
 
 def model_mu(entry):
-    """mu of the model: the straight line's zero, or the supply where the write search stopped."""
+    """mu of the model: the straight line's zero, or the supply where the search stopped."""
     return entry["floor"]["supply"] if entry.get("floor") else entry["mu"]
+
+
+def check_floor(mismatch, where="the mismatch fit"):
+    """Every fit's model mu at or above the lowest supply that it ran, or an error."""
+    below = []
+    for operation in OPERATIONS.values():
+        for mode in MODES:
+            name = f"{operation}_{mode}"
+            entry = mismatch.get(name) if isinstance(mismatch, dict) else None
+            if not isinstance(entry, dict):
+                raise FitError(f"{where}: no {name} fit")
+            floor = entry.get("floor")
+            if floor is not None and not isinstance(floor, dict):
+                raise FitError(f"{where}: {name}.floor is not a table")
+            numbers = [("mu", entry.get("mu")), ("s", entry.get("s")),
+                       ("lowest", entry.get("lowest"))]
+            if floor is not None:
+                numbers.append(("floor.supply", floor.get("supply")))
+            for key, value in numbers:
+                if (isinstance(value, bool) or not isinstance(value, (int, float))
+                        or not math.isfinite(value)):
+                    raise FitError(f"{where}: {name}.{key} = {value!r} is not a number")
+            if model_mu(entry) < entry["lowest"] - 1e-9:
+                below.append(f"{name} mu {model_mu(entry):.4g} V under {entry['lowest']:g} V")
+    if below:
+        raise FitError(f"{where}: mu below the lowest supply run: {', '.join(below)}")
 
 
 def mismatch_fit(run, benches=("snm", "wtp")):
@@ -621,16 +677,13 @@ def mismatch_fit(run, benches=("snm", "wtp")):
             continue
         low, high, samples = mismatch_samples(run, bench, low_supply(run, bench))
         lowest = lowest_run(run, bench)
-        operation = "read" if bench == "snm" else "write"
         for mode, figure in figures.items():
             values_low = [sample[figure] for sample in samples[low]]
             values_high = [sample[figure] for sample in samples[high]]
             mu, s = normal_fit(low, values_low, high, values_high)
             entry = {"mu": mu, "s": s, "supplies": [low, high], "figure": figure,
                      "low": values_low, "high": values_high}
-            if bench == "wtp":
-                entry = write_floor(run, figure, entry, lowest)
-            result[f"{operation}_{mode}"] = entry
+            result[f"{OPERATIONS[bench]}_{mode}"] = floor_search(run, bench, entry, lowest)
     return result
 
 
@@ -751,8 +804,12 @@ def collect(runs, out, corners):
                 raise FitError(f"no {path}: the fit at {corner} did not finish")
         with open(stages) as handle:
             fits = {name: tuple(value) for name, value in json.load(handle)["fits"].items()}
-        with open(mismatch) as handle:
-            mismatch_result = json.load(handle)
+        try:
+            with open(mismatch) as handle:
+                mismatch_result = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise FitError(f"{mismatch}: {error}") from None
+        check_floor(mismatch_result, mismatch)
         with open(os.path.join(out, f"{corner}.svh"), "w") as handle:
             handle.write(params_text(corner, fits, mismatch_result))
 

@@ -198,9 +198,23 @@ def read_mismatch(path):
             raise PlotError(f"{where}: figure {figure!r} is not a name")
         result[key] = {"mu": json_number(json_field(entry, "mu", where), f"{where}.mu"),
                        "s": json_number(json_field(entry, "s", where), f"{where}.s"),
-                       "supplies": (v_low, v_high), "figure": figure, **samples}
+                       "supplies": (v_low, v_high), "figure": figure, **samples,
+                       "floor": held_supply(entry, where)}
         margin_line(result[key], where)
     return result
+
+
+def held_supply(entry, where):
+    """The supply at which make model held mu above the line's zero, or None."""
+    if "floor" not in entry:
+        return None
+    supply = json_number(json_field(entry["floor"], "supply", f"{where}.floor"),
+                         f"{where}.floor.supply")
+    mu = json_number(json_field(entry, "mu", where), f"{where}.mu")
+    if not supply > mu:
+        raise PlotError(f"{where}: mu held at {supply:g} V, which is not above the line's "
+                        f"zero at {mu:.4g} V")
+    return supply
 
 
 def margin_line(entry, where=""):
@@ -453,6 +467,7 @@ def draw_ber(params):
 
 def draw_fit(mismatch):
     figure, axes = plt.subplots(2, 2, figsize=SIZE_INCHES)
+    held = False
     for axis, key in zip(axes.flat, FIT_PANELS):
         operation, mode = key.split("_")
         names = {mismatch[corner][key]["figure"] for corner in CORNERS}
@@ -472,6 +487,10 @@ def draw_fit(mismatch):
             axis.plot([line["zero"], entry["supplies"][1]], [0.0, line["mean"][1]],
                       color=colour, lw=1.0)
             axis.plot([line["zero"]], [0.0], "|", color=colour, ms=8, mew=1.4)
+            if entry.get("floor") is not None:
+                axis.plot([entry["floor"] + shift], [0.0], "s", color=colour, ms=5, mfc="none",
+                          mew=1.2)
+                held = True
         label = "SNM" if operation == "read" else "write-trip voltage"
         axis.set_title(f"{operation}, {MODE_NAMES[mode]} ({figure_name})", fontsize=10)
         axis.set_ylabel(f"{label} (mV)", fontsize=9)
@@ -488,6 +507,8 @@ def draw_fit(mismatch):
     caption = ("Points: ngspice, mismatch runs of make model, mean and 1 sigma of ten samples "
                "at two supplies (corners set slightly apart).\nLines: the fit of make model, "
                "the mean joined straight down to zero at mu (tick).")
+    if held:
+        caption += " Squares: mu held where the search below the fit stopped."
     figure.text(0.01, 0.01, caption, fontsize=8, va="bottom")
     figure.subplots_adjust(left=0.08, right=0.98, top=0.9, bottom=0.17, hspace=0.42,
                            wspace=0.22)
