@@ -4,7 +4,9 @@
 Access time per mode is the sum of two stages, each t = k V / (V - vt)^a through three
 supplies. The bit-error rate per mode and operation follows the paper's equation 1, with
 the mean and sigma of each cell's minimum operating voltage taken from ten mismatch samples
-of the snm and wtp benches at two low supplies near the failure.
+of the snm and wtp benches at two low supplies near the failure. A read or write mu that the
+straight line puts below every supply run is held at the supply where a search further down
+stops.
 """
 
 import argparse
@@ -33,6 +35,21 @@ SEARCH_STEP = 0.05
 SEARCH_LIMITS = (0.1, 1.0)
 STAGE_GAP_V = 0.1
 
+# Below a fit's low supply the search stops once the mean figure is within this many sigma
+# of zero, or where a sample fails.
+FLOOR_SIGMAS = 3.0
+
+# what bench/wtp.sp echoes instead of its figures
+WTP_LOST = "did not hold the first write"
+WTP_UNWRITTEN = "never flipped"
+
+# bench/snm.sp echoes one of these for a sweep whose ends are not half the supply apart, and
+# then prints no figure of any case
+SNM_LOST = ("sweep did not start in its state", "never flipped")
+
+OPERATIONS = {"snm": "read", "wtp": "write"}
+FAILED = {"snm": "flip when read", "wtp": "are not written"}
+
 READ_FIGURES = {"normal": "snm_ties_off_mv", "hs": "snm_hs_mv", "dep": "snm_mv"}
 WRITE_FIGURES = {"normal": "wtp_untied_mv", "hs": "wtp_mv", "dep": "wtp_mv"}
 
@@ -43,6 +60,14 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
 
 class FitError(Exception):
     pass
+
+
+class DataLost(FitError):
+    """A cell bench's pair did not hold its data."""
+
+
+class WriteFailed(FitError):
+    """The write-trip bench's pair held its data but a row never flipped."""
 
 
 # alpha-power stage delay
@@ -509,12 +534,18 @@ def array_loads(run):
 def cell_figures(run, bench, seed, vdd):
     """The snm or wtp bench's figures for one sample at one supply.
 
-    The supply search and the ten samples meet the same seed and supply more than once, so
-    each deck runs once per run folder.
+    The supply search, the ten samples and the write floor meet the same seed and supply
+    more than once, so each deck runs once per run folder. A deck without figures raises its
+    error again at every later call.
     """
     key = (bench, seed, vdd)
     if key not in run.figures:
-        run.figures[key] = run_cell_deck(run, bench, seed, vdd)
+        try:
+            run.figures[key] = run_cell_deck(run, bench, seed, vdd)
+        except FitError as error:
+            run.figures[key] = error
+    if isinstance(run.figures[key], FitError):
+        raise run.figures[key]
     return run.figures[key]
 
 
@@ -527,11 +558,32 @@ def run_cell_deck(run, bench, seed, vdd):
                                          [line for line in body if line.strip() != ".end"],
                                          seed=seed, vdd=vdd))
     names, figures_of = measure.LOGGED[bench]
+    log = os.path.join(run.folder, f"{name}.log")
     try:
-        values = measure.logged_values(os.path.join(run.folder, f"{name}.log"), names)
+        values = measure.logged_values(log, names)
     except measure.MeasureError as error:
-        raise FitError(f"{bench} at {vdd} V, seed {seed}: {error}") from None
+        raise deck_failure(bench, log, f"{bench} at {vdd} V, seed {seed}: {error}") from None
     return dict(figures_of(values))
+
+
+def deck_failure(bench, log, message):
+    """The error of a cell deck without figures, with the cell benches' verdicts apart."""
+    if bench not in OPERATIONS or not os.path.isfile(log):
+        return FitError(message)
+    with open(log) as handle:
+        text = handle.read()
+    if bench == "wtp":
+        verdicts = re.findall(r"^wtp: ties off \d, row 2k(?:\+1)? (.+?)\s*$", text, re.M)
+        if WTP_LOST in verdicts:
+            return DataLost(f"{message} ({WTP_LOST})")
+        if WTP_UNWRITTEN in verdicts:
+            return WriteFailed(f"{message} ({WTP_UNWRITTEN})")
+    else:
+        verdicts = re.findall(r"^snm: case \d, bit [01] (.+?)\s*$", text, re.M)
+        for verdict in SNM_LOST:
+            if verdict in verdicts:
+                return DataLost(f"{message} ({verdict})")
+    return FitError(message)
 
 
 def low_supply(run, bench):
@@ -544,12 +596,15 @@ def low_supply(run, bench):
         except FitError:
             return True
 
+    # Grid points are rounded before they meet the limits: unrounded, 0.15 - 0.05 falls
+    # short of 0.1 and the lowest grid point was never tried.
     vdd = rule["start"]
     if near(vdd):
-        while vdd + SEARCH_STEP <= SEARCH_LIMITS[1] and near(round(vdd + SEARCH_STEP, 3)):
-            vdd = round(vdd + SEARCH_STEP, 3)
+        above = round(vdd + SEARCH_STEP, 3)
+        while above <= SEARCH_LIMITS[1] and near(above):
+            vdd, above = above, round(above + SEARCH_STEP, 3)
         return vdd
-    while vdd - SEARCH_STEP >= SEARCH_LIMITS[0]:
+    while round(vdd - SEARCH_STEP, 3) >= SEARCH_LIMITS[0]:
         vdd = round(vdd - SEARCH_STEP, 3)
         if near(vdd):
             return vdd
@@ -571,20 +626,128 @@ def mismatch_samples(run, bench, v_low):
     raise FitError(f"{bench}: no pair of supplies gave ten complete samples")
 
 
+def lowest_run(run, bench):
+    supplies = [vdd for name, _, vdd in run.figures if name == bench]
+    if not supplies:
+        raise FitError(f"{bench}: no deck has run")
+    return min(supplies)
+
+
+def floor_outcomes(run, bench, figure, vdd):
+    """One figure of every sample at one supply, the seeds that lost their data, and the seeds
+    whose operation failed (a write that never flipped, or a figure at or below zero)."""
+    figures, lost, failed = {}, [], []
+    for seed in FIT_SEEDS:
+        try:
+            figures[seed] = cell_figures(run, bench, seed, vdd)[figure]
+        except DataLost:
+            lost.append(seed)
+            continue
+        except WriteFailed:
+            failed.append(seed)
+            continue
+        if figures[seed] <= 0:
+            failed.append(seed)
+    return figures, lost, failed
+
+
+def floor_search(run, bench, entry, lowest):
+    """A fit whose mu lies below every supply its bench ran, searched further down the grid.
+
+    The search stops at the first supply where a sample fails or the mean figure is within
+    FLOOR_SIGMAS sigma of zero, or above the first one where a sample loses its data. The fit
+    moves to the lowest supply at which every sample passed, mu is held at the stop, and
+    `lowest` becomes the lowest supply that this fit ran.
+    """
+    if entry["mu"] >= lowest:
+        return dict(entry, lowest=lowest)
+    figure = entry["figure"]
+    low = entry["supplies"][0]
+    supply, values = low, entry["low"]
+    count = len(FIT_SEEDS)
+    failures = sum(1 for value in values if value <= 0)
+    while True:
+        if failures:
+            stop, cause = supply, f"where {failures} of {count} samples {FAILED[bench]}"
+            break
+        if statistics.fmean(values) <= FLOOR_SIGMAS * statistics.stdev(values):
+            stop, cause = supply, f"where the mean is within {FLOOR_SIGMAS:g} sigma of zero"
+            break
+        below = round(supply - SEARCH_STEP, 3)
+        if below < SEARCH_LIMITS[0]:
+            stop = supply
+            cause = (f"the end of the search grid, where every sample still "
+                     f"{OPERATIONS[bench]}s and holds its data")
+            break
+        lowest = min(lowest, below)
+        figures, lost, failed = floor_outcomes(run, bench, figure, below)
+        if lost:
+            stop = supply
+            cause = (f"the lowest supply at which every sample holds its data ({len(lost)} of "
+                     f"{count} lose it at {below:g} V)")
+            break
+        if failed:
+            stop, cause = below, f"where {len(failed)} of {count} samples {FAILED[bench]}"
+            break
+        supply, values = below, [figures[seed] for seed in FIT_SEEDS]
+
+    if supply != low:
+        above = round(supply + STAGE_GAP_V, 3)
+        values_above = [cell_figures(run, bench, seed, above)[figure] for seed in FIT_SEEDS]
+        mu, s = normal_fit(supply, values, above, values_above)
+        entry = dict(entry, mu=mu, s=s, supplies=[supply, above], low=values,
+                     high=values_above)
+    entry = dict(entry, lowest=lowest)
+    if entry["mu"] < stop:
+        entry["floor"] = {"supply": stop, "cause": cause}
+    return entry
+
+
+def model_mu(entry):
+    """mu of the model: the straight line's zero, or the supply where the search stopped."""
+    return entry["floor"]["supply"] if entry.get("floor") else entry["mu"]
+
+
+def check_floor(mismatch, where="the mismatch fit"):
+    """Every fit's model mu at or above the lowest supply that it ran, or an error."""
+    below = []
+    for operation in OPERATIONS.values():
+        for mode in MODES:
+            name = f"{operation}_{mode}"
+            entry = mismatch.get(name) if isinstance(mismatch, dict) else None
+            if not isinstance(entry, dict):
+                raise FitError(f"{where}: no {name} fit")
+            floor = entry.get("floor")
+            if floor is not None and not isinstance(floor, dict):
+                raise FitError(f"{where}: {name}.floor is not a table")
+            numbers = [("mu", entry.get("mu")), ("s", entry.get("s")),
+                       ("lowest", entry.get("lowest"))]
+            if floor is not None:
+                numbers.append(("floor.supply", floor.get("supply")))
+            for key, value in numbers:
+                if (isinstance(value, bool) or not isinstance(value, (int, float))
+                        or not math.isfinite(value)):
+                    raise FitError(f"{where}: {name}.{key} = {value!r} is not a number")
+            if model_mu(entry) < entry["lowest"] - 1e-9:
+                below.append(f"{name} mu {model_mu(entry):.4g} V under {entry['lowest']:g} V")
+    if below:
+        raise FitError(f"{where}: mu below the lowest supply run: {', '.join(below)}")
+
+
 def mismatch_fit(run, benches=("snm", "wtp")):
     result = {}
     for bench, figures in (("snm", READ_FIGURES), ("wtp", WRITE_FIGURES)):
         if bench not in benches:
             continue
         low, high, samples = mismatch_samples(run, bench, low_supply(run, bench))
+        lowest = lowest_run(run, bench)
         for mode, figure in figures.items():
             values_low = [sample[figure] for sample in samples[low]]
             values_high = [sample[figure] for sample in samples[high]]
             mu, s = normal_fit(low, values_low, high, values_high)
-            operation = "read" if bench == "snm" else "write"
-            result[f"{operation}_{mode}"] = {"mu": mu, "s": s, "supplies": [low, high],
-                                            "figure": figure, "low": values_low,
-                                            "high": values_high}
+            entry = {"mu": mu, "s": s, "supplies": [low, high], "figure": figure,
+                     "low": values_low, "high": values_high}
+            result[f"{OPERATIONS[bench]}_{mode}"] = floor_search(run, bench, entry, lowest)
     return result
 
 
@@ -642,7 +805,12 @@ def params_text(corner, fits, mismatch, access_only=False):
         for mode in MODES:
             entry = mismatch[f"{operation}_{mode}"]
             stem = f"{operation}_{mode}".upper()
-            lines += [f"localparam real {stem}_MU = {sig4(entry['mu'])};",
+            if entry.get("floor"):
+                low, high = entry["supplies"]
+                lines.append(f"// {operation} {mode}: mu held at {entry['floor']['supply']:g} V, "
+                             f"{entry['floor']['cause']}; the line through {low:g} and "
+                             f"{high:g} V reaches zero at {sig4(entry['mu'])} V")
+            lines += [f"localparam real {stem}_MU = {sig4(model_mu(entry))};",
                       f"localparam real {stem}_S = {sig4(entry['s'])};"]
     return "\n".join(lines) + "\n"
 
@@ -673,7 +841,7 @@ def command_fit():
         with open(os.path.join(run.folder, "mismatch.json"), "w") as handle:
             json.dump(result, handle, indent=1)
         for name, entry in result.items():
-            print(f"{name}_mu_v = {entry['mu']:.6g}")
+            print(f"{name}_mu_v = {model_mu(entry):.6g}")
             print(f"{name}_s_v = {entry['s']:.6g}")
     elif seed == STAGE_SAMPLE:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -700,8 +868,12 @@ def collect(runs, out, corners):
                 raise FitError(f"no {path}: the fit at {corner} did not finish")
         with open(stages) as handle:
             fits = {name: tuple(value) for name, value in json.load(handle)["fits"].items()}
-        with open(mismatch) as handle:
-            mismatch_result = json.load(handle)
+        try:
+            with open(mismatch) as handle:
+                mismatch_result = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise FitError(f"{mismatch}: {error}") from None
+        check_floor(mismatch_result, mismatch)
         with open(os.path.join(out, f"{corner}.svh"), "w") as handle:
             handle.write(params_text(corner, fits, mismatch_result))
 
