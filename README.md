@@ -327,7 +327,12 @@ word it read, and it should compare with `!==`, so that an X counts as a miss.
 Access time per mode is the sum of two stages, each t = k V / (V - vt)^a in ns: CLK to SAE
 from the control block with the loads of its outputs (late tap in normal and dependable
 mode, early tap in high-speed mode, which also gives t_hold), and SAE to Q from one column of
-16 cells with the extracted bitline and wordline loads. Each is fitted through 1.08, 1.2 and
+16 cells with the extracted bitline and wordline loads. The column stage is driven by the
+control stage's own recorded PCHB, ISOB and SAE and the row decoder's wordline enable (ENA),
+edge shapes included, so that the two stages cover the macro's path from the CLK pin's buffer
+to the Q pin's load. Until this was done the column stage took WLEN straight into its wordline
+drivers and SAE from a sharp kit buffer, and the model was 4.5 to 11 % fast at every corner
+(design note "Model: the access stages were fast at every corner"). Each is fitted through 1.08, 1.2 and
 1.32 V, so the access time holds in that range only, and the model prints a warning once
 when vdd lies outside it. The bit-error rate per mode and operation follows equation 1 of the
 paper: 0.5 erfc((V - mu) / (s sqrt 2)) above mu and 0.5 below. mu and s come from ten
@@ -350,8 +355,11 @@ the planted fault tests/faults/pass_gate_narrow.patch (the pass gate at 0.15 um 
 schematic and the drawing) moves every corner's parameters, so it fails that check. The design
 notes "Model fit: the mismatch seed goes ahead of signoff's header", "Model fit: supplies near
 the failure, chosen per corner" and "Model fit: the control stage" record what the fit met on
-the way. At fs the fitted write mu is below 0 V: the write trip falls almost linearly down to
-0.2 V, so the model has no write failure there at any supply where the cell holds data.
+the way. No mu lies below the lowest supply that its fit ran: where the line's zero would, a
+search walks down the supply grid and holds mu at the supply where a sample fails, the mean
+comes within 3 sigma of zero, or the cell stops holding its data, and the parameter file says
+so in a comment (design note "Model fit: read and write mu held inside the supplies run"). make model's
+params step refuses a fit that breaks this rule.
 
 Two benches check the model. model_alone (tb/model_alone_tb.sv in Icarus, run by
 tools/model_tb.py) checks the hold, X and access times of Q, a write that leaves Q alone, the
@@ -361,7 +369,8 @@ and at the nominal supply. The model bench (tools/model_bench.py) repeats the st
 the access fit at its corner and sample, runs the model in Icarus at the corner's supply
 (tb/model_access_tb.sv), runs its own whole macro on the extracted array from power-up (a
 high-speed write of two pairs, then one timed read in each mode in which every Q bit flips),
-and prints the normal-mode error as access_error_pct with the other two modes beside it.
+and prints the normal-mode error as access_error_pct with the other two modes beside it, and
+the signed error of each mode (signed_error_MODE_pct, negative when the model is fast).
 
 | Curves | Picture |
 |---|---|
@@ -450,7 +459,7 @@ flow's 2 ns input budget does not check.
 | Folder | Contents |
 |---|---|
 | spice/ | one block per file, and the top level dattwin.sp |
-| layout/ | the array's drawing script, layout/array7t.py |
+| layout/ | the drawing scripts of the array (layout/array7t.py) and the column cells (layout/column.py) |
 | model/ | the SystemVerilog model and its parameters per corner (model/params) |
 | rtl/ | the March C- self-test sequencer |
 | flow/ | the sequencer's OpenROAD flow settings, constraints and script |
@@ -458,5 +467,5 @@ flow's 2 ns input budget does not check.
 | bench/ | ngspice decks, one per bench; bench/model holds the model fit's stage decks and bench/stim the generated stimuli and initial states |
 | tools/ | stimulus and initial-state generators, the array generator, the figures of the benches, the report of long runs, the coupling reduction of the extraction, the model's fit and benches, the datasheet's generator and its template, and the pictures |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| signoff/ | the two configurations, the locked limits and the pending list |
+| signoff/ | the three configurations, the locked limits and the pending list |
 | doc/ | the datasheet (generated), the design review table, the record of corners, mismatch and crossings, the design notes (doc/notes) and the pictures (doc/img) |
