@@ -2,31 +2,37 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.3978;
-localparam real CLK_SAE_LATE_VT = 0.4651;
-localparam real CLK_SAE_LATE_A = 1.664;
-localparam real CLK_SAE_EARLY_K = 0.4517;
-localparam real CLK_SAE_EARLY_VT = 0.3694;
-localparam real CLK_SAE_EARLY_A = 1.858;
-localparam real SAE_Q_NORMAL_K = 0.102;
-localparam real SAE_Q_NORMAL_VT = 0.6406;
-localparam real SAE_Q_NORMAL_A = 1.224;
-localparam real SAE_Q_HS_K = 0.2526;
-localparam real SAE_Q_HS_VT = 0.1093;
-localparam real SAE_Q_HS_A = 2.526;
-localparam real SAE_Q_DEP_K = 0.1002;
-localparam real SAE_Q_DEP_VT = 0.6559;
-localparam real SAE_Q_DEP_A = 1.192;
+localparam real CLK_SAE_LATE_K = 0.3909;
+localparam real CLK_SAE_LATE_VT = 0.4779;
+localparam real CLK_SAE_LATE_A = 1.632;
+localparam real CLK_SAE_EARLY_K = 0.4395;
+localparam real CLK_SAE_EARLY_VT = 0.3849;
+localparam real CLK_SAE_EARLY_A = 1.821;
+localparam real SAE_Q_NORMAL_K = 0.1467;
+localparam real SAE_Q_NORMAL_VT = 0.4449;
+localparam real SAE_Q_NORMAL_A = 1.918;
+localparam real SAE_Q_HS_K = 0.1191;
+localparam real SAE_Q_HS_VT = 0.5648;
+localparam real SAE_Q_HS_A = 1.592;
+localparam real SAE_Q_DEP_K = 0.1355;
+localparam real SAE_Q_DEP_VT = 0.4876;
+localparam real SAE_Q_DEP_A = 1.803;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
-localparam real READ_NORMAL_MU = 0.1364;
+// read normal: mu held at 0.25 V, where the mean is within 3 sigma of zero; the line through 0.25 and 0.35 V reaches zero at 0.1364 V
+localparam real READ_NORMAL_MU = 0.25;
 localparam real READ_NORMAL_S = 0.04502;
-localparam real READ_HS_MU = 0.1205;
-localparam real READ_HS_S = 0.02136;
-localparam real READ_DEP_MU = 0.094;
-localparam real READ_DEP_S = 0.02172;
-localparam real WRITE_NORMAL_MU = 0.2083;
-localparam real WRITE_NORMAL_S = 0.04142;
-localparam real WRITE_HS_MU = 0.2083;
-localparam real WRITE_HS_S = 0.04142;
-localparam real WRITE_DEP_MU = 0.2083;
-localparam real WRITE_DEP_S = 0.04142;
+// read hs: mu held at 0.15 V, where 1 of 10 samples flip when read; the line through 0.2 and 0.3 V reaches zero at 0.1272 V
+localparam real READ_HS_MU = 0.15;
+localparam real READ_HS_S = 0.01948;
+// read dep: mu held at 0.15 V, where the mean is within 3 sigma of zero; the line through 0.15 and 0.25 V reaches zero at 0.1102 V
+localparam real READ_DEP_MU = 0.15;
+localparam real READ_DEP_S = 0.01419;
+// write normal: mu held at 0.3 V, where the mean is within 3 sigma of zero; the line through 0.3 and 0.4 V reaches zero at 0.1714 V
+localparam real WRITE_NORMAL_MU = 0.3;
+localparam real WRITE_NORMAL_S = 0.05277;
+// write hs: mu held at 0.3 V, where the mean is within 3 sigma of zero; the line through 0.3 and 0.4 V reaches zero at 0.1714 V
+localparam real WRITE_HS_MU = 0.3;
+localparam real WRITE_HS_S = 0.05277;
+// write dep: mu held at 0.3 V, where the mean is within 3 sigma of zero; the line through 0.3 and 0.4 V reaches zero at 0.1714 V
+localparam real WRITE_DEP_MU = 0.3;
+localparam real WRITE_DEP_S = 0.05277;

@@ -2,31 +2,37 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.5195;
-localparam real CLK_SAE_LATE_VT = 0.4095;
-localparam real CLK_SAE_LATE_A = 1.968;
-localparam real CLK_SAE_EARLY_K = 0.6255;
-localparam real CLK_SAE_EARLY_VT = 0.3002;
-localparam real CLK_SAE_EARLY_A = 2.233;
-localparam real SAE_Q_NORMAL_K = 0.1278;
-localparam real SAE_Q_NORMAL_VT = 0.5649;
-localparam real SAE_Q_NORMAL_A = 1.598;
-localparam real SAE_Q_HS_K = 0.1179;
-localparam real SAE_Q_HS_VT = 0.5922;
-localparam real SAE_Q_HS_A = 1.535;
-localparam real SAE_Q_DEP_K = 0.1045;
-localparam real SAE_Q_DEP_VT = 0.7994;
-localparam real SAE_Q_DEP_A = 0.9857;
+localparam real CLK_SAE_LATE_K = 0.5229;
+localparam real CLK_SAE_LATE_VT = 0.4062;
+localparam real CLK_SAE_LATE_A = 1.976;
+localparam real CLK_SAE_EARLY_K = 0.6228;
+localparam real CLK_SAE_EARLY_VT = 0.3021;
+localparam real CLK_SAE_EARLY_A = 2.23;
+localparam real SAE_Q_NORMAL_K = 0.1398;
+localparam real SAE_Q_NORMAL_VT = 0.5898;
+localparam real SAE_Q_NORMAL_A = 1.695;
+localparam real SAE_Q_HS_K = 0.1468;
+localparam real SAE_Q_HS_VT = 0.5463;
+localparam real SAE_Q_HS_A = 1.818;
+localparam real SAE_Q_DEP_K = 0.138;
+localparam real SAE_Q_DEP_VT = 0.5958;
+localparam real SAE_Q_DEP_A = 1.67;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
-localparam real READ_NORMAL_MU = 0.2418;
+// read normal: mu held at 0.35 V, where the mean is within 3 sigma of zero; the line through 0.35 and 0.45 V reaches zero at 0.2418 V
+localparam real READ_NORMAL_MU = 0.35;
 localparam real READ_NORMAL_S = 0.044;
-localparam real READ_HS_MU = 0.226;
-localparam real READ_HS_S = 0.02279;
-localparam real READ_DEP_MU = 0.2025;
-localparam real READ_DEP_S = 0.03015;
-localparam real WRITE_NORMAL_MU = -0.02614;
+// read hs: mu held at 0.3 V, where the mean is within 3 sigma of zero; the line through 0.3 and 0.4 V reaches zero at 0.2317 V
+localparam real READ_HS_MU = 0.3;
+localparam real READ_HS_S = 0.02336;
+// read dep: mu held at 0.3 V, where the mean is within 3 sigma of zero; the line through 0.3 and 0.4 V reaches zero at 0.2128 V
+localparam real READ_DEP_MU = 0.3;
+localparam real READ_DEP_S = 0.02923;
+// write normal: mu held at 0.15 V, where 2 of 10 samples are not written; the line through 0.2 and 0.3 V reaches zero at -0.02614 V
+localparam real WRITE_NORMAL_MU = 0.15;
 localparam real WRITE_NORMAL_S = 0.06849;
-localparam real WRITE_HS_MU = -0.02623;
+// write hs: mu held at 0.15 V, where 2 of 10 samples are not written; the line through 0.2 and 0.3 V reaches zero at -0.02623 V
+localparam real WRITE_HS_MU = 0.15;
 localparam real WRITE_HS_S = 0.06851;
-localparam real WRITE_DEP_MU = -0.02623;
+// write dep: mu held at 0.15 V, where 2 of 10 samples are not written; the line through 0.2 and 0.3 V reaches zero at -0.02623 V
+localparam real WRITE_DEP_MU = 0.15;
 localparam real WRITE_DEP_S = 0.06851;

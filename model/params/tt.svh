@@ -2,31 +2,37 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.371;
-localparam real CLK_SAE_LATE_VT = 0.5862;
-localparam real CLK_SAE_LATE_A = 1.562;
-localparam real CLK_SAE_EARLY_K = 0.3619;
-localparam real CLK_SAE_EARLY_VT = 0.5738;
-localparam real CLK_SAE_EARLY_A = 1.589;
-localparam real SAE_Q_NORMAL_K = 0.121;
-localparam real SAE_Q_NORMAL_VT = 0.5589;
-localparam real SAE_Q_NORMAL_A = 1.639;
-localparam real SAE_Q_HS_K = 0.2796;
-localparam real SAE_Q_HS_VT = 0.1537;
-localparam real SAE_Q_HS_A = 2.72;
-localparam real SAE_Q_DEP_K = 0.1186;
-localparam real SAE_Q_DEP_VT = 0.5801;
-localparam real SAE_Q_DEP_A = 1.553;
+localparam real CLK_SAE_LATE_K = 0.3766;
+localparam real CLK_SAE_LATE_VT = 0.5754;
+localparam real CLK_SAE_LATE_A = 1.589;
+localparam real CLK_SAE_EARLY_K = 0.3545;
+localparam real CLK_SAE_EARLY_VT = 0.5902;
+localparam real CLK_SAE_EARLY_A = 1.544;
+localparam real SAE_Q_NORMAL_K = 0.1369;
+localparam real SAE_Q_NORMAL_VT = 0.5736;
+localparam real SAE_Q_NORMAL_A = 1.824;
+localparam real SAE_Q_HS_K = 0.1224;
+localparam real SAE_Q_HS_VT = 0.6456;
+localparam real SAE_Q_HS_A = 1.592;
+localparam real SAE_Q_DEP_K = 0.1291;
+localparam real SAE_Q_DEP_VT = 0.6094;
+localparam real SAE_Q_DEP_A = 1.709;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
-localparam real READ_NORMAL_MU = 0.1279;
+// read normal: mu held at 0.25 V, where the mean is within 3 sigma of zero; the line through 0.25 and 0.35 V reaches zero at 0.1279 V
+localparam real READ_NORMAL_MU = 0.25;
 localparam real READ_NORMAL_S = 0.04419;
-localparam real READ_HS_MU = 0.1129;
-localparam real READ_HS_S = 0.02086;
-localparam real READ_DEP_MU = 0.1088;
-localparam real READ_DEP_S = 0.02484;
-localparam real WRITE_NORMAL_MU = 0.3275;
+// read hs: mu held at 0.15 V, where 1 of 10 samples flip when read; the line through 0.2 and 0.3 V reaches zero at 0.1221 V
+localparam real READ_HS_MU = 0.15;
+localparam real READ_HS_S = 0.02057;
+// read dep: mu held at 0.15 V, where the mean is within 3 sigma of zero; the line through 0.15 and 0.25 V reaches zero at 0.1119 V
+localparam real READ_DEP_MU = 0.15;
+localparam real READ_DEP_S = 0.02266;
+// write normal: mu held at 0.45 V, where the mean is within 3 sigma of zero; the line through 0.45 and 0.55 V reaches zero at 0.3275 V
+localparam real WRITE_NORMAL_MU = 0.45;
 localparam real WRITE_NORMAL_S = 0.041;
-localparam real WRITE_HS_MU = 0.3275;
+// write hs: mu held at 0.45 V, where the mean is within 3 sigma of zero; the line through 0.45 and 0.55 V reaches zero at 0.3275 V
+localparam real WRITE_HS_MU = 0.45;
 localparam real WRITE_HS_S = 0.041;
-localparam real WRITE_DEP_MU = 0.3275;
+// write dep: mu held at 0.45 V, where the mean is within 3 sigma of zero; the line through 0.45 and 0.55 V reaches zero at 0.3275 V
+localparam real WRITE_DEP_MU = 0.45;
 localparam real WRITE_DEP_S = 0.041;
