@@ -78,7 +78,7 @@ gds:
 	$(PYTHON) layout/column.py
 
 # Magic's extraction of the array and the column cells, through signoff, with their smallest
-# couplings moved to ground and the drawing's parallel halves merged
+# couplings moved to ground
 $(EXTRACTED): layout/array7t.py layout/column.py tools/reduce_couplings.py spice/array7t.sp \
   spice/bitcell7t.sp $(COLUMN_CELLS:%=spice/%.sp)
 	$(MAKE) extract
@@ -88,7 +88,7 @@ extract: gds
 	signoff extract signoff/column.toml $(COLUMN_CELLS)
 	for cell in array7t $(COLUMN_CELLS); do \
 	  $(PYTHON) tools/reduce_couplings.py build/extracted/$$cell.spice build/extracted/$${cell}_reduced.spice \
-	    --cell $$cell --ground VSS --below 50e-18 --merge-parallel || exit 1; \
+	    --cell $$cell --ground VSS --below 50e-18 || exit 1; \
 	done
 
 # draw the array and the column, then DRC, LVS, extraction and the rows of both

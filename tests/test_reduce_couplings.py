@@ -77,50 +77,5 @@ class Reduce(unittest.TestCase):
             self.assertNotEqual(missing.returncode, 0)
 
 
-HALVES = """X0 SLB SL tail VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.5p ps=2.2u w=1u l=0.5u pre_layout=0
-X1 VSS Q zero VSS sg13_lv_nmos ad=62f pd=0.78u as=0.1p ps=1.4u w=0.15u l=0.13u pre_layout=0
-X7 tail SL SLB VSS sg13_lv_nmos ad=0.3p pd=2u as=0.2p ps=1u w=1u l=0.5u pre_layout=0
-X8 SLB SL tail VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.13u pre_layout=0
-X9 SLB Q tail VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.5u pre_layout=0
-X10 SLB SL mid VSS sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.5u pre_layout=0
-Cw0 SLB VSS 1f"""
-
-
-class MergeParallel(unittest.TestCase):
-    def merged(self, text=HALVES):
-        return reduce_couplings.merge_parallel(text.splitlines())
-
-    def test_halves_in_either_order_become_one_device(self):
-        lines, count = self.merged()
-        self.assertEqual(count, 1)
-        first = lines[0].split()
-        self.assertEqual(first[:6], ["X0", "SLB", "SL", "tail", "VSS", "sg13_lv_nmos"])
-        params = dict(word.split("=") for word in first[6:])
-        self.assertAlmostEqual(float(params["w"]), 2e-6)
-        self.assertEqual(params["ng"], "2")
-        self.assertEqual(params["l"], "0.5u")
-        # X7 joins SLB with its source: its as goes to the drain side, its ad to the source
-        self.assertAlmostEqual(float(params["ad"]), 0.54e-12)
-        self.assertAlmostEqual(float(params["as"]), 0.8e-12)
-        self.assertAlmostEqual(float(params["pd"]), 3.68e-6)
-        self.assertAlmostEqual(float(params["ps"]), 4.2e-6)
-        self.assertNotIn("X7", [line.split()[0] for line in lines])
-
-    def test_other_length_gate_or_net_stays_apart(self):
-        lines, _ = self.merged()
-        names = [line.split()[0] for line in lines]
-        for name in ("X1", "X8", "X9", "X10"):
-            self.assertIn(name, names)
-        self.assertEqual(lines[-1], "Cw0 SLB VSS 1f")
-
-    def test_device_without_size_or_with_a_garbled_parameter_fails(self):
-        with self.assertRaises(reduce_couplings.ReduceError):
-            self.merged("X0 A B C VSS sg13_lv_nmos l=0.13u")
-        with self.assertRaises(reduce_couplings.ReduceError):
-            self.merged("X0 A B C VSS sg13_lv_nmos w=1u l=0.13u ad")
-        with self.assertRaises(reduce_couplings.ReduceError):
-            self.merged("X0 A B C VSS sg13_lv_nmos w=1u l=0.13u ad=1p\nX1 C B A VSS sg13_lv_nmos w=1u l=0.13u ad=x")
-
-
 if __name__ == "__main__":
     unittest.main()
