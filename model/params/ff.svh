@@ -2,21 +2,21 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.3909;
-localparam real CLK_SAE_LATE_VT = 0.4779;
-localparam real CLK_SAE_LATE_A = 1.632;
-localparam real CLK_SAE_EARLY_K = 0.4395;
-localparam real CLK_SAE_EARLY_VT = 0.3849;
-localparam real CLK_SAE_EARLY_A = 1.821;
-localparam real SAE_Q_NORMAL_K = 0.1467;
-localparam real SAE_Q_NORMAL_VT = 0.4449;
-localparam real SAE_Q_NORMAL_A = 1.918;
-localparam real SAE_Q_HS_K = 0.1191;
-localparam real SAE_Q_HS_VT = 0.5648;
-localparam real SAE_Q_HS_A = 1.592;
-localparam real SAE_Q_DEP_K = 0.1355;
-localparam real SAE_Q_DEP_VT = 0.4876;
-localparam real SAE_Q_DEP_A = 1.803;
+localparam real CLK_SAE_LATE_K = 0.3978;
+localparam real CLK_SAE_LATE_VT = 0.4651;
+localparam real CLK_SAE_LATE_A = 1.664;
+localparam real CLK_SAE_EARLY_K = 0.4517;
+localparam real CLK_SAE_EARLY_VT = 0.3694;
+localparam real CLK_SAE_EARLY_A = 1.858;
+localparam real SAE_Q_NORMAL_K = 0.1345;
+localparam real SAE_Q_NORMAL_VT = 0.4957;
+localparam real SAE_Q_NORMAL_A = 1.75;
+localparam real SAE_Q_HS_K = 0.1239;
+localparam real SAE_Q_HS_VT = 0.5338;
+localparam real SAE_Q_HS_A = 1.665;
+localparam real SAE_Q_DEP_K = 0.1248;
+localparam real SAE_Q_DEP_VT = 0.5414;
+localparam real SAE_Q_DEP_A = 1.629;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
 // read normal: mu held at 0.25 V, where the mean is within 3 sigma of zero; the line through 0.25 and 0.35 V reaches zero at 0.1364 V
 localparam real READ_NORMAL_MU = 0.25;

@@ -1,16 +1,106 @@
 # Dattwin corners, mismatch and crossings
 
 The macro writes and reads the full checkerboard and its inverse at all five locked corners in
-every mode, and every cell and sense-amplifier margin holds at 300 mismatch samples with room
-to spare. The shortest bench of each block also passes at the four supply and temperature
-crossings that the locked corners leave out. Every figure here is from the schematic netlists
-(no block is drawn yet), and none of these runs is part of CI.
+every mode on its drawn array and column, and the sense amplifier's offset holds at 300
+mismatch samples per corner on its drawn cell. The shortest bench of each block also passes at
+the four supply and temperature crossings that the locked corners leave out. Below the supply
+range, at 0.9 V, the back-to-back cycles pass at every corner and mode, and at 0.8 V five of the
+fifteen runs stop in the simulator. None of these runs is part of CI.
 
 The tables were printed by `python3 tools/corners_report.py FOLDER` from the run folders under
 runs/, which are not committed. Samples use signoff's fixed seeds, so a rerun of the same
-commit gives the same figures.
+commit gives the same figures. The records of the drawn blocks come first. The earlier record
+on the schematic netlists follows under "Schematic record" and is kept as it was.
+
+"Extracted" here means what CI simulates: the capacitance-only extraction of the array and the
+three column cells (precharge, sense amplifier, write driver), with the row decoder and the
+control as schematics. The checkerboard, the crossings and the runs below the supply range
+were made on commit 8bd8304, whose `make extract` merged the drawing's parallel transistor
+halves in the column cells into single devices with two fingers. That merge was taken out
+again in 096a49f, because it saved 0.7 % of a run and moved the access time at tt by 6 ps
+(1.3134 against 1.3196 ns). Those records were not run again on 096a49f. The offset record
+was, and it is on the netlists that CI simulates.
 
 ## Checkerboard at every corner
+
+`make corners` on commit 8bd8304 (extracted, with the merged column devices above):
+`signoff sim signoff/dattwin.toml pattern --corner tt,ss,ff,sf,fs --at mode=0,1,2`, 15 runs on 3
+cores of a machine that was running other simulations at the same time, so the analysis times
+are longer than a quiet machine gives.
+
+| Corner | Normal | High-speed | Dependable | Analysis time, normal / high-speed / dependable |
+|---|---|---|---|---|
+| tt | 0 errors | 0 errors | 0 errors | 881 / 705 / 696 s |
+| ss | 0 errors | 0 errors | 0 errors | 1,148 / 891 / 968 s |
+| ff | 0 errors | 0 errors | 0 errors | 955 / 686 / 665 s |
+| sf | 0 errors | 0 errors | 0 errors | 833 / 602 / 592 s |
+| fs | 0 errors | 0 errors | 0 errors | 772 / 590 / 568 s |
+
+No run stopped, although the checkerboard keeps the loose settings of the cycle bench (reltol
+2e-3) with TMAX 1 ns, which this was the first test of at every corner on the extraction.
+
+## Mismatch, 300 samples
+
+The offset part of `make mc` on commit 096a49f (extracted): `make mc MC_BENCHES=offset`, that is
+`signoff sim signoff/dattwin.toml offset --corner tt,ss,ff,sf,fs --samples 300`, with the
+offset search of 8bd8304 (trials of 4.5 ns from a +-32 mV bracket). The snm and wtp rows are
+the 300-sample record on the schematic cell (commit fab9bd2, under "Schematic record"), which
+stands: both benches open the loop of the schematic cell, hold no drawn block, and give DC
+figures. The CI column is the same figure from the 30 samples of CI.
+
+OFFSET_TABLE
+
+OFFSET_TEXT
+
+## Crossings
+
+`make -j2 crossings` on commit 8bd8304 (extracted, with the merged column devices above): the
+cycle bench in all three modes and the snm, wtp, offset and bitline benches, nominal (no
+mismatch), at each supply and temperature end that the locked corners leave out. Every case
+passed, so no crossing became a row of its own.
+
+| Crossing | Why | cycle errors, modes 0 / 1 / 2 | snm | wtp | offset | bitline speedup |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 70 C | fast and hot at low supply | 0 / 0 / 0 | 189.4 mV | 475.3 mV | -1.75 mV | 52.2 % |
+| ff, 1.32 V, 0 C | the fastest races: one-shot reset pulse, early tap against the wordline, flag set pulse | 0 / 0 / 0 | 231.4 mV | 595.0 mV | -2.75 mV | 52.3 % |
+| sf, 1.08 V, 70 C | sf at the other temperature end | 0 / 0 / 0 | 242.4 mV | 387.5 mV | -1.75 mV | 52.4 % |
+| fs, 1.08 V, 0 C | fs at the other temperature end | 0 / 0 / 0 | 221.4 mV | 438.0 mV | -1.75 mV | 49.8 % |
+
+The snm and wtp figures are those of the schematic record to the 0.1 mV, since those benches
+hold no drawn block. Against the schematic record the offset moved by 0.28 to 0.53 mV, about
+one step of the search, and the bitline speedup fell by 0.2 to 1.0 points, the drawn column's
+load on the bitline. The snm and wtp benches set their own supply and temperature through --at here, so
+their crossing figures are nominal cells at the crossing's supply and temperature, not the
+locked rows' 1.08 V with mismatch.
+
+## Below the supply range
+
+`make low-supply` on commit 8bd8304 (extracted, with the merged column devices above):
+`signoff sim signoff/dattwin.toml cycle --corner tt,ss,ff,sf,fs --at vdd=0.9,0.8 --at mode=0,1,2`,
+nominal, at each corner's own temperature. These supplies lie under the specification's
+1.08 V, so no row judges them.
+
+| Corner | 0.9 V, modes 0 / 1 / 2 | 0.8 V, mode 0 | 0.8 V, mode 1 | 0.8 V, mode 2 |
+|---|---|---|---|---|
+| tt | 0 / 0 / 0 errors | 0 errors | 0 errors | stopped at 113.4 ns (xb_clk.net1) |
+| ss | 0 / 0 / 0 errors | stopped at 2.23 ns (clk) | stopped at 2.23 ns (clk) | stopped at 2.23 ns (clk) |
+| ff | 0 / 0 / 0 errors | 0 errors | 0 errors | 0 errors |
+| sf | 0 / 0 / 0 errors | 0 errors | 0 errors | 0 errors |
+| fs | 0 / 0 / 0 errors | 0 errors | stopped at 63.2 ns (clk) | 0 errors |
+
+A stopped run is ngspice's 'timestep too small'; it gives no error count, so it is neither a
+pass nor a failure of the macro. At 0.8 V every run that finished read every word right. The
+three stops at ss come at 2.23 ns, 1.2 ns after the supply ramp, while the control is still
+leaving the mid-supply state in which the ramp leaves it; before the merge of 8bd8304 the same
+ss run in normal mode had stopped at 12.45 ns instead, when that state resolved. The design
+note "Cycle bench: the stop at 0.8 V" has the dump of that run and the trials behind it. At
+0.9 V and in the supply range no run stopped.
+
+## Schematic record
+
+The record below was made on the schematic netlists before any block was drawn.
+
+### Checkerboard at every corner (schematic)
 
 `make corners` on commit e6e8e47 (the circuits of the later commits up to ff203b1 differ only in
 comments): `signoff sim signoff/dattwin.toml pattern --corner tt,ss,ff,sf,fs --at mode=0,1,2`,
@@ -28,7 +118,7 @@ comments): `signoff sim signoff/dattwin.toml pattern --corner tt,ss,ff,sf,fs --a
 The errors count every Q bit read wrong and every CTRLB line at the wrong level after each
 cycle, including the normal-mode read-back of all 16 rows that ends each 14T run.
 
-## Mismatch, 300 samples
+### Mismatch, 300 samples (schematic)
 
 `make mc`: `signoff sim signoff/dattwin.toml snm wtp offset --corner tt,ss,ff,sf,fs --samples 300`
 on commit fab9bd2. In that run 4 of the 300 offset samples at tt stopped with 'timestep too
@@ -64,7 +154,7 @@ sense nodes with the previous Q at 0 (see "Column output latch: previous data mo
 offset"). The least SNM at each corner lies above mean - 3 sigma. The least write trip lies 3.6
 to 6.0 mV below it, so that tail is a little longer than a normal one, still far above the limit.
 
-## Crossings
+### Crossings (schematic)
 
 `make -j2 crossings` on commit e6e8e47: the cycle bench in all three modes and the snm, wtp,
 offset and bitline benches, nominal (no mismatch), at each supply and temperature end that the
