@@ -1,6 +1,6 @@
 # Cycle bench: the stop at 0.8 V
 
-The cycle bench runs with reltol 2e-3 and TMAX 500 ps. At 0.8 V, outside the supply range, it
+The cycle bench runs with reltol 2e-3 and TMAX 500 ps. At 0.8 V, outside the supply range, on commit 6796ef8, it
 stopped with 'timestep too small' at ss in normal mode, 12.45 ns into the run, with the trouble
 reported at the CLK input buffer's inner node (xb_clk.net1). The same bench at 0.8 V passed at
 tt in every mode and at ss and sf in the other modes (`signoff sim signoff/dattwin.toml cycle
@@ -41,9 +41,15 @@ where the kit cells barely switch, and a step that is large for that slow settli
 
 ## What was kept
 
-Inside the supply range the power-up settles within 3 ns at ss, the slowest corner, and the
-bench passed at every corner and mode in CI. A tighter reltol costs CPU time on every run:
+At ss, 1.08 V and 0 C the same power-up settles within 2.7 ns, and inside the supply range the
+bench passed at every corner and mode in CI and at the four crossings. A tighter reltol costs CPU time on every run:
 scratch copies at tt in normal mode took 5,126 Newton iterations as committed, 5,414 with reltol
 1.5e-3 and TMAX 1 ns, and 6,122 with reltol 1e-3 and TMAX 1 ns. The bench's settings are kept,
 and the runs at 0.9 and 0.8 V are a record in doc/corners.md (section "Below the supply
-range"), stops included.
+range"), stops included. In that record (`make low-supply`, commit 8bd8304) every run at 0.9 V
+passed, and at 0.8 V five of fifteen stopped: ss in all three modes at 2.23 ns, during the
+power-up, fs in high-speed mode at 63.2 ns and tt in dependable mode at 113.4 ns, each 1.2 to
+3.4 ns after the last edge, with the trouble again at the CLK buffer. Every run that finished
+read every word right. The stops move with small changes of the netlist (the ss run in normal
+mode stopped at 12.45 ns before 8bd8304 and at 2.23 ns after it), which is why they are kept
+as a record and not as a row.
