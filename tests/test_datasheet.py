@@ -282,10 +282,10 @@ class Record(unittest.TestCase):
                           groups["hs_write_margin"]["worst"]), ("ss", 281.7))
         # an upper limit takes the greatest
         self.assertEqual((groups["sa_offset_sigma"]["worst_corner"],
-                          groups["sa_offset_sigma"]["worst"]), ("ff", 5.80))
+                          groups["sa_offset_sigma"]["worst"]), ("ss", 5.29))
         errors = datasheet.record_checkerboard(record["checkerboard"], path)
         self.assertEqual(errors["sf"], [0, 0, 0])
-        self.assertEqual(record["mismatch"]["commits"][0], "fab9bd2")
+        self.assertEqual(record["mismatch"]["commits"][0], "096a49f")
 
     def test_missing_corner_fails(self):
         lines = [line for line in self.text.splitlines() if not line.startswith("| | fs | 183.7")]

@@ -109,9 +109,11 @@ nearly all of VDD. The design note "Read energy: three attempts on the specifica
 gives the three attempts and what is left towards the plan's 2.6 pJ. The drawn column raised it
 from 2.85 to 2.98 pJ, 19 fJ under the limit. A first drawing of the sense amplifier had put it
 at 3.09 pJ (design note "Drawn column: precharge, sense amplifier and write driver"). The full checkerboard at
-every corner, the 300-sample mismatch runs and the supply and temperature crossings are in
-"Dattwin corners, mismatch and crossings" (doc/corners.md). All of them passed on the schematic
-array and were not rerun on the extraction or on the drawn column.
+every corner, the 300-sample mismatch runs, the supply and temperature crossings and the cycle
+bench at 0.9 and 0.8 V are in "Dattwin corners, mismatch and crossings" (doc/corners.md), on
+the drawn array and column, with the earlier schematic record beside them. Every checkerboard
+and crossing passed. At 0.8 V, under the supply range, five of the fifteen cycle runs stopped in
+the simulator (design note "Cycle bench: the stop at 0.8 V").
 
 Figures printed beside the rows. The first four are from the CI run of ff203b1 on the schematic,
 and the rest from the CI run of d1dbd71.

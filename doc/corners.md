@@ -48,9 +48,30 @@ the 300-sample record on the schematic cell (commit fab9bd2, under "Schematic re
 stands: both benches open the loop of the schematic cell, hold no drawn block, and give DC
 figures. The CI column is the same figure from the 30 samples of CI.
 
-OFFSET_TABLE
+| Row | Corner | Mean | Sigma | Mean - 3 sigma | Least | 300 samples | Limit |
+|---|---|---|---|---|---|---|---|
+| dep_read_snm, 1.08 V, 70 C, schematic cell | tt | 206.7 mV | 10.77 mV | 174.4 mV | 175.4 mV | 174.4 mV | 70 mV or more |
+| | ss | 236.3 | 10.84 | 203.8 | 205.4 | 203.8 | |
+| | ff | 177.4 | 10.80 | 144.9 | 146.4 | 144.9 | |
+| | sf | 230.2 | 10.84 | 197.7 | 199.4 | 197.7 | |
+| | fs | 183.7 | 10.71 | 151.5 | 152.4 | 151.5 | |
+| hs_write_margin, 1.08 V, 0 C, schematic cell | tt | 385.4 mV | 19.15 mV | 328.0 mV | 322.4 mV | 328.0 mV | 100 mV or more |
+| | ss | 340.6 | 19.63 | 281.7 | 276.5 | 281.7 | |
+| | ff | 429.3 | 19.02 | 372.3 | 367.2 | 372.3 | |
+| | sf | 343.0 | 19.46 | 284.7 | 278.7 | 284.7 | |
+| | fs | 427.8 | 19.43 | 369.5 | 365.9 | 369.5 | |
+| sa_offset_sigma, drawn sense amplifier and precharge | tt | -1.58 mV | 5.02 mV | | -14.75 mV | 5.02 mV | 12 mV or less |
+| | ss | -1.16 | 5.29 | | -14.25 | 5.29 | |
+| | ff | -1.97 | 5.19 | | -15.25 | 5.19 | |
+| | sf | -1.44 | 5.08 | | -14.75 | 5.08 | |
+| | fs | -1.11 | 5.01 | | -14.25 | 5.01 | |
 
-OFFSET_TEXT
+All 1,500 offset samples gave a figure, and none misses. The greatest offset was +15.75 mV
+(ss), inside the search's +-32 mV bracket. Against the schematic record the sigma fell from
+5.15 to 5.80 mV to 5.01 to 5.29 mV, and the mean moved from about -2 mV to about -1.4 mV, the
+balance pads of the drawn sense amplifier (design note "Drawn column: precharge, sense
+amplifier and write driver"). The offset is still greatest in magnitude on the negative side,
+the output latch's pull with the previous Q at 0.
 
 ## Crossings
 

@@ -1,0 +1,35 @@
+# CI: the CPU budget with the drawn column
+
+The plan gives CI 170 CPU minutes on the machine that runs it, and no single run over 15
+minutes. The clean-clone runs of d1dbd71 and 0598bd2 took 220 and 204 CPU minutes, with the
+normal-mode checkerboard at 16.4 and 15.2 minutes.
+
+## Where the time goes
+
+A scratch copy of the cycle bench at tt in normal mode (101 ns, the extracted array and column)
+spent 121 of its 144.5 s of analysis in loading the matrix, that is evaluating the devices, 17 s
+in factoring and 3 s in solving. It took 5,126 Newton iterations over 1,013 time points, of
+which 890 were kept and 123 rejected: about five iterations a point, each about 24 ms. The
+lead-in up to the first CLK edge (supply ramp and settling, 0 to 19 ns) took 591 iterations,
+12 % of the run. Each input edge cluster costs about ten time points and each active cycle
+about 70. The netlist parse adds about 12 s to every whole-macro run. So the cost of a
+whole-macro bench is set by its number of active cycles and the macro's device count, and the
+cycle benches are already as short as what they check allows.
+
+## Attempts
+
+| Attempt | Measured | Kept |
+|---|---|---|
+| Offset search: 4.5 ns trials in place of 6 ns, from a +-32 mV bracket in place of +-40 mV, so seven bisections reach the same 0.5 mV | 6.19 against 8.29 s of user time for one sample (tt, the same seed), offset -1.75 against -1.72 mV | yes (8bd8304) |
+| The column cells' parallel transistor halves merged into one device with two fingers | access at tt, 0 C: 97.96 against 98.61 s of analysis (0.7 %), and the access time moved from 1.3196 to 1.3134 ns | no (096a49f): the saving is small and the merged device is not the drawn one |
+| Solver settings on the cycle bench at tt (iterations, against 5,126) | TMAX 1 ns: 4,986; vntol 1e-5 and abstol 1e-10: 5,042; itl4 6 or 20: 5,126; reltol 1.5e-3 with TMAX 1 ns: 5,414; reltol 1e-3: 6,122 to 6,292; the supply ramp in ten 100 ps steps: 5,010; every input buffer replaced by two inverters with symmetric junctions: 5,126 | no: under 3 % at best, and TMAX 1 ns is where the cycle bench stopped before (design note "Extracted array: CPU time of the whole-macro benches") |
+
+The earlier notes "Whole-macro benches: time points in the idle part of a cycle" and
+"Extracted array: CPU time of the whole-macro benches" record the trials that set the present
+TMAX, reltol and coupling reduction. Fewer whole-macro runs would take away a corner, a mode or
+a temperature that a locked row names, and fewer cycles would take away what a bench checks,
+so neither was done.
+
+## What it cost and what is left
+
+CI_RESULT
