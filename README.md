@@ -39,14 +39,12 @@ on and the run that made it.
 
 ## Results
 
-The rows below come from one CI run, `.ci/run` on a clean clone of commit d1dbd71 with an empty
-HOME, on an 8-core machine: 32.8 minutes of wall time and 220 CPU minutes (13,107 s user and
-109 s system), over the plan's budget of 170 CPU minutes (see "CPU time of CI" below). A 2-core
-machine would take about 115 minutes, an estimate from the CPU time (no 2-core run was made).
-The datasheet (doc/datasheet.md) gives the same rows, generated from this run. A second
-clean-clone run, of 0598bd2 (documents, the datasheet's generator and its tests changed since
-d1dbd71), gave every figure the same, exit 0, 30.8 minutes of wall time and 204 CPU minutes
-(12,160 s user and 107 s system). The Netlist
+The rows below come from one CI run, `.ci/run` on a clean clone of commit a7a65c6 with an empty
+HOME, on an 8-core machine: 40.6 minutes of wall time and 272 CPU minutes (16,168 s user and
+135 s system), over the plan's budget of 170 CPU minutes (see "CPU time of CI" below). A 2-core
+machine would take about 140 minutes, an estimate from the CPU time (no 2-core run was made),
+which is over the 120 minutes that CI may take there. The datasheet (doc/datasheet.md) gives the
+same rows, generated from this run. The Netlist
 column says what was simulated. "Extracted" means the capacitance-only extraction of every
 drawn block in the bench (the array and the column cells), with the row decoder and the
 control as schematics, and "schematic" means that no drawn block is in the bench.
@@ -61,11 +59,11 @@ control as schematics, and "schematic" means that no drawn block is in the bench
 | hs_bitline_speedup of the drawn array (signoff/array7t.toml) | 30 % | 45.1 % | ff, 0 C | extracted | met |
 | dep_read_snm, mean - 3 sigma of 30 samples | 70 mV | 142.8 mV | ff, 1.08 V, 70 C | schematic | met |
 | hs_write_margin, mean - 3 sigma of 30 samples | 100 mV | 279.0 mV | sf, 1.08 V, 0 C | schematic | met |
-| sa_offset_sigma, 30 samples | 12 mV | 5.18 mV | ss | extracted (column cells) | met |
+| sa_offset_sigma, 30 samples | 12 mV | 5.20 mV | ss | extracted (column cells) | met |
 | dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | extracted (column cells) | met (stretch) |
 | standby_leakage per stored bit | 2.5 nA | 2.29 nA | ff, 1.32 V, 70 C | extracted | met |
 | read_energy per 16-bit read | 3 pJ | 2.98 pJ | tt, 1.2 V | extracted | met |
-| model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 9.79 % | ss, sample 1 | model against extracted | met |
+| model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 3.31 % (the model fast) | fs, sample 1 | model against extracted | met |
 | model_alone (the project's own row): failed checks of the model's bench | 0 | 0 | Icarus, tt parameters | model | met |
 | bist_bench: failed checks of the self-test's bench around the model | 0 | 0 (26 cases) | Icarus, tt parameters | model | met |
 | bist_reset: unknown outputs after reset | 0 | 0 | Icarus | model (the sequencer's RTL alone) | met |
@@ -116,7 +114,8 @@ and crossing passed. At 0.8 V, under the supply range, five of the fifteen cycle
 the simulator (design note "Cycle bench: the stop at 0.8 V").
 
 Figures printed beside the rows. The first four are from the CI run of ff203b1 on the schematic,
-and the rest from the CI run of d1dbd71.
+the two model rows from the CI run of a7a65c6, and the rest from the CI run of d1dbd71, whose
+circuits a7a65c6 keeps.
 
 | Figure | Value | Where |
 |---|---|---|
@@ -128,8 +127,8 @@ and the rest from the CI run of d1dbd71.
 | Energy per read by block group | columns 1.40, ctrl 1.17, rowdec 0.42 pJ | tt, extracted |
 | Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 136 / 156 / 1,007 nA | ff, 70 C, extracted |
 | Bitline delay of the drawn array, normal / high-speed, column 15 | 52.6 / 28.7 ps | tt, 0 C, signoff/array7t.toml |
-| Model access error, high-speed / dependable mode | up to 11.2 / 9.4 % (the model is 4.5 to 11 % fast at every corner) | ss, model bench |
-| Model access time / whole macro, normal mode | 2.00 / 2.22 ns at ss 1.08 V, 1.26 / 1.37 ns at tt 1.2 V, 0.90 / 0.96 ns at ff 1.32 V | model bench, sample 1 |
+| Model access error, signed, every mode | -3.9 to +1.3 %: sample 1 is 1.8 to 3.9 % fast at every corner, sample 2 from 1.5 % fast to 1.3 % slow (the model was 4.5 to 11 % fast before its column stage replayed the control's edges) | model bench, every corner; the datasheet gives each |
+| Model access time / whole macro, normal mode | 2.16 / 2.22 ns at ss 1.08 V, 1.34 / 1.37 ns at tt 1.2 V, 0.93 / 0.96 ns at ff 1.32 V | model bench, sample 1 |
 | Read SNM with both wordlines on (the high-speed read case), lowest of 150 samples | 125.4 mV, against 150.4 mV for the dependable read | snm bench, 1.08 V, 70 C |
 
 ## Layout
@@ -187,49 +186,52 @@ it.
 ## CPU time of CI
 
 Each bench's CPU time in the CI runs of ff203b1 (schematic array), 45abd48 (extracted array),
-51e3759 (with the model), 69820e7 (with the self-test and its flow) and d1dbd71 (with the
-wordline strap and the drawn column). The runs take one thread each, so a run's wall time is
-its CPU time. The first three columns give the "Total analysis time" of each run's log where
-the bench prints it. The last three give each run folder's time from its deck to its last log,
-which also counts the netlist's parsing and the benches that print no analysis time.
+51e3759 (with the model), 69820e7 (with the self-test and its flow), d1dbd71 (with the
+wordline strap and the drawn column) and a7a65c6 (this issue: the model's replayed column
+stage and held mu, the shorter offset search). The runs take one thread each, so a run's wall
+time is its CPU time. The first three columns give the "Total analysis time" of each run's log
+where the bench prints it. The others give each run folder's time from its deck to its last
+log, which also counts the netlist's parsing and the benches that print no analysis time.
 
-| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | With the self-test (69820e7) | With the drawn column (d1dbd71) | Longest single run, d1dbd71 |
-|---|---|---|---|---|---|---|---|
-| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 31.0 min | 41.9 min | 16.4 min (normal mode) |
-| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 32.3 min | 40.8 min | 3.4 min |
-| access | 10 | 17.2 min | 15.4 min | 14.9 min | 14.8 min | 21.8 min | 2.5 min |
-| energy | 1 | 2.2 min | 1.9 min | 1.7 min | 1.9 min | 2.4 min | |
-| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | 5.4 min | 6.5 min | |
-| signoff/column.toml (column_write, sa_offset_mean, sense_node_cap) | 9 | | | | | 3.2 min | |
-| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 7.8 min | 9.0 min | |
-| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 27.0 min | 35.0 min | 3.6 min |
-| offset | 5 x 30 samples | | | not timed one by one | 13.2 min | 17.0 min | |
-| snm, wtp, column, bitline, leakage | | | | not timed one by one | 6.2, 3.2, 2.8, 3.2 and 0.4 min | 7.2, 4.0, 3.9, 5.4 and 0.5 min | |
-| flow (the sequencer's OpenROAD flow) | 1 | | | | 1.2 min | 1.2 min | |
-| bist (the self-test's bench and reset test in Icarus) | 1 | | | | 2 s | 2 s | |
-| faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 130 s | 166 s | |
-| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 163 CPU min | 220 CPU min | |
+| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | With the self-test (69820e7) | With the drawn column (d1dbd71) | This issue (a7a65c6) | Longest single run, a7a65c6 |
+|---|---|---|---|---|---|---|---|---|
+| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 31.0 min | 41.9 min | 50.4 min | 20.0 min (normal mode) |
+| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 32.3 min | 40.8 min | 51.1 min | 4.0 min |
+| access | 10 | 17.2 min | 15.4 min | 14.9 min | 14.8 min | 21.8 min | 24.8 min | 2.6 min |
+| energy | 1 | 2.2 min | 1.9 min | 1.7 min | 1.9 min | 2.4 min | 3.4 min | |
+| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | 5.4 min | 6.5 min | 7.5 min | |
+| signoff/column.toml (column_write, sa_offset_mean, sense_node_cap) | 9 | | | | | 3.2 min | 3.2 min | |
+| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 7.8 min | 9.0 min | 15.5 min | |
+| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 27.0 min | 35.0 min | 44.5 min | 4.9 min |
+| offset | 5 x 30 samples | | | not timed one by one | 13.2 min | 17.0 min | 18.2 min | |
+| snm, wtp, column, bitline, leakage | | | | not timed one by one | 6.2, 3.2, 2.8, 3.2 and 0.4 min | 7.2, 4.0, 3.9, 5.4 and 0.5 min | 10.0, 6.1, 4.7, 5.7 and 0.5 min | |
+| flow (the sequencer's OpenROAD flow) | 1 | | | | 1.2 min | 1.2 min | 1.8 min | |
+| bist (the self-test's bench and reset test in Icarus) | 1 | | | | 2 s | 2 s | 2 s | |
+| faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 130 s | 166 s | 199 s | |
+| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 163 CPU min | 220 CPU min | 272 CPU min | |
 
-The run of d1dbd71 is over the plan's 170 CPU minutes by 50, and its normal-mode checkerboard
-took 16.4 minutes, over the plan's 15 for one run. The run of 0598bd2 took 204 CPU minutes, with
-the checkerboard at 15.2 minutes. Most of the rise is the machine's speed
-that day rather than the design. The snm and wtp benches, which hold no drawn block and did not
-change, took 16 and 25 % longer than in the run of 69820e7. On the idle machine after that run,
-one access run at tt took 89.5 s of analysis on 69820e7 and 96.8 s on d1dbd71 (the strapped array
-and the drawn column), and 94.5 s on d1dbd71 with the column cells as schematics, with the same
-number of time points. So the drawn column and the strap cost about 8 % of a whole-macro run,
-near the plan's estimate of 9 %. Bringing CI back within 170 CPU minutes and the checkerboard
-under 15 minutes is the next issue's work, and both stand in signoff/pending. A clean-clone run
-of 1a1ce91 (the same circuits as 69820e7) took 194 CPU minutes on a slower day.
+The run of a7a65c6 is over the plan's 170 CPU minutes by 102, and its normal-mode checkerboard
+took 20.0 minutes, over the plan's 15 for one run. Both stand in signoff/pending. Most of the
+rise since d1dbd71 is the machine's speed that day: the snm and wtp benches, which did not
+change, took 39 and 52 % longer, and the cycle bench's normal-mode run at tt took 164.8 s of
+analysis inside CI against 127.6 s in the CI run of 0598bd2, and 127.3 s when the same deck
+ran alone on the idle machine after this run. What this issue added is the model's: the
+column stage replays every control edge as eleven points and takes about 11 s a supply against
+4 s before, and the held mu's search runs up to about 30 more cell decks a corner, so make model
+rose from 9.0 to 15.5 minutes and the model bench by about 1 minute a run, part of that the machine. The offset search
+saved about a quarter of each sample (6.19 against 8.29 s for one sample run alone), which the
+slower machine hid. A clean-clone run of 0598bd2 (the circuits of d1dbd71) took 204 CPU
+minutes on a faster day.
 
-In scratch runs at tt a model bench run spent 30 s on the control stage at three supplies, 11 s
-on the column at three supplies, about 2 minutes on the whole-macro reference (two writes and
-four reads, three of them timed, and three mode changes, about 950 time points) and a few
-seconds in Icarus. That is over the plan's "about 2 minutes a corner and sample". make model, at
-1.8 CPU minutes a corner in the run of d1dbd71, is under its 2.
-
-The design notes "Whole-macro benches: time points in the idle part of a cycle" and "Extracted
-array: CPU time of the whole-macro benches" give the trials behind each setting.
+The design note "CI: the CPU budget with the drawn column" gives the trials of this issue:
+the shorter offset search (kept), the column cells' parallel transistor halves merged into
+devices with two fingers (0.7 % of a run, and it moved the access time by 6 ps, so it was
+taken out again) and the solver settings (under 3 %). Where the time goes, about five Newton
+iterations a time point at about 24 ms each, with the matrix load 84 % of a whole-macro run,
+leaves the number of active cycles and the device count as the levers, and each bench already
+runs only the cycles, corners, modes and samples that its rows name. The design notes "Whole-
+macro benches: time points in the idle part of a cycle" and "Extracted array: CPU time of the
+whole-macro benches" give the earlier trials behind each setting.
 
 ## Sign-off
 

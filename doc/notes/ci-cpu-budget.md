@@ -32,4 +32,12 @@ so neither was done.
 
 ## What it cost and what is left
 
-CI_RESULT
+The clean-clone CI run of a7a65c6 took 272 CPU minutes (16,168 s user and 135 s system) and
+40.6 minutes on 8 cores, with the normal-mode checkerboard at 20.0 minutes. The machine was
+slow that day: the snm and wtp benches, unchanged, took 39 and 52 % longer than in the run of
+d1dbd71, and the cycle bench's normal-mode run at tt took 164.8 s of analysis inside CI against
+127.3 s for the same deck alone on the idle machine afterwards. What the issue added is the
+model's: its column stage now replays the control's recorded edges (about 11 s a supply
+against 4 s), and the held mu's search runs more cell decks, so make model took 15.5 minutes
+against 9.0. Neither the 170 CPU minutes nor the 15 minutes for one run is met, and both stand
+in signoff/pending with these attempts.

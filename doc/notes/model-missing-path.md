@@ -45,7 +45,7 @@ is a breakpoint.
 
 The model bench runs each corner at two mismatch samples, and its reference is the slowest Q
 bit of the word. The column stage is one column, with its own draw. After the fix the bench
-gave (signoff sim ... model, --samples 2, commit e4d282d, run on a busy machine):
+gave (signoff sim ... model, --samples 2, commit e4d282d, run on a busy machine; the CI run of a7a65c6 gave the same figures):
 
 | Corner | Sample 1, normal / high-speed / dependable | Sample 2 |
 |---|---|---|
@@ -55,7 +55,7 @@ gave (signoff sim ... model, --samples 2, commit e4d282d, run on a busy machine)
 | sf | -1.81 / -3.21 / -2.50 % | +1.28 / -0.20 / +0.05 % |
 | fs | -3.31 / -3.78 / -2.48 % | +0.56 / -0.47 / -1.04 % |
 
-Every error is within the 5 % target, but sample 1 is 1.8 to 3.8 % fast at every corner, over
+Every error is within the 5 % target, but sample 1 is 1.8 to 3.9 % fast at every corner, over
 the 2 % that the plan allows. The same seed draws the same devices at every corner, and in
 sample 1 the stage's column is a fast one. At tt the whole macro's slowest bit moved from
 1.338 ns (nominal) to 1.373 ns (sample 1) and 1.351 ns (sample 2), while the stage's column
