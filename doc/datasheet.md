@@ -80,42 +80,42 @@ for it belongs to the shortened-wordline screen of later work.
 
 ## Results
 
-The rows of signoff/dattwin.toml come from the dattwin sign-off run of d1dbd71, 2026-12-24, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of d1dbd71, 2026-12-24, whose verdict was PASS. The rows of signoff/column.toml come from the column sign-off run of d1dbd71, 2026-12-24, whose verdict was OPEN.
+The rows of signoff/dattwin.toml come from the dattwin sign-off run of a7a65c6, 2026-12-24, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of a7a65c6, 2026-12-24, whose verdict was PASS. The rows of signoff/column.toml come from the column sign-off run of a7a65c6, 2026-12-24, whose verdict was OPEN.
 
 signoff prints a row as "met on the schematic" while any block in its bench is undrawn, which
 is every row here, and the Netlist column gives what the bench simulated.
 
 | Row | Limit | Worst | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, d1dbd71 |
-| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, d1dbd71 |
-| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.1563 ns | ss, 0 C | extracted | met on the schematic | dattwin, d1dbd71 |
-| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.989 % | tt, 0 C | extracted | met on the schematic | dattwin, d1dbd71 |
-| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.989 % | tt, 0 C | extracted | met on the schematic (stretch) | dattwin, d1dbd71 |
-| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, d1dbd71 |
-| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, d1dbd71 |
-| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.1809 mV | ss (sigma of 30 samples) | extracted | met on the schematic | dattwin, d1dbd71 |
-| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | extracted | met on the schematic (stretch) | dattwin, d1dbd71 |
-| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2851 nA | ff, 70 C | extracted | met on the schematic | dattwin, d1dbd71 |
-| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.9811 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, d1dbd71 |
-| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 9.793 % | ss, sample 1 | model | met on the schematic | dattwin, d1dbd71 |
-| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, d1dbd71 |
-| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, d1dbd71 |
-| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, d1dbd71 |
-| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, d1dbd71 |
-| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, d1dbd71 |
-| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, d1dbd71 |
-| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.118 % | ff, 0 C | extracted | met | array7t, d1dbd71 |
-| `write_pull_ps`: write driver: WEN at 50 % to BL below 10 % of VDD, one wordline on and its cell fighting (signoff/column.toml) | 150 ps or less | 256.16 ps | ss | extracted | missed; pending: 256 ps at ss (tt 153, ff 102) against 150, with ctrl's two NOR2 cells driving WEN into 16 drawn columns; three attempts in the design note "Column write driver: the write pull misses its 150 ps at ss" (175, 128 with a sharp WEN, 146 to 150 with a NAND2 and a size-8 or size-16 inverter on WEN); in the macro the bitline is below 10 % 50 ps before the wordline rises at ss | column, d1dbd71 |
-| `eq_residual_mv`: precharge: BL against BLB 1 ns after PCHB falls after a full-swing write (signoff/column.toml) | 5 mV or less | 0.355 mV | ss | extracted | met | column, d1dbd71 |
-| `sa_offset_mean_mv`: sense amplifier offset with no mismatch, mean of both previous-Q states (signoff/column.toml) | -1.5 mV or more, 1.5 mV or less | -0.3125 mV | ss | extracted | met | column, d1dbd71 |
-| `sense_node_mismatch_pct`: sense amplifier: SL against SLB total capacitance, relative difference (signoff/column.toml) | 1 % or less | 0.095696 % | ff | extracted | met | column, d1dbd71 |
+| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, a7a65c6 |
+| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, a7a65c6 |
+| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.1563 ns | ss, 0 C | extracted | met on the schematic | dattwin, a7a65c6 |
+| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.989 % | tt, 0 C | extracted | met on the schematic | dattwin, a7a65c6 |
+| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.989 % | tt, 0 C | extracted | met on the schematic (stretch) | dattwin, a7a65c6 |
+| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, a7a65c6 |
+| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, a7a65c6 |
+| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.2042 mV | ss (sigma of 30 samples) | extracted | met on the schematic | dattwin, a7a65c6 |
+| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | extracted | met on the schematic (stretch) | dattwin, a7a65c6 |
+| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2851 nA | ff, 70 C | extracted | met on the schematic | dattwin, a7a65c6 |
+| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.9811 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, a7a65c6 |
+| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 3.307 % | fs, sample 1 | model | met on the schematic | dattwin, a7a65c6 |
+| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, a7a65c6 |
+| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, a7a65c6 |
+| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, a7a65c6 |
+| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, a7a65c6 |
+| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, a7a65c6 |
+| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, a7a65c6 |
+| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.118 % | ff, 0 C | extracted | met | array7t, a7a65c6 |
+| `write_pull_ps`: write driver: WEN at 50 % to BL below 10 % of VDD, one wordline on and its cell fighting (signoff/column.toml) | 150 ps or less | 256.16 ps | ss | extracted | missed; pending: 256 ps at ss (tt 153, ff 102) against 150, with ctrl's two NOR2 cells driving WEN into 16 drawn columns; three attempts in the design note "Column write driver: the write pull misses its 150 ps at ss" (175, 128 with a sharp WEN, 146 to 150 with a NAND2 and a size-8 or size-16 inverter on WEN); in the macro the bitline is below 10 % 50 ps before the wordline rises at ss | column, a7a65c6 |
+| `eq_residual_mv`: precharge: BL against BLB 1 ns after PCHB falls after a full-swing write (signoff/column.toml) | 5 mV or less | 0.355 mV | ss | extracted | met | column, a7a65c6 |
+| `sa_offset_mean_mv`: sense amplifier offset with no mismatch, mean of both previous-Q states (signoff/column.toml) | -1.5 mV or more, 1.5 mV or less | -0.3125 mV | ss | extracted | met | column, a7a65c6 |
+| `sense_node_mismatch_pct`: sense amplifier: SL against SLB total capacitance, relative difference (signoff/column.toml) | 1 % or less | 0.095696 % | ff | extracted | met | column, a7a65c6 |
 
 ## Corners, mismatch and crossings
 
 These runs are longer than CI allows and are kept in the corners record.
 
-The whole checkerboard and its inverse, written and read in every mode at every locked corner (netlist: schematic; `make corners` on commit e6e8e47 (2026-12-23), and the record gives no run date):
+The whole checkerboard and its inverse, written and read in every mode at every locked corner (netlist: extracted; `make corners` on commit 8bd8304 (2026-12-24), and the record gives no run date):
 
 | Corner | Normal | High-speed | Dependable |
 |---|---|---|---|
@@ -125,15 +125,15 @@ The whole checkerboard and its inverse, written and read in every mode at every 
 | sf | 0 errors | 0 errors | 0 errors |
 | fs | 0 errors | 0 errors | 0 errors |
 
-The cell and sense-amplifier margins at 300 mismatch samples per corner, worst corner (netlist: schematic; `make mc` on commits fab9bd2 (2026-12-23) and ff203b1 (2026-12-23), and the record gives no run date):
+The cell and sense-amplifier margins at 300 mismatch samples per corner, worst corner (netlist: extracted; `make mc` on commits 096a49f (2026-12-24) and fab9bd2 (2026-12-23), and the record gives no run date):
 
 | Row | Condition | Worst of 300 samples | Corner | Limit |
 |---|---|---|---|---|
-| `dep_read_snm` | 1.08 V, 70 C | 144.9 mV (mean - 3 sigma) | ff | 70 mV or more |
-| `hs_write_margin` | 1.08 V, 0 C | 281.7 mV (mean - 3 sigma) | ss | 100 mV or more |
-| `sa_offset_sigma` | at the corner | 5.80 mV (sigma) | ff | 12 mV or less |
+| `dep_read_snm` | 1.08 V, 70 C, schematic cell | 144.9 mV (mean - 3 sigma) | ff | 70 mV or more |
+| `hs_write_margin` | 1.08 V, 0 C, schematic cell | 281.7 mV (mean - 3 sigma) | ss | 100 mV or more |
+| `sa_offset_sigma` | drawn sense amplifier and precharge | 5.29 mV (sigma) | ss | 12 mV or less |
 
-The shortest bench of each block also passed, nominal, at the supply and temperature ends that the locked corners leave out (ff, 1.08 V, 70 C; ff, 1.32 V, 0 C; sf, 1.08 V, 70 C; fs, 1.08 V, 0 C; netlist: schematic; `make crossings` on commit e6e8e47 (2026-12-23), and the record gives no run date). "Dattwin corners, mismatch and crossings" has every figure.
+The shortest bench of each block also passed, nominal, at the supply and temperature ends that the locked corners leave out (ff, 1.08 V, 70 C; ff, 1.32 V, 0 C; sf, 1.08 V, 70 C; fs, 1.08 V, 0 C; netlist: extracted; `make crossings` on commit 8bd8304 (2026-12-24), and the record gives no run date). "Dattwin corners, mismatch and crossings" has every figure.
 
 ## Model
 
@@ -142,36 +142,51 @@ time per mode is the sum of two alpha-power stages, CLK to SAE and SAE to Q, fit
 1.2 and 1.32 V at every corner. Its bit-error rate follows 0.5 erfc((V - mu) / (s sqrt 2)),
 with mu and s fitted to the cell's margins under mismatch near their failure.
 
-The parameters are model/params as last committed in d8bf1e7 (2026-12-24). The rebuilt check of the dattwin sign-off run of d1dbd71, 2026-12-24 held these files equal to make model's output.
+The parameters are model/params as last committed in 8e217f3 (2026-12-24). The rebuilt check of the dattwin sign-off run of a7a65c6, 2026-12-24 held these files equal to make model's output.
 
 Read access time of the model, CLK to the last Q, at each corner's own supply (tag: model):
 
 | Corner | Supply | Normal | High-speed | Dependable |
 |---|---|---|---|---|
-| tt | 1.2 V | 1.26 ns | 1.21 ns | 1.25 ns |
-| ss | 1.08 V | 2.00 ns | 1.92 ns | 1.99 ns |
-| ff | 1.32 V | 0.90 ns | 0.86 ns | 0.90 ns |
-| sf | 1.08 V | 1.57 ns | 1.51 ns | 1.57 ns |
-| fs | 1.08 V | 1.63 ns | 1.56 ns | 1.63 ns |
+| tt | 1.2 V | 1.34 ns | 1.29 ns | 1.33 ns |
+| ss | 1.08 V | 2.16 ns | 2.08 ns | 2.15 ns |
+| ff | 1.32 V | 0.93 ns | 0.90 ns | 0.93 ns |
+| sf | 1.08 V | 1.69 ns | 1.62 ns | 1.68 ns |
+| fs | 1.08 V | 1.73 ns | 1.67 ns | 1.73 ns |
 
 Lowest supply at which the model's bit-error rate per cell and access is 1e-12 or less, worst corner (tag: model):
 
 | Operation | Normal | High-speed | Dependable |
 |---|---|---|---|
-| read | 0.551 V (fs) | 0.386 V (fs) | 0.415 V (fs) |
-| write | 0.717 V (ss) | 0.717 V (ss) | 0.717 V (ss) |
+| read | 0.660 V (fs) | 0.464 V (fs) | 0.506 V (fs) |
+| write | 0.792 V (ss) | 0.792 V (ss) | 0.792 V (ss) |
+
+The model bench's signed error of the model's access time against the whole macro's, per corner and mismatch sample (dattwin sign-off run of a7a65c6, 2026-12-24); negative means the model is fast (tag: model):
+
+| Corner | Sample | Normal | High-speed | Dependable |
+|---|---|---|---|---|
+| tt | 1 | -2.68 % | -3.24 % | -2.37 % |
+| tt | 2 | +0.39 % | -0.01 % | -0.96 % |
+| ss | 1 | -2.72 % | -3.92 % | -2.39 % |
+| ss | 2 | +0.23 % | -0.22 % | -1.48 % |
+| ff | 1 | -2.86 % | -2.91 % | -2.77 % |
+| ff | 2 | -0.67 % | -0.89 % | -1.04 % |
+| sf | 1 | -1.81 % | -3.21 % | -2.50 % |
+| sf | 2 | +1.28 % | -0.20 % | +0.05 % |
+| fs | 1 | -3.31 % | -3.78 % | -2.48 % |
+| fs | 2 | +0.56 % | -0.47 % | -1.04 % |
 
 ## Curves
 
-**Read access time against supply per mode: model lines, with the transistor stage runs of make model and the whole macro of the model bench as points** (tag: model; run: make model-plots; its run is not recorded in the picture, which is not committed as it is)
+**Read access time against supply per mode: model lines, with the transistor stage runs of make model and the whole macro of the model bench as points** (tag: model; run: make model-plots; its run is not recorded in the picture, which was last committed in 2d13260 (2026-12-24))
 
 ![model_access.png](img/model_access.png)
 
-**Bit-error rate against supply per mode, from the model's equation** (tag: model; run: make model-plots; its run is not recorded in the picture, which was last committed in 51e3759 (2026-12-23))
+**Bit-error rate against supply per mode, from the model's equation** (tag: model; run: make model-plots; its run is not recorded in the picture, which was last committed in 2d13260 (2026-12-24))
 
 ![model_ber.png](img/model_ber.png)
 
-**The cell's mismatch samples behind the bit-error rate** (tag: schematic; run: make model-plots; its run is not recorded in the picture, which was last committed in 51e3759 (2026-12-23))
+**The cell's mismatch samples behind the bit-error rate** (tag: schematic; run: make model-plots; its run is not recorded in the picture, which was last committed in 2d13260 (2026-12-24))
 
 ![model_fit.png](img/model_fit.png)
 
@@ -190,7 +205,7 @@ ties and its wordline pads is 51.8 x 52.3 um. Each wordline has a Metal3 strap t
 poly at both ends and in the middle tie column, which puts the Elmore delay from its port to
 the worst pass gate at 2.4 ps. The column cells are one bit-cell pitch wide: write driver
 3.04 x 4.76 um, precharge 3.04 x 4.42 um and sense amplifier 3.04 x 15.14 um.
-LVS measures the drawn array at 2,712.3 um2 (array7t sign-off run of d1dbd71, 2026-12-24).
+LVS measures the drawn array at 2,712.3 um2 (array7t sign-off run of a7a65c6, 2026-12-24).
 
 **One pair of rows, two cells, as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in 903a32b (2026-12-24))
 
