@@ -44,7 +44,10 @@ HOME, on an 8-core machine: 40.6 minutes of wall time and 272 CPU minutes (16,16
 135 s system), over the plan's budget of 170 CPU minutes (see "CPU time of CI" below). A 2-core
 machine would take about 140 minutes, an estimate from the CPU time (no 2-core run was made),
 which is over the 120 minutes that CI may take there. The datasheet (doc/datasheet.md) gives the
-same rows, generated from this run. The Netlist
+same rows, generated from this run. A second clean-clone run, of a532409 (documents, pictures
+and the datasheet changed since a7a65c6), passed with the same verdicts in 34.2 minutes of wall
+time and 222 CPU minutes (13,202 s user and 121 s system), with the normal-mode checkerboard at
+15.0 minutes of analysis. The Netlist
 column says what was simulated. "Extracted" means the capacitance-only extraction of every
 drawn block in the bench (the array and the column cells), with the row decoder and the
 control as schematics, and "schematic" means that no drawn block is in the bench.
@@ -210,7 +213,9 @@ log, which also counts the netlist's parsing and the benches that print no analy
 | faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 130 s | 166 s | 199 s | |
 | whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 163 CPU min | 220 CPU min | 272 CPU min | |
 
-The run of a7a65c6 is over the plan's 170 CPU minutes by 102, and its normal-mode checkerboard
+The second clean-clone run, of a532409 (documents only changed), took 222 CPU minutes and 34.2
+minutes of wall time, with the checkerboard at 15.0 minutes of analysis, so the same work cost
+50 CPU minutes less an hour later. The run of a7a65c6 is over the plan's 170 CPU minutes by 102, and its normal-mode checkerboard
 took 20.0 minutes, over the plan's 15 for one run. Both stand in signoff/pending. Most of the
 rise since d1dbd71 is the machine's speed that day: the snm and wtp benches, which did not
 change, took 39 and 52 % longer, and the cycle bench's normal-mode run at tt took 164.8 s of
