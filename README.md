@@ -101,7 +101,9 @@ rebuilt check of the model's parameters at all five corners, and the sequencer t
 final read element fails bist_bench. The snm and wtp benches hold their bitlines and wordlines
 with ideal sources, because the SNM and the write-trip voltage are defined at fixed bitline and
 wordline levels. The sense_node_cap and wordline_load benches measure a node's capacitance
-through the ideal source that drives it, for the same reason. Every other bench drives its inputs through kit buffers with real edges and
+through the ideal source that drives it, for the same reason. The model's column stage drives PCHB,
+ISOB, SAE and the wordline enable from ideal sources that replay the control stage's recorded
+waveforms, which carry the macro's own loads and slopes. Every other bench drives its inputs through kit buffers with real edges and
 loads each block with its next stage.
 
 The read energy was 3.18 pJ in the first cut. On a read the wordline now ends at the early
@@ -224,8 +226,8 @@ ran alone on the idle machine after this run. What this issue added is the model
 column stage replays every control edge as eleven points and takes about 11 s a supply against
 4 s before, and the held mu's search runs up to about 30 more cell decks a corner, so make model
 rose from 9.0 to 15.5 minutes and the model bench by about 1 minute a run, part of that the machine. The offset search
-saved about a quarter of each sample (6.19 against 8.29 s for one sample run alone), which the
-slower machine hid. A clean-clone run of 0598bd2 (the circuits of d1dbd71) took 204 CPU
+saved about a quarter of each sample (6.19 against 8.29 s of user time for one sample, the two
+copies run side by side on the busy machine), which the slower machine hid. A clean-clone run of 0598bd2 (the circuits of d1dbd71) took 204 CPU
 minutes on a faster day.
 
 The design note "CI: the CPU budget with the drawn column" gives the trials of this issue:

@@ -20,7 +20,7 @@ cycle benches are already as short as what they check allows.
 
 | Attempt | Measured | Kept |
 |---|---|---|
-| Offset search: 4.5 ns trials in place of 6 ns, from a +-32 mV bracket in place of +-40 mV, so seven bisections reach the same 0.5 mV | 6.19 against 8.29 s of user time for one sample (tt, the same seed), offset -1.75 against -1.72 mV | yes (8bd8304) |
+| Offset search: 4.5 ns trials in place of 6 ns, from a +-32 mV bracket in place of +-40 mV, so seven bisections reach the same 0.5 mV | 6.19 against 8.29 s of user time for one sample (tt, the same seed, the two copies run side by side on a busy machine), offset -1.75 against -1.72 mV | yes (8bd8304) |
 | The column cells' parallel transistor halves merged into one device with two fingers | access at tt, 0 C: 97.96 against 98.61 s of analysis (0.7 %), and the access time moved from 1.3196 to 1.3134 ns | no (096a49f): the saving is small and the merged device is not the drawn one |
 | Solver settings on the cycle bench at tt (iterations, against 5,126) | TMAX 1 ns: 4,986; vntol 1e-5 and abstol 1e-10: 5,042; itl4 6 or 20: 5,126; reltol 1.5e-3 with TMAX 1 ns: 5,414; reltol 1e-3: 6,122 to 6,292; the supply ramp in ten 100 ps steps: 5,010; every input buffer replaced by two inverters with symmetric junctions: 5,126 | no: under 3 % at best, and TMAX 1 ns is where the cycle bench stopped before (design note "Extracted array: CPU time of the whole-macro benches") |
 
@@ -39,5 +39,7 @@ d1dbd71, and the cycle bench's normal-mode run at tt took 164.8 s of analysis in
 127.3 s for the same deck alone on the idle machine afterwards. What the issue added is the
 model's: its column stage now replays the control's recorded edges (about 11 s a supply
 against 4 s), and the held mu's search runs more cell decks, so make model took 15.5 minutes
-against 9.0. Neither the 170 CPU minutes nor the 15 minutes for one run is met, and both stand
-in signoff/pending with these attempts.
+against 9.0. A second clean-clone run an hour later, of a532409 (documents only changed), took 222 CPU
+minutes and 34.2 minutes, with the checkerboard at 15.0 minutes of analysis. Neither the 170
+CPU minutes nor the 15 minutes for one run is met, and both stand in signoff/pending with these
+attempts.
