@@ -90,8 +90,26 @@ class Sequences(unittest.TestCase):
         with self.assertRaises(ValueError):
             seq.read(0)
 
+    def test_energy_reads_toggle_every_bit_in_every_mode(self):
+        for mode in (0, 1, 2):
+            seq = stimulus.energy(mode)
+            windows = [start for start, _ in seq.energy_windows]
+            self.assertEqual(len(windows), 4)
+            words = {t: value for t, signal, value in seq.checks if signal == "q"}
+            before = [words[edge - stimulus.SAMPLE_BEFORE_NS] for edge in windows]
+            after = [words[edge + stimulus.PERIOD_NS - stimulus.SAMPLE_BEFORE_NS]
+                     for edge in windows]
+            for old, new in zip(before, after):
+                self.assertEqual(old ^ new, 0xFFFF, f"mode {mode}")
+            for pin in ("a0", "a1", "a2", "a3"):
+                changes = transitions(seq, pin)
+                for edge in windows:
+                    self.assertTrue(any(0 < edge - change < stimulus.PERIOD_NS
+                                        for change in changes), f"{pin}, mode {mode}")
+            self.assertEqual((seq.ctrl, seq.hsm), {0: (0, 0), 1: (1, 1), 2: (1, 0)}[mode])
+
     def test_no_clock_edge_near_a_mode_change(self):
-        for build in (stimulus.pattern, stimulus.cycle):
+        for build in (stimulus.pattern, stimulus.cycle, stimulus.energy):
             for mode in (0, 1, 2):
                 seq = build(mode)
                 for change in transitions(seq, "ctrl") + transitions(seq, "hsm"):

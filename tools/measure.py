@@ -507,7 +507,7 @@ def run_dir():
 
 
 def stim_path(bench):
-    mode = os.environ.get("SIGNOFF_MODE", "0" if bench in ("access", "energy") else None)
+    mode = os.environ.get("SIGNOFF_MODE", "0" if bench == "access" else None)
     if mode is None:
         raise MeasureError("SIGNOFF_MODE is not set")
     return os.path.join("bench", "stim", f"{bench}_mode{int(float(mode))}.exp")

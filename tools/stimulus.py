@@ -238,11 +238,17 @@ def model_reference(mode):
 
 
 def energy(mode):
-    """Reads of a word and its inverse, alternating, with the energy of each read."""
+    """Reads of a word and its inverse, alternating, with the energy of each read.
+
+    Addresses 5 and 10 differ in every bit, so every address bit and every Q bit toggles on
+    each read. In the 14T modes they select pairs 2 and 5, written in high-speed mode.
+    """
     seq = Sequence(mode, clk_high_ns=5.0)
-    seq.set_mode(0, 0)
+    seq.set_mode(*((0, 0) if mode == 0 else (1, 1)))
     seq.write(5, 0x3C5A)
     seq.write(10, 0xC3A5)
+    if mode == 2:
+        seq.set_mode(1, 0)
     seq.read(5)
     for _ in range(2):
         seq.read(10, energy=True)
@@ -251,7 +257,7 @@ def energy(mode):
 
 
 BENCHES = {"pattern": (pattern, (0, 1, 2)), "cycle": (cycle, (0, 1, 2)),
-           "access": (access, (0,)), "energy": (energy, (0,)),
+           "access": (access, (0,)), "energy": (energy, (0, 1, 2)),
            "model": (model_reference, (0,))}
 
 
