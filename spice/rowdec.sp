@@ -1,4 +1,4 @@
-* Dattwin row decoder: predecode, wordline selector, wordline drivers and pair flags
+* Dattwin row decoder: predecode, pair enables, wordline selects, drivers and pair flags
 
 * three-input AND for the predecode
 .subckt rowdec_and3 Y A B C VDD VSS
@@ -8,19 +8,29 @@ XPC YB C VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ small load
 XNA YB A na VSS sg13_lv_nmos w=1.2u l=0.13u $ three in series
 XNB na B nb VSS sg13_lv_nmos w=1.2u l=0.13u $ three in series
 XNC nb C VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ three in series
-XPY Y YB VDD VDD sg13_lv_pmos w=2u l=0.13u $ two 4u gates
-XNY Y YB VSS VSS sg13_lv_nmos w=1u l=0.13u $ fast deselect
+XPY Y YB VDD VDD sg13_lv_pmos w=1u l=0.13u $ pair gate and flag
+XNY Y YB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pair gate and flag
 .ends rowdec_and3
 
 * wordline gate and driver, one circuit for every WLA and WLB
-.subckt rowdec_wl WL DEC EN VDD VSS
+.subckt rowdec_wl WL SEL EN VDD VSS
 XPE G EN VDD VDD sg13_lv_pmos w=3u l=0.13u $ fast wordline fall
-XPD G DEC VDD VDD sg13_lv_pmos w=1u l=0.13u $ deselect only
-XNE G EN ns VSS sg13_lv_nmos w=4u l=0.13u $ late input at output
-XND ns DEC VSS VSS sg13_lv_nmos w=4u l=0.13u $ fast driver gate fall
-XPW WL G VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 $ 30 ps edge at ss
+XPD G SEL VDD VDD sg13_lv_pmos w=1u l=0.13u $ deselect only
+XNE G EN ns VSS sg13_lv_nmos w=6u l=0.13u $ late input at output
+XND ns SEL VSS VSS sg13_lv_nmos w=6u l=0.13u $ fast driver gate fall
+XPW WL G VDD VDD sg13_lv_pmos w=14u l=0.13u ng=2 $ edge sets the speedup
 XNW WL G VSS VSS sg13_lv_nmos w=3u l=0.13u $ fast wordline fall
 .ends rowdec_wl
+
+* pair enable, WLEN and dec(k), for both drivers of the pair
+.subckt rowdec_pair EN DEC WLEN VDD VSS
+XPW ENB WLEN VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ wordline fall
+XPD ENB DEC VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ deselect only
+XNW ENB WLEN ns VSS sg13_lv_nmos w=1.5u l=0.13u $ late input at output
+XND ns DEC VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ two in series
+XPE EN ENB VDD VDD sg13_lv_pmos w=6u l=0.13u $ two driver gates
+XNE EN ENB VSS VSS sg13_lv_nmos w=3u l=0.13u $ fast wordline fall
+.ends rowdec_pair
 
 * pair flag and tie driver
 * DEC sits next to FB, so a set pulse for another pair never reaches FB.
@@ -70,55 +80,76 @@ XNX2 X0B CTRL VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
 XPX3 XZ X0B VDD VDD sg13_lv_pmos w=1u l=0.13u $ small load
 XNX3 XZ X0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
 
-* both = CTRL and (HSM or WR)
-XPC CTRLN CTRL VDD VDD sg13_lv_pmos w=1u l=0.13u $ ten gate loads
-XNC CTRLN CTRL VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ ten gate loads
-XPH1 nh HSM VDD VDD sg13_lv_pmos w=1u l=0.13u $ series pair
-XPH2 HWB WR nh VDD sg13_lv_pmos w=1u l=0.13u $ series pair
-XNH1 HWB HSM VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
-XNH2 HWB WR VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
-XPB1 nb CTRLN VDD VDD sg13_lv_pmos w=1u l=0.13u $ series pair
-XPB2 BOTH HWB nb VDD sg13_lv_pmos w=1u l=0.13u $ series pair
-XNB1 BOTH CTRLN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
-XNB2 BOTH HWB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
+* BOTHB = not (CTRL and (HSM or WR))
+XPC CTRLN CTRL VDD VDD sg13_lv_pmos w=1u l=0.13u $ eight flag clears
+XNC CTRLN CTRL VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ eight flag clears
+XPH1 BOTHB CTRL VDD VDD sg13_lv_pmos w=1u l=0.13u $ four select gates
+XPH2 nh HSM VDD VDD sg13_lv_pmos w=2u l=0.13u $ series pair
+XPH3 BOTHB WR nh VDD sg13_lv_pmos w=2u l=0.13u $ series pair
+XNH1 BOTHB CTRL nh2 VSS sg13_lv_nmos w=1u l=0.13u $ four select gates
+XNH2 nh2 HSM VSS VSS sg13_lv_nmos w=1u l=0.13u $ four select gates
+XNH3 nh2 WR VSS VSS sg13_lv_nmos w=1u l=0.13u $ four select gates
 
-* ENA = WLEN and (not x0 or both)
-XPA1 ENAB WLEN VDD VDD sg13_lv_pmos w=4u l=0.13u $ wordline fall
-XPA2 na1 X0B VDD VDD sg13_lv_pmos w=1u l=0.13u $ static select
-XPA3 ENAB BOTH na1 VDD sg13_lv_pmos w=1u l=0.13u $ static select
-XNA1 ENAB WLEN na2 VSS sg13_lv_nmos w=3u l=0.13u $ late input at output
-XNA2 na2 X0B VSS VSS sg13_lv_nmos w=6u l=0.13u $ evens WLA and WLB
-XNA3 na2 BOTH VSS VSS sg13_lv_nmos w=6u l=0.13u $ evens WLA and WLB
-XPA4 ENA ENAB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ eight gate pairs
-XNA4 ENA ENAB VSS VSS sg13_lv_nmos w=6u l=0.13u $ eight gate pairs
+* wordline selects, static through an access: SELA = not x0 or both, SELB = x0 or both
+XPSA1 SELA XZ VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight driver gates
+XPSA2 SELA BOTHB VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight driver gates
+XNSA1 SELA XZ nsa VSS sg13_lv_nmos w=2u l=0.13u $ two in series
+XNSA2 nsa BOTHB VSS VSS sg13_lv_nmos w=2u l=0.13u $ two in series
+XPSB1 SELB X0B VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight driver gates
+XPSB2 SELB BOTHB VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight driver gates
+XNSB1 SELB X0B nsb VSS sg13_lv_nmos w=2u l=0.13u $ two in series
+XNSB2 nsb BOTHB VSS VSS sg13_lv_nmos w=2u l=0.13u $ two in series
 
-* ENB = WLEN and (x0 or both), same sizes as ENA
-XPB3 ENBB WLEN VDD VDD sg13_lv_pmos w=4u l=0.13u $ wordline fall
-XPB4 nb1 XZ VDD VDD sg13_lv_pmos w=1u l=0.13u $ static select
-XPB5 ENBB BOTH nb1 VDD sg13_lv_pmos w=1u l=0.13u $ static select
-XNB3 ENBB WLEN nb2 VSS sg13_lv_nmos w=3u l=0.13u $ late input at output
-XNB4 nb2 XZ VSS VSS sg13_lv_nmos w=6u l=0.13u $ evens WLA and WLB
-XNB5 nb2 BOTH VSS VSS sg13_lv_nmos w=6u l=0.13u $ evens WLA and WLB
-XPB6 ENB ENBB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ eight gate pairs
-XNB6 ENB ENBB VSS VSS sg13_lv_nmos w=6u l=0.13u $ eight gate pairs
+* pair enables, so that a read switches the drivers of one pair only
+XE0 EN0 DEC0 WLEN VDD VSS rowdec_pair
+XE1 EN1 DEC1 WLEN VDD VSS rowdec_pair
+XE2 EN2 DEC2 WLEN VDD VSS rowdec_pair
+XE3 EN3 DEC3 WLEN VDD VSS rowdec_pair
+XE4 EN4 DEC4 WLEN VDD VSS rowdec_pair
+XE5 EN5 DEC5 WLEN VDD VSS rowdec_pair
+XE6 EN6 DEC6 WLEN VDD VSS rowdec_pair
+XE7 EN7 DEC7 WLEN VDD VSS rowdec_pair
 
 * wordline drivers
-XWA0 WLA0 DEC0 ENA VDD VSS rowdec_wl
-XWB0 WLB0 DEC0 ENB VDD VSS rowdec_wl
-XWA1 WLA1 DEC1 ENA VDD VSS rowdec_wl
-XWB1 WLB1 DEC1 ENB VDD VSS rowdec_wl
-XWA2 WLA2 DEC2 ENA VDD VSS rowdec_wl
-XWB2 WLB2 DEC2 ENB VDD VSS rowdec_wl
-XWA3 WLA3 DEC3 ENA VDD VSS rowdec_wl
-XWB3 WLB3 DEC3 ENB VDD VSS rowdec_wl
-XWA4 WLA4 DEC4 ENA VDD VSS rowdec_wl
-XWB4 WLB4 DEC4 ENB VDD VSS rowdec_wl
-XWA5 WLA5 DEC5 ENA VDD VSS rowdec_wl
-XWB5 WLB5 DEC5 ENB VDD VSS rowdec_wl
-XWA6 WLA6 DEC6 ENA VDD VSS rowdec_wl
-XWB6 WLB6 DEC6 ENB VDD VSS rowdec_wl
-XWA7 WLA7 DEC7 ENA VDD VSS rowdec_wl
-XWB7 WLB7 DEC7 ENB VDD VSS rowdec_wl
+XWA0 WLA0 SELA EN0 VDD VSS rowdec_wl
+XWB0 WLB0 SELB EN0 VDD VSS rowdec_wl
+XWA1 WLA1 SELA EN1 VDD VSS rowdec_wl
+XWB1 WLB1 SELB EN1 VDD VSS rowdec_wl
+XWA2 WLA2 SELA EN2 VDD VSS rowdec_wl
+XWB2 WLB2 SELB EN2 VDD VSS rowdec_wl
+XWA3 WLA3 SELA EN3 VDD VSS rowdec_wl
+XWB3 WLB3 SELB EN3 VDD VSS rowdec_wl
+XWA4 WLA4 SELA EN4 VDD VSS rowdec_wl
+XWB4 WLB4 SELB EN4 VDD VSS rowdec_wl
+XWA5 WLA5 SELA EN5 VDD VSS rowdec_wl
+XWB5 WLB5 SELB EN5 VDD VSS rowdec_wl
+XWA6 WLA6 SELA EN6 VDD VSS rowdec_wl
+XWB6 WLB6 SELB EN6 VDD VSS rowdec_wl
+XWA7 WLA7 SELA EN7 VDD VSS rowdec_wl
+XWB7 WLB7 SELB EN7 VDD VSS rowdec_wl
+
+* estimated wire loads, 0.2 fF/um: the gates above sit at the foot of the array, so the
+* pair enables and the selects run up the 52 um of rows to the drivers, and the address
+* lines, WLEN, SETP and CTRLN cross about 20 um of gates there
+Cw_x1 X1 VSS 4f
+Cw_x1n X1N VSS 4f
+Cw_x2 X2 VSS 4f
+Cw_x2n X2N VSS 4f
+Cw_x3 X3 VSS 4f
+Cw_x3n X3N VSS 4f
+Cw_wlen WLEN VSS 4f
+Cw_setp SETP VSS 4f
+Cw_ctrln CTRLN VSS 4f
+Cw_en0 EN0 VSS 0.6f
+Cw_en1 EN1 VSS 1.9f
+Cw_en2 EN2 VSS 3.2f
+Cw_en3 EN3 VSS 4.5f
+Cw_en4 EN4 VSS 5.8f
+Cw_en5 EN5 VSS 7.1f
+Cw_en6 EN6 VSS 8.4f
+Cw_en7 EN7 VSS 9.7f
+Cw_sela SELA VSS 10.4f
+Cw_selb SELB VSS 10.4f
 
 * flag set pulse on the fall of WLEN, during a write with CTRL high
 * SETP is high while WLEN is already low and WD has not yet risen, so its

@@ -149,7 +149,7 @@ def ctrl_table(reads, shift=0.0):
     stop = max(t for _, _, t in reads) + 9e-9
     time = [i * step for i in range(int(stop / step) + 1)]
     edges = {"v(clk)": (0.0, 5e-9), "v(pchb)": (0.3e-9, 1.4e-9), "v(isob)": (0.9e-9, 1.6e-9),
-             "v(sae)": (0.9e-9 + shift, 1.5e-9), "v(xrowdec.ena)": (0.6e-9, 0.85e-9)}
+             "v(sae)": (0.9e-9 + shift, 1.5e-9), "v(xrowdec.en0)": (0.6e-9, 0.85e-9)}
 
     def supply(t):
         for vdd, _, edge in sorted(reads, key=lambda r: r[2], reverse=True):
@@ -184,7 +184,7 @@ class ControlStage(unittest.TestCase):
 
     def test_shapes_follow_each_edge(self):
         timing = model_fit.ctrl_timing(ctrl_table(self.READS), self.READS)
-        shape = timing[1.08]["late"]["shapes"]["ena"]
+        shape = timing[1.08]["late"]["shapes"]["en"]
         self.assertEqual(len(shape), 2 * len(model_fit.SHAPE_FRACTIONS))
         self.assertEqual([f for _, f in shape[:3]], [0.02, 0.1, 0.2])
         self.assertEqual([f for _, f in shape[-3:]], [0.2, 0.1, 0.02])

@@ -301,9 +301,9 @@ class Run:
 
 # access stages
 
-# the control lines that the column stage replays, and the rowdec node of each; ENA is the
-# wordline drivers' enable, two gates behind WLEN
-CTRL_SIGNALS = {"pchb": "v(pchb)", "isob": "v(isob)", "sae": "v(sae)", "ena": "v(xrowdec.ena)"}
+# the control lines that the column stage replays, and the rowdec node of each; EN is the
+# wordline drivers' enable of pair 0, two gates behind WLEN
+CTRL_SIGNALS = {"pchb": "v(pchb)", "isob": "v(isob)", "sae": "v(sae)", "en": "v(xrowdec.en0)"}
 # (supply, tap, CLK edge) of the reads in bench/model/stage_ctrl.sp
 CTRL_READS = ((1.08, "late", 10e-9), (1.08, "early", 30e-9), (1.2, "early", 50e-9),
               (1.2, "late", 70e-9), (1.32, "late", 90e-9), (1.32, "early", 110e-9))
@@ -438,7 +438,7 @@ def shaped_pwl(name, pulses, vdd):
 
 
 def column_sources(timing, vdd):
-    """Sources for each read of COLUMN_READS: the control stage's PCHB, ISOB, SAE and ENA
+    """Sources for each read of COLUMN_READS: the control stage's PCHB, ISOB, SAE and EN
     with their recorded shapes, and buffered steps for the selects and CTRLB."""
     pulses = {name: [] for name in CTRL_SIGNALS}
     levels = {name: [] for name in ("sel_wla0", "sel_wla1", "sel_wlb0", "sel_wlb1", "ctrlb")}

@@ -1,6 +1,6 @@
 * One column fired by SAE: the output stage of the model's access fit
 
-* The deck that includes this file gives the sources of pchb, isob, sae and ena, which
+* The deck that includes this file gives the sources of pchb, isob, sae and en, which
 * replay the control stage's recorded edges, slopes included, the four wordline selects
 * and ctrlb, the bitline and wordline wire loads c_bl and c_wl, and the initial states.
 * The cells start from column_checkerboard.ic: pair 0 holds 0 and pair 1 holds 1.
@@ -15,12 +15,12 @@ Xb_sel_wlb1 sel_wlb1 sel_wlb1_src vdd 0 sg13g2_buf_2
 Xb_ctrlb ctrlb ctrlb_src vdd 0 sg13g2_buf_2
 Xb_low low low_src vdd 0 sg13g2_buf_2
 
-* the row decoder's own wordline drivers for pairs 0 and 1, enabled by ENA as recorded
-* behind the row decoder's enable gates
-Xd_wla0 wla0 sel_wla0 ena vdd 0 rowdec_wl
-Xd_wla1 wla1 sel_wla1 ena vdd 0 rowdec_wl
-Xd_wlb0 wlb0 sel_wlb0 ena vdd 0 rowdec_wl
-Xd_wlb1 wlb1 sel_wlb1 ena vdd 0 rowdec_wl
+* the row decoder's own wordline drivers for pairs 0 and 1, enabled by EN as recorded
+* behind the row decoder's pair enable
+Xd_wla0 wla0 sel_wla0 en vdd 0 rowdec_wl
+Xd_wla1 wla1 sel_wla1 en vdd 0 rowdec_wl
+Xd_wlb0 wlb0 sel_wlb0 en vdd 0 rowdec_wl
+Xd_wlb1 wlb1 sel_wlb1 en vdd 0 rowdec_wl
 
 * one column of 16 cells; odd rows have their bitlines swapped
 Xr0c0 bl blb wla0 ctrlb qb1_0 qb0_0 vdd 0 bitcell7t

@@ -39,8 +39,8 @@ Xctrl clk a0 a1 a2 a3 d d d d d d d d d d d d d d d d we ctrl hsm
 + wr wlen pchb isob sae wen vdd 0 ctrl
 
 * Loads as in the macro on the lines whose edges the column stage replays: sixteen
-* precharge and sense amplifiers on PCHB, ISOB and SAE, and the row decoder, whose ENA
-* the column stage takes for its wordline drivers. The
+* precharge and sense amplifiers on PCHB, ISOB and SAE, and the row decoder, whose EN0
+* (pair 0's enable) the column stage takes for its wordline drivers. The
 * data and write-enable outputs get their wire loads alone, since no edge of a read depends
 * on them.
 Xpre0 bl0 blb0 sl0 slb0 pchb isob vdd 0 precharge
@@ -108,7 +108,7 @@ Cw_x3 x3 0 6f
 Cw_wlen wlen 0 6f
 Cw_wr wr 0 6f
 
-.save v(vdd) v(clk) v(pchb) v(isob) v(sae) v(xrowdec.ena)
+.save v(vdd) v(clk) v(pchb) v(isob) v(sae) v(xrowdec.en0)
 .tran 10p 117n 0 1n
 
 .control
@@ -116,6 +116,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata stage_ctrl.txt v(vdd) v(clk) v(pchb) v(isob) v(sae) v(xrowdec.ena)
+wrdata stage_ctrl.txt v(vdd) v(clk) v(pchb) v(isob) v(sae) v(xrowdec.en0)
 quit
 .endc
