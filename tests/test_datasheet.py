@@ -367,6 +367,43 @@ class Model(unittest.TestCase):
                     datasheet.model_errors(folder)
 
 
+class Energy(unittest.TestCase):
+    LOG = ("errors = 0\nenergy_pj = {total}\nenergy_ctrl_pj = 1.25\nenergy_rowdec_pj = 0.5\n"
+           "energy_array_pj = 1e-05\nenergy_column_pj = 1.0\n")
+
+    def energy_runs(self, folder, logs):
+        for name, text in logs.items():
+            run = os.path.join(folder, "spec", "energy", name)
+            os.makedirs(run)
+            with open(os.path.join(run, "post.log"), "w") as handle:
+                handle.write(text)
+
+    def test_energy_per_mode(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.energy_runs(folder, {"tt_mode_0.0_vdd_1.2": self.LOG.format(total="2.75"),
+                                      "tt_mode_1.0_vdd_1.2": self.LOG.format(total="2.875"),
+                                      "tt_mode_2.0_vdd_1.2": self.LOG.format(total="2.5")})
+            energies = datasheet.read_energies(folder)
+            self.assertEqual(energies["high-speed"]["energy_pj"], 2.875)
+            table = datasheet.energy_table(energies)
+            self.assertEqual(table[2], "| normal | 2.75 pJ | 1.25 pJ | 0.50 pJ | 1.00 pJ |")
+            self.assertEqual(table[3], "| high-speed | 2.88 pJ | 1.25 pJ | 0.50 pJ | 1.00 pJ |")
+            self.assertEqual(table[4], "| dependable | 2.50 pJ | 1.25 pJ | 0.50 pJ | 1.00 pJ |")
+
+    def test_missing_mode_or_garbled_figure_fails(self):
+        good = self.LOG.format(total="2.75")
+        for logs in ({"tt_mode_0.0_vdd_1.2": good, "tt_mode_1.0_vdd_1.2": good},
+                     {"tt_mode_0.0_vdd_1.2": good, "tt_mode_1.0_vdd_1.2": good,
+                      "tt_mode_2.0_vdd_1.2": self.LOG.format(total="x")},
+                     {"tt_mode_0.0_vdd_1.2": good, "tt_mode_1.0_vdd_1.2": good,
+                      "tt_mode_2.0_vdd_1.2": "energy_pj = 2.5\n"}, {}):
+            with tempfile.TemporaryDirectory() as folder:
+                self.energy_runs(folder, logs)
+                os.makedirs(os.path.join(folder, "spec", "energy"), exist_ok=True)
+                with self.assertRaises(datasheet.DatasheetError):
+                    datasheet.read_energies(folder)
+
+
 class Wording(unittest.TestCase):
     def test_places(self):
         self.assertEqual(datasheet.place_text("tt temp=70 vdd=1.08, 3sigma of 30 samples"),

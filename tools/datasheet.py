@@ -933,6 +933,60 @@ def model_section(params, supplies, source, errors=None, errors_source=""):
     return "\n".join(lines)
 
 
+# read energy per mode
+
+ENERGY_RUN = re.compile(r"^tt_mode_([012])\.0(_vdd_[0-9.]+)?$")
+ENERGY_FIGURE = re.compile(r"^(energy(?:_ctrl|_rowdec|_column)?_pj) = (\S+)$")
+ENERGY_FIGURES = ("energy_pj", "energy_ctrl_pj", "energy_rowdec_pj", "energy_column_pj")
+
+
+def read_energies(folder):
+    """The energy bench's figures per mode, from the post.log of each of its run folders."""
+    spec = os.path.join(folder, "spec", "energy")
+    if not os.path.isdir(spec):
+        raise DatasheetError(f"no energy bench runs in {spec}")
+    energies = {}
+    for name in sorted(os.listdir(spec)):
+        match = ENERGY_RUN.match(name)
+        if not match:
+            continue
+        log = os.path.join(spec, name, "post.log")
+        if not os.path.isfile(log):
+            raise DatasheetError(f"no {log}")
+        values = {}
+        with open(log) as handle:
+            for line in handle:
+                found = ENERGY_FIGURE.match(line.strip())
+                if found:
+                    try:
+                        values[found.group(1)] = float(found.group(2))
+                    except ValueError:
+                        raise DatasheetError(f"{log}: cannot read '{line.strip()}'") from None
+        if set(values) != set(ENERGY_FIGURES):
+            raise DatasheetError(f"{log}: the energy and its block groups are not all there")
+        energies[MODE_NUMBERS[match.group(1)]] = values
+    if set(energies) != set(MODE_NUMBERS.values()):
+        raise DatasheetError(f"{spec}: the energy bench did not run in every mode")
+    return energies
+
+
+def energy_table(energies):
+    lines = ["| Mode | Energy per read | Control | Row decoder | Columns |", "|---|---|---|---|---|"]
+    for number in sorted(MODE_NUMBERS):
+        values = energies[MODE_NUMBERS[number]]
+        cells = [f"{values[figure]:.2f} pJ" for figure in ENERGY_FIGURES]
+        lines.append(f"| {MODE_NUMBERS[number]} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def energy_section(energies, tag, source):
+    lines = [f"Energy per 16-bit read at tt, 1.2 V, 27 C in each mode, the mean of four reads "
+             f"of a word and its inverse in which every Q bit and every address bit toggles, "
+             f"each Q loaded by one sg13g2_inv_1 input and 10 fF, with the share of each block "
+             f"group's supply ({source}; tag: {tag}):", ""]
+    return "\n".join(lines + energy_table(energies))
+
+
 # pictures
 
 def png_text(path):
@@ -1026,6 +1080,8 @@ def build(root, signoff, record_path, params_folder, images, out, template=TEMPL
         "runs": " ".join(runs),
         "results": results_table(results, origins),
         "corners": corners_section(root, record_path),
+        "energy": energy_section(read_energies(os.path.join(signoff, "dattwin")),
+                                 tags["dattwin"]["energy"], origin_text(origins["dattwin"])),
         "model": model_section(params, corner_supplies(configs["dattwin"]),
                                params_origin(root, params_folder, origins["dattwin"]),
                                model_errors(os.path.join(signoff, "dattwin")),

@@ -87,6 +87,8 @@ is every row here, and the Netlist column gives what the bench simulated.
 
 @@results@@
 
+@@energy@@
+
 ## Corners, mismatch and crossings
 
 These runs are longer than CI allows and are kept in the corners record.
