@@ -86,7 +86,10 @@ XISO ISOB ISOW ISOR VDD VSS sg13g2_nand2_2 $ 40 fF isolation line
 XWNB WONB WON VDD VSS sg13g2_inv_1 $ small load
 XTD TAPD TAP VDD VSS sg13g2_dlygate4sd1_1 $ write wordline width
 XEND WEND TE TAPD WR VDD VSS sg13g2_mux2_1 $ read or write end
-XWL WLEN WEND WONB VDD VSS sg13g2_nor2_2 $ rowdec enable inputs
+* Two NOR2 cells drive WLEN into the row decoder's eight pair gates. With one, WLEN
+* rose too slowly at ss to pass its pulse through the decoder.
+XWL WLEN WEND WONB VDD VSS sg13g2_nor2_2 $ eight pair gates
+XWLF WLEN WEND WONB VDD VSS sg13g2_nor2_2 $ eight pair gates
 
 * one-shot reset, a pulse released a few gates after ACT falls
 * The reset must not stay low while the chain runs back, or a clock edge

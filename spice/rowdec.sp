@@ -73,32 +73,35 @@ XDEC6 DEC6 X3 X2 X1N VDD VSS rowdec_and3
 XDEC7 DEC7 X3 X2 X1 VDD VSS rowdec_and3
 
 * x0 = X0 or CTRL, on node XZ (names are case-blind, X0 is the port)
-XPX1 nx X0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ series pair
-XPX2 X0B CTRL nx VDD sg13_lv_pmos w=1u l=0.13u $ series pair
-XNX1 X0B X0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
-XNX2 X0B CTRL VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
-XPX3 XZ X0B VDD VDD sg13_lv_pmos w=1u l=0.13u $ small load
-XNX3 XZ X0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load
+XPX1 nx X0 VDD VDD sg13_lv_pmos w=2u l=0.13u $ select ahead of EN
+XPX2 X0B CTRL nx VDD sg13_lv_pmos w=2u l=0.13u $ select ahead of EN
+XNX1 X0B X0 VSS VSS sg13_lv_nmos w=1u l=0.13u $ select gate and XZ
+XNX2 X0B CTRL VSS VSS sg13_lv_nmos w=1u l=0.13u $ select gate and XZ
+XPX3 XZ X0B VDD VDD sg13_lv_pmos w=2u l=0.13u $ select gate
+XNX3 XZ X0B VSS VSS sg13_lv_nmos w=1u l=0.13u $ select gate
 
 * BOTHB = not (CTRL and (HSM or WR))
 XPC CTRLN CTRL VDD VDD sg13_lv_pmos w=1u l=0.13u $ eight flag clears
 XNC CTRLN CTRL VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ eight flag clears
-XPH1 BOTHB CTRL VDD VDD sg13_lv_pmos w=1u l=0.13u $ four select gates
-XPH2 nh HSM VDD VDD sg13_lv_pmos w=2u l=0.13u $ series pair
-XPH3 BOTHB WR nh VDD sg13_lv_pmos w=2u l=0.13u $ series pair
-XNH1 BOTHB CTRL nh2 VSS sg13_lv_nmos w=1u l=0.13u $ four select gates
-XNH2 nh2 HSM VSS VSS sg13_lv_nmos w=1u l=0.13u $ four select gates
-XNH3 nh2 WR VSS VSS sg13_lv_nmos w=1u l=0.13u $ four select gates
+XPH1 BOTHB CTRL VDD VDD sg13_lv_pmos w=2u l=0.13u $ four select gates
+XPH2 nh HSM VDD VDD sg13_lv_pmos w=4u l=0.13u $ select ahead of EN
+XPH3 BOTHB WR nh VDD sg13_lv_pmos w=4u l=0.13u $ select ahead of EN
+XNH1 BOTHB CTRL nh2 VSS sg13_lv_nmos w=2u l=0.13u $ four select gates
+XNH2 nh2 HSM VSS VSS sg13_lv_nmos w=2u l=0.13u $ four select gates
+XNH3 nh2 WR VSS VSS sg13_lv_nmos w=2u l=0.13u $ four select gates
 
 * wordline selects, static through an access: SELA = not x0 or both, SELB = x0 or both
-XPSA1 SELA XZ VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight driver gates
-XPSA2 SELA BOTHB VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight driver gates
-XNSA1 SELA XZ nsa VSS sg13_lv_nmos w=2u l=0.13u $ two in series
-XNSA2 nsa BOTHB VSS VSS sg13_lv_nmos w=2u l=0.13u $ two in series
-XPSB1 SELB X0B VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight driver gates
-XPSB2 SELB BOTHB VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight driver gates
-XNSB1 SELB X0B nsb VSS sg13_lv_nmos w=2u l=0.13u $ two in series
-XNSB2 nsb BOTHB VSS VSS sg13_lv_nmos w=2u l=0.13u $ two in series
+* Each select drives eight driver stacks and must settle before the pair enable
+* rises, after a change of A0 (normal mode) or of WR (dependable mode) at the same
+* clock edge. At fs, 70 C the first sizes missed that by a whole wordline.
+XPSA1 SELA XZ VDD VDD sg13_lv_pmos w=4u l=0.13u $ eight driver gates
+XPSA2 SELA BOTHB VDD VDD sg13_lv_pmos w=4u l=0.13u $ eight driver gates
+XNSA1 SELA XZ nsa VSS sg13_lv_nmos w=3u l=0.13u $ two in series
+XNSA2 nsa BOTHB VSS VSS sg13_lv_nmos w=3u l=0.13u $ two in series
+XPSB1 SELB X0B VDD VDD sg13_lv_pmos w=4u l=0.13u $ eight driver gates
+XPSB2 SELB BOTHB VDD VDD sg13_lv_pmos w=4u l=0.13u $ eight driver gates
+XNSB1 SELB X0B nsb VSS sg13_lv_nmos w=3u l=0.13u $ two in series
+XNSB2 nsb BOTHB VSS VSS sg13_lv_nmos w=3u l=0.13u $ two in series
 
 * pair enables, so that a read switches the drivers of one pair only
 XE0 EN0 DEC0 WLEN VDD VSS rowdec_pair
