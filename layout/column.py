@@ -174,13 +174,16 @@ SENSEAMP_MIDDLE = WIDTH / 2
 SENSEAMP_INPUT_L = 0.5          # XNin, XNinb: two 1 um fingers each, one per band
 SENSEAMP_LOAD_L = 0.15          # XPld, XPldb: likewise
 SENSEAMP_FINGER_W = 1.0
-SENSEAMP_SET_W = 1.5            # XPset, XPrst, and each XPclk finger
+SENSEAMP_SET_W = 0.6            # XPset, XPrst
+SENSEAMP_CLOCK_W = 0.5          # each XPclk finger
 SENSEAMP_SMALL_L = 0.13
-SENSEAMP_KEEPER_L = 0.2         # XPq, XPz
+SENSEAMP_KEEPER_PL = 0.2        # XPq, XPz
+SENSEAMP_KEEPER_NL = 0.3        # XNq, XNz
 SENSEAMP_TAIL_W = 1.0
-SENSEAMP_PI_W, SENSEAMP_NI_W = 0.6, 0.2
-SENSEAMP_PQ_W, SENSEAMP_PZ_W = 0.3, 0.15
-SENSEAMP_NQ_W, SENSEAMP_NZ_W = 0.25, 0.15
+SENSEAMP_PI_W, SENSEAMP_NI_W = 0.3, 0.2
+SENSEAMP_PQ_W, SENSEAMP_PZ_W = 0.15, 0.15
+SENSEAMP_NQ_W, SENSEAMP_NZ_W = 0.15, 0.15
+SENSEAMP_PO_W, SENSEAMP_NO_W = 0.8, 0.4     # Q driver
 
 # band rows: drain | gate | shared middle | gate | drain, both bands on the same x
 SENSEAMP_GATE_IN = 0.32         # middle strip half width, leaves 0.07 beside the tail column
@@ -188,8 +191,8 @@ SENSEAMP_END = 0.34             # gate to Activ end across a contact
 SENSEAMP_EDGE_LANE = 0.205      # Metal3 straps along both cell edges
 SENSEAMP_HEAD = 0.15            # half a contact head
 SENSEAMP_DUMMY_GAP = 0.21       # left VDD stub to the tail strap, sets the SL/SLB balance
-SENSEAMP_TAIL_MIRROR = 0.4      # tail pad beside SLB, lengthened to null the offset
-SENSEAMP_VDD_MIRROR = 0.9       # VDD pad beside SL, lengthened to balance SL and SLB
+SENSEAMP_TAIL_MIRROR = 0.33     # tail pad beside SLB, nulls the offset (0.4 before the Q driver)
+SENSEAMP_VDD_MIRROR = 0.72      # VDD pad beside SL, the least Metal2 area allows (0.9 before)
 
 
 def senseamp_band_x(length):
@@ -381,24 +384,37 @@ def draw_senseamp(layout):
     d.label("Metal2.text", "SL", LEFT, -0.2)
     d.label("Metal2.text", "SLB", RIGHT, -0.2)
 
-    # output latch: zero | reset | src | clock | VDD | clock | src | set | Q
-    d.box("Activ", 0.35, latch_bottom, WIDTH - 0.35, latch_top)
+    # output latch: zero | reset | src | clock | VDD | clock | src | set | m; the clock
+    # fingers are narrower than the set and reset devices, so the Activ steps between
+    # them, 0.24 past the set gates and 0.14 short of the clock gates
+    set_w, clock_w = SENSEAMP_SET_W, SENSEAMP_CLOCK_W
+    zero_x, src_l, src_r, m_x = 0.50, 1.01, WIDTH - 1.01, WIDTH - 0.50
+    step = 1.06
+    d.box("Activ", 0.35, latch_bottom, step, latch_top)
+    d.box("Activ", WIDTH - step, latch_bottom, WIDTH - 0.35, latch_top)
+    d.box("Activ", step, latch_bottom, WIDTH - step, latch_bottom + clock_w)
     clock = ((1.20, 1.33), (WIDTH - 1.33, WIDTH - 1.20))
     bar = (latch_bottom - 0.20, latch_bottom - 0.07)
     for x1, x2 in clock:
-        d.box("GatPoly", x1, bar[0], x2, latch_top + 0.18)
-    zero_x, src_l, src_r, q_x = 0.50, 1.01, WIDTH - 1.01, WIDTH - 0.50
-    for x in (zero_x, src_l, src_r, q_x):
-        senseamp_strip(d, x, latch_bottom, SENSEAMP_SET_W)
-    senseamp_strip(d, x0, latch_bottom, SENSEAMP_SET_W, high=latch_top + 0.2)
-    src_y = latch_top - 0.41
-    senseamp_via(d, src_l, src_y)
-    senseamp_via(d, src_r, src_y)
-    d.box("Metal2", src_l, src_y - 0.1, src_r, src_y + 0.1)
-    out_y = latch_bottom + 0.35
-    zero_lane, q_lane = 0.635, WIDTH - 0.62
-    senseamp_via(d, zero_lane, out_y, across=False)
-    senseamp_via(d, q_lane, out_y, across=False)
+        d.box("GatPoly", x1, bar[0], x2, latch_bottom + clock_w + 0.18)
+    drain_y = senseamp_strip(d, zero_x, latch_bottom, set_w)[0]
+    senseamp_strip(d, m_x, latch_bottom, set_w)
+    src_y = senseamp_strip(d, src_l, latch_bottom, clock_w)[0]
+    senseamp_strip(d, src_r, latch_bottom, clock_w)
+    senseamp_strip(d, x0, latch_bottom, clock_w, high=latch_top + 0.2)
+
+    # src joined on Metal2; the vias sit inboard of the contacts to clear the lanes
+    src_via = (src_l + 0.04, src_r - 0.04)
+    for x in src_via:
+        senseamp_via(d, x, src_y, across=False)
+    d.box("Metal1", src_l - 0.08, src_y, src_via[0] + 0.105, latch_top - 0.08)
+    d.box("Metal1", src_via[1] - 0.105, src_y, src_r + 0.08, latch_top - 0.08)
+    d.box("Metal2", src_via[0], src_y - 0.1, src_via[1], src_y + 0.1)
+    zero_lane, m_lane = 0.635, WIDTH - 0.635
+    senseamp_via(d, zero_lane, drain_y, across=False)
+    senseamp_via(d, m_lane, drain_y, across=False)
+    d.box("Metal1", zero_x - 0.08, drain_y - 0.145, zero_lane, drain_y + 0.145)
+    d.box("Metal1", m_lane, drain_y - 0.145, m_x + 0.08, drain_y + 0.145)
 
     # clock gates joined under the latch, saeb taken on the pad at the left end
     saeb_x, saeb_y = 1.155, latch_bottom - 0.23
@@ -424,72 +440,99 @@ def draw_senseamp(layout):
     d.box("Metal1", pi_mid - 0.13, pi_saeb - 0.08, saeb_x + 0.105, pi_saeb + 0.08)
     d.box("Metal1", saeb_x - 0.105, pi_saeb - 0.08, saeb_x + 0.105, saeb_y)
 
-    # VDD rail under the latch, with the well tie
+    # VDD rail under the latch
     rail3 = (pi_vdd - 0.47, pi_vdd + 0.13)
     d.box("Metal1", 0, rail3[0], WIDTH, rail3[1])
     rail3_y = sum(rail3) / 2
     d.box("Metal1", x0 - 0.08, rail3[1] - 0.05, x0 + 0.08, latch_bottom + 0.2)
     strap_low = senseamp_stack(d, lane_right, rail3_y)
+
+    # keeper columns: m poly left, zero poly right; each n gate keeps 0.22 from its heads
+    m_c, zero_c = 1.09, 1.83
+    kvdd = (m_c + zero_c) / 2
+    kz = m_c - SENSEAMP_KEEPER_NL / 2 - 0.22
+    kq = zero_c + SENSEAMP_KEEPER_NL / 2 + 0.22
+    pz = (m_c - SENSEAMP_KEEPER_PL / 2, m_c + SENSEAMP_KEEPER_PL / 2)
+    pq = (zero_c - SENSEAMP_KEEPER_PL / 2, zero_c + SENSEAMP_KEEPER_PL / 2)
+    nz = (m_c - SENSEAMP_KEEPER_NL / 2, m_c + SENSEAMP_KEEPER_NL / 2)
+    nq = (zero_c - SENSEAMP_KEEPER_NL / 2, zero_c + SENSEAMP_KEEPER_NL / 2)
+    # zero poly branches up to XPo and down to XNo, 0.07 clear of their Activ
+    riser_up = (zero_c - 0.10, zero_c + 0.03)
+    riser_down = (nq[1] - SENSEAMP_SMALL_L, nq[1])
+
+    # XPo beside XPi on the same rows, its gate a branch of the zero poly
+    po_x = (riser_up[1] + 0.07, riser_up[1] + 0.07 + SENSEAMP_PO_W)
+    po_mid = sum(po_x) / 2
+    po_contacts = [po_mid + o for o in senseamp_contacts(SENSEAMP_PO_W)]
+    d.box("Activ", po_x[0], pi_bottom, po_x[1], pi_top)
+    for x in po_contacts:
+        d.contact(x, pi_saeb)
+        d.contact(x, pi_vdd)
+    d.box("GatPoly", riser_up[0], pi_gate[0], po_x[1] + 0.18, pi_gate[1])
+    q_lane = 1.99                  # between saeb and m, 0.21 clear of XNi's drain pad
+    d.box("Metal1", q_lane, pi_saeb - 0.08, po_contacts[-1] + 0.13, pi_saeb + 0.08)
+    senseamp_via(d, q_lane, pi_saeb)
+
+    # well tie under XPo, tied up to the rail
     tie_x = (WIDTH - 0.58, WIDTH - 0.24)
-    tie_y = (rail3[0] - 0.09, rail3[0] + 0.33)
+    tie_y = (pi_bottom - 0.21 - 0.42, pi_bottom - 0.21)
     d.box("Activ", tie_x[0], tie_y[0], tie_x[1], tie_y[1])
     d.contact(sum(tie_x) / 2, sum(tie_y) / 2)
+    d.box("Metal1", sum(tie_x) / 2 - 0.13, sum(tie_y) / 2 - 0.13, sum(tie_x) / 2 + 0.13, rail3[0] + 0.05)
 
-    # keepers: XPz, XPq over XNz, XNq on the same poly
-    kz, kvdd, kq = 0.88, x0, WIDTH - 0.94
-    pz = (kz + 0.22, kz + 0.22 + SENSEAMP_KEEPER_L)
-    pq = (kq - 0.19 - SENSEAMP_KEEPER_L, kq - 0.19)
-    nz_c, nq_c = sum(pz) / 2, sum(pq) / 2
-    nz = (nz_c - SENSEAMP_SMALL_L / 2, nz_c + SENSEAMP_SMALL_L / 2)
-    nq = (nq_c - SENSEAMP_SMALL_L / 2, nq_c + SENSEAMP_SMALL_L / 2)
-    kp_top = rail3[0] - 0.2
+    # keepers: XPz, XPq over XNz, XNq on the same poly; the latch's spare 0.9 um of
+    # height is split above and below them
+    kp_top = rail3[0] - 0.80
     kp_mid = kp_top - 0.15
     senseamp_narrow_row(d, kp_top, (kz, kvdd, kq),
                         ((kz + 0.15, kvdd - 0.15, SENSEAMP_PZ_W), (kvdd + 0.15, kq - 0.15, SENSEAMP_PQ_W)))
     d.box("Metal1", kvdd - 0.08, kp_mid - 0.13, kvdd + 0.08, rail3[0] + 0.05)
-    q_head = kp_top - 0.3 - 0.27
-    zero_head = q_head - 0.40
+    m_head = kp_top - 0.3 - 0.27
+    zero_head = m_head - 0.40
     kn_top = zero_head - 0.27
     kn_mid = kn_top - 0.15
+    kn_bottom = kn_top - 0.3
     senseamp_narrow_row(d, kn_top, (kz, kvdd, kq),
                         ((kz + 0.15, kvdd - 0.15, SENSEAMP_NZ_W), (kvdd + 0.15, kq - 0.15, SENSEAMP_NQ_W)))
-    for (px1, px2), (nx1, nx2), head in ((pz, nz, q_head), (pq, nq, zero_head)):
+    for (px1, px2), (nx1, nx2), head in ((pz, nz, m_head), (pq, nq, zero_head)):
         d.box("GatPoly", px1, head, px2, kp_top + 0.18)
-        d.box("GatPoly", nx1, kn_top - 0.3 - 0.18, nx2, head)
+        d.box("GatPoly", nx1, kn_bottom - 0.18, nx2, head)
         d.poly_contact((px1 + px2) / 2, head, metal=False)
+    d.box("GatPoly", riser_up[0], kp_top, riser_up[1], pi_gate[1])
 
-    # keeper wiring: Q track above zero track, each with its lane
-    d.box("Metal1", zero_lane, kp_mid - 0.08, kz + 0.13, kp_mid + 0.08)
+    # keeper wiring: m track above zero track, each with its lane
+    d.box("Metal1", zero_lane, kp_mid - 0.145, kz + 0.13, kp_mid + 0.145)
     senseamp_via(d, zero_lane, kp_mid, across=False)
-    d.box("Metal1", kq - 0.08, q_head, kq + 0.08, kp_mid + 0.13)
-    d.box("Metal1", sum(pz) / 2 - 0.13, q_head - 0.105, q_lane + 0.145, q_head + 0.105)
-    d.via1(q_lane, q_head)
-    d.box("Metal2", q_lane - 0.1, q_head - 0.145, q_lane + 0.1, q_head + 0.145)
-    d.box("Metal1", zero_lane - 0.145, zero_head - 0.105, sum(pq) / 2 + 0.13, zero_head + 0.105)
+    d.box("Metal1", kq - 0.08, m_head, kq + 0.08, kp_mid + 0.13)
+    d.box("Metal1", m_c - 0.13, m_head - 0.105, m_lane + 0.145, m_head + 0.105)
+    d.via1(m_lane, m_head)
+    d.box("Metal2", m_lane - 0.1, m_head - 0.145, m_lane + 0.1, m_head + 0.145)
+    d.box("Metal1", zero_lane - 0.145, zero_head - 0.105, zero_c + 0.13, zero_head + 0.105)
     d.via1(zero_lane, zero_head)
     d.box("Metal2", zero_lane - 0.1, zero_head - 0.145, zero_lane + 0.1, zero_head + 0.145)
     d.box("Metal1", kz - 0.08, kn_mid - 0.13, kz + 0.08, zero_head)
-    d.box("Metal1", kq - 0.13, kn_mid - 0.08, q_lane, kn_mid + 0.08)
-    senseamp_via(d, q_lane, kn_mid)
-    d.box("Metal2", zero_lane - 0.1, zero_head - 0.145, zero_lane + 0.1, out_y)
+    d.box("Metal1", kq - 0.13, kn_mid - 0.08, m_lane, kn_mid + 0.08)
+    senseamp_via(d, m_lane, kn_mid)
+    d.box("Metal2", zero_lane - 0.1, zero_head - 0.145, zero_lane + 0.1, drain_y)
+    d.box("Metal2", m_lane - 0.1, kn_mid - 0.145, m_lane + 0.1, drain_y)
 
-    # lower well and implant
+    # lower well and implant; the implant stops short of the well tie
     well2_bottom = (kp_top - 0.3 + kn_top) / 2
     d.box("NWell", 0, well2_bottom, WIDTH, p2_top + 0.45)
     d.box("pSD", 0, tie_y[1] + 0.03, WIDTH, p2_top + 0.45)
-    d.box("pSD", 0, pi_bottom - 0.18, pi_x[1] + 0.30, p2_top)
-    d.box("pSD", kz - 0.15 - 0.18, well2_bottom, kq + 0.15 + 0.18, p2_top)
+    d.box("pSD", kz - 0.15 - 0.18, well2_bottom, kq + 0.15 + 0.18, tie_y[0] - 0.03)
 
     # ground rail and substrate tie
-    vss = (kn_top - 0.3 - 0.16 - 0.26, kn_top - 0.3 - 0.16)
+    vss = (kn_bottom - 0.46 - 0.26, kn_bottom - 0.46)
     vss_y = sum(vss) / 2
     d.box("Metal1", 0, vss[0], WIDTH, vss[1])
     d.label("Metal1.text", "VSS", 0.3, vss_y)
     d.box("Metal1", kvdd - 0.08, vss[1] - 0.05, kvdd + 0.08, kn_mid + 0.13)
     sub_x = (WIDTH - 0.54, WIDTH - 0.24)
+    sub_psd = vss_y - 0.33
     d.box("Activ", sub_x[0], vss_y - 0.21, sub_x[1], vss_y + 0.21)
     d.contact(sum(sub_x) / 2, vss_y)
-    d.box("pSD", sub_x[0] - 0.07, vss_y - 0.33, WIDTH - 0.155, vss_y + 0.27)
+    d.box("pSD", sub_x[0] - 0.07, sub_psd, WIDTH - 0.155, vss_y + 0.27)
 
     # XNtail and XNi on SAE: tail | tail gate | VSS | XNi | saeb
     s_top = vss[0] - 0.25
@@ -521,12 +564,29 @@ def draw_senseamp(layout):
     d.box("Metal1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
     d.label("Metal1.text", "SAE", 0.3, sae_y)
 
-    # Q down the right lane, then to the pin at the bottom edge
+    # XNo right of XNi, below the substrate tie's implant, its gate a branch of the zero
+    # poly: VSS on top, Q below
+    no_x = (riser_down[1] + 0.07, riser_down[1] + 0.07 + SENSEAMP_NO_W)
+    no_c = sum(no_x) / 2
+    no_top = sub_psd - 0.18
+    no_vss = no_top - 0.15
+    no_gate = (no_vss - 0.19 - SENSEAMP_SMALL_L, no_vss - 0.19)
+    no_q = no_gate[0] - 0.19
+    d.box("Activ", no_x[0], no_q - 0.15, no_x[1], no_top)
+    d.contact(no_c, no_vss)
+    d.contact(no_c, no_q)
+    d.box("GatPoly", riser_down[0], no_gate[0], no_x[1] + 0.18, no_gate[1])
+    d.box("GatPoly", riser_down[0], no_gate[0], riser_down[1], kn_bottom - 0.18)
+    d.box("Metal1", no_c - 0.08, no_vss - 0.13, no_c + 0.08, vss[0] + 0.05)
+    senseamp_via(d, no_c, no_q, across=False)
+    d.box("Metal1", no_c - 0.2, no_q - 0.145, no_c + 0.2, no_q + 0.145)
+
+    # Q: down its lane from XPo past XNo, then to the pin at the bottom edge
     bottom = sae_y - 0.13 - 0.3
-    q_jog = s_top - 0.15 - 0.145 - 0.21 - 0.1
-    d.box("Metal2", q_lane - 0.1, q_jog - 0.1, q_lane + 0.1, out_y)
-    d.box("Metal2", x0 - 0.1, q_jog - 0.1, q_lane + 0.1, q_jog + 0.1)
-    d.box("Metal2", x0 - 0.1, bottom, x0 + 0.1, q_jog + 0.1)
+    d.box("Metal2", q_lane - 0.1, no_q - 0.1, q_lane + 0.1, pi_saeb)
+    d.box("Metal2", x0 - 0.1, no_q - 0.1, no_c + 0.1, no_q + 0.1)
+    d.box("Metal2", q_lane - 0.1, no_q - 0.145, no_c + 0.1, no_q + 0.145)
+    d.box("Metal2", x0 - 0.1, bottom, x0 + 0.1, no_q + 0.1)
     d.label("Metal2.text", "Q", x0, bottom + 0.2)
 
     # straps on Metal3 along the edges: VDD right, tail left, and a VDD stub over the
