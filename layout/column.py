@@ -174,16 +174,13 @@ SENSEAMP_MIDDLE = WIDTH / 2
 SENSEAMP_INPUT_L = 0.5          # XNin, XNinb: two 1 um fingers each, one per band
 SENSEAMP_LOAD_L = 0.15          # XPld, XPldb: likewise
 SENSEAMP_FINGER_W = 1.0
-SENSEAMP_SET_W = 0.6            # XPset, XPrst
-SENSEAMP_CLOCK_W = 0.5          # each XPclk finger
 SENSEAMP_SMALL_L = 0.13
-SENSEAMP_KEEPER_PL = 0.2        # XPq, XPz
-SENSEAMP_KEEPER_NL = 0.3        # XNq, XNz
 SENSEAMP_TAIL_W = 1.0
-SENSEAMP_PI_W, SENSEAMP_NI_W = 0.3, 0.2
-SENSEAMP_PQ_W, SENSEAMP_PZ_W = 0.15, 0.15
-SENSEAMP_NQ_W, SENSEAMP_NZ_W = 0.15, 0.15
-SENSEAMP_PO_W, SENSEAMP_NO_W = 0.8, 0.4     # Q driver
+SENSEAMP_NAND_PW, SENSEAMP_NAND_PL = 0.3, 0.2   # XPs1, XPs2, XPr1, XPr2
+SENSEAMP_NAND_NW = 0.5                          # XNs1, XNs2, XNr1, XNr2
+SENSEAMP_PO_W, SENSEAMP_PO_L = 1.0, 0.2         # Q driver
+SENSEAMP_NO_W = 0.4
+SENSEAMP_HEIGHT = 15.14
 
 # band rows: drain | gate | shared middle | gate | drain, both bands on the same x
 SENSEAMP_GATE_IN = 0.32         # middle strip half width, leaves 0.07 beside the tail column
@@ -191,8 +188,8 @@ SENSEAMP_END = 0.34             # gate to Activ end across a contact
 SENSEAMP_EDGE_LANE = 0.205      # Metal3 straps along both cell edges
 SENSEAMP_HEAD = 0.15            # half a contact head
 SENSEAMP_DUMMY_GAP = 0.21       # left VDD stub to the tail strap, sets the SL/SLB balance
-SENSEAMP_TAIL_MIRROR = 0.33     # tail pad beside SLB, nulls the offset (0.4 before the Q driver)
-SENSEAMP_VDD_MIRROR = 0.72      # VDD pad beside SL, the least Metal2 area allows (0.9 before)
+SENSEAMP_TAIL_MIRROR = 0.33     # tail pad beside SLB, nulls the offset
+SENSEAMP_VDD_MIRROR = 0.72      # VDD pad beside SL, the least Metal2 area allows
 
 
 def senseamp_band_x(length):
@@ -232,17 +229,6 @@ def senseamp_via(d, x, y, across=True):
     d.box("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
-def senseamp_narrow_row(d, top, heads, channels, height=0.3):
-    """Row of contact heads joined by channels narrower than or equal to a head, tops aligned.
-
-    heads: x of each contact; channels: (x1, x2, width) between them."""
-    for x in heads:
-        d.box("Activ", x - 0.15, top - height, x + 0.15, top)
-        d.contact(x, top - height / 2)
-    for x1, x2, w in channels:
-        d.box("Activ", x1, top - w, x2, top)
-
-
 def senseamp_stack(d, x, y, up=True):
     """Via1 and Via2 on one Metal2 pad, for the supply and tail straps on Metal3."""
     d.via1(x, y)
@@ -273,8 +259,6 @@ def draw_senseamp(layout):
     head_slb2 = head_sl2 - 0.52
     p2_top = head_slb2 - 0.26
     p2_bottom = p2_top - w
-    latch_top = p2_bottom - 0.58
-    latch_bottom = latch_top - SENSEAMP_SET_W
 
     # top rail and well ties
     rail = (p1_top + 0.18, p1_top + 0.54)
@@ -344,7 +328,6 @@ def draw_senseamp(layout):
     senseamp_strip(d, n_drain_r, n2_bottom, w)
     p_rows = senseamp_strip(d, p_drain_l, p2_bottom, w)
     senseamp_strip(d, p_drain_r, p2_bottom, w)
-    senseamp_strip(d, x0, p2_bottom, w, low=latch_top - 0.2)
     strap_l, strap_r = 0.30, WIDTH - 0.30
     for strap, n_drain, p_drain in ((strap_l, n_drain_l, p_drain_l), (strap_r, n_drain_r, p_drain_r)):
         d.box("Metal1", min(strap, n_drain) - 0.08, n_rows[0] - 0.08, max(strap, n_drain) + 0.08, n_rows[0] + 0.08)
@@ -368,15 +351,74 @@ def draw_senseamp(layout):
     d.box("Metal2", slb_cross - 0.1, head_slb2 - 0.1, RIGHT + 0.1, head_slb2 + 0.1)
     d.box("Metal2", slb_cross - 0.1, head_slb2 - 0.145, slb_cross + 0.1, head_slb2 + 0.145)
 
-    # lower band gates, taken on down to the set and reset gates of the latch
-    rst_x = (0.69, 0.69 + SENSEAMP_SMALL_L)
-    set_x = (WIDTH - 0.69 - SENSEAMP_SMALL_L, WIDTH - 0.69)
-    jog = (latch_top + 0.37, latch_top + 0.50)
-    for (nx1, nx2), (px1, px2), (gx1, gx2) in ((n_gate_l, p_gate_l, rst_x), (n_gate_r, p_gate_r, set_x)):
+    # Output latch: the NAND on SL (XPr, XNr, output rst) on the left and the NAND on
+    # SLB (XPs, XNs, output set) on the right, mirror images about the middle, so that
+    # SL and SLB carry the same gates. p+ diffusion keeps 0.31 from the cell's sides
+    # (NW.c), too narrow for the four pMOS in one row, so they take two rows:
+    #   input row: VDD | input | output, one piece a side
+    #   cross row: output | cross gate | VDD (shared) | cross gate | output
+    #   nMOS row:  output | input | series node | cross gate | VSS (shared) | ...
+    # The cross gates run straight down into the nMOS row; each input gate steps out
+    # past the cross row's ends.
+    side = (lambda x: x, lambda x: WIDTH - x)
+    pl, nl = SENSEAMP_NAND_PL, SENSEAMP_SMALL_L
+    input_vdd = 0.46
+    input_gate = (input_vdd + 0.19, input_vdd + 0.19 + pl)
+    input_out = input_gate[1] + 0.19
+    cross_gate = (x0 - 0.19 - pl, x0 - 0.19)
+    cross_out = cross_gate[0] - 0.19
+    n_input = (cross_out - 0.15 - 0.07 - nl, cross_out - 0.15 - 0.07)
+    n_cross = (sum(cross_gate) / 2 - nl / 2, sum(cross_gate) / 2 + nl / 2)
+    n_out = n_input[0] - 0.19
+    above = (input_gate[1] - nl, input_gate[1])      # input poly above its row
+
+    # y: lower band, jog, VDD rail over the well ties, input row, cross row, the two
+    # cross tracks (set above rst), nMOS row
+    jog = (p2_bottom - 0.21, p2_bottom - 0.08)
+    input_top = p2_bottom - 0.97
+    input_bottom = input_top - SENSEAMP_NAND_PW
+    input_head = input_top - SENSEAMP_NAND_PW / 2
+    well_tie = (input_top + 0.34, input_top + 0.76)
+    tie_y = sum(well_tie) / 2
+    rail2 = (tie_y - 0.15, tie_y + 0.15)
+    cross_top = input_bottom - 0.25
+    cross_bottom = cross_top - SENSEAMP_NAND_PW
+    cross_head = cross_top - SENSEAMP_NAND_PW / 2
+    set_y = cross_bottom - 0.26
+    rst_y = set_y - 0.48
+    n_top = rst_y - 0.22
+    n_bottom = n_top - SENSEAMP_NAND_NW
+    n_head = n_top - SENSEAMP_NAND_NW / 2
+
+    for f, (nx1, nx2), (px1, px2) in ((side[0], n_gate_l, p_gate_l), (side[1], n_gate_r, p_gate_r)):
+        # lower band gates, the left one on SL and the right one on SLB, along the jog
+        # to the input gates
         d.box("GatPoly", nx1, p2_top + 0.08, nx2, n2_top + 0.18)
         d.box("GatPoly", px1, jog[0], px2, p2_top + 0.18)
-        d.box("GatPoly", min(px1, gx1), jog[0], max(px2, gx2), jog[1])
-        d.box("GatPoly", gx1, latch_bottom - 0.18, gx2, jog[1])
+        d.box("GatPoly", min(px1, px2, f(above[0]), f(above[1])), jog[0],
+              max(px1, px2, f(above[0]), f(above[1])), jog[1])
+        d.box("GatPoly", f(above[0]), input_top + 0.18, f(above[1]), jog[1])
+        d.box("GatPoly", f(input_gate[0]), input_bottom - 0.18, f(input_gate[1]), input_top + 0.18)
+        d.box("GatPoly", f(n_input[0]), n_bottom - 0.18, f(n_input[1]), input_bottom - 0.07)
+        d.box("GatPoly", f(cross_gate[0]), cross_bottom - 0.18, f(cross_gate[1]), cross_top + 0.18)
+        d.box("GatPoly", f(n_cross[0]), n_bottom - 0.18, f(n_cross[1]), cross_bottom - 0.18)
+
+        # diffusion and contacts
+        d.box("Activ", f(input_vdd - 0.15), input_bottom, f(input_out + 0.15), input_top)
+        for x, y in ((input_vdd, input_head), (input_out, input_head), (cross_out, cross_head),
+                     (n_out, n_head), (input_vdd, tie_y)):
+            d.contact(f(x), y)
+        d.box("Activ", f(input_vdd - 0.15), well_tie[0], f(input_vdd + 0.15), well_tie[1])
+
+        # Metal1: VDD up to the rail, each output's input and cross drains together
+        d.box("Metal1", f(input_vdd - 0.08), input_head - 0.13, f(input_vdd + 0.08), rail2[0] + 0.05)
+        d.box("Metal1", f(input_out - 0.08), cross_head - 0.13, f(input_out + 0.08), input_head + 0.13)
+        d.box("Metal1", f(cross_out - 0.08), cross_head - 0.13, f(input_out + 0.08), cross_head + 0.13)
+    d.box("Activ", cross_out - 0.15, cross_bottom, WIDTH - cross_out + 0.15, cross_top)
+    d.box("Activ", n_out - 0.15, n_bottom, WIDTH - n_out + 0.15, n_top)
+    d.contact(x0, cross_head)
+    d.contact(x0, n_head)
+    d.box("Metal1", x0 - 0.08, cross_head - 0.13, x0 + 0.08, rail2[0] + 0.05)
 
     # SL and SLB lines from the top edge
     d.box("Metal2", LEFT - 0.1, head_sl2 - 0.145, LEFT + 0.1, 0)
@@ -384,209 +426,110 @@ def draw_senseamp(layout):
     d.label("Metal2.text", "SL", LEFT, -0.2)
     d.label("Metal2.text", "SLB", RIGHT, -0.2)
 
-    # output latch: zero | reset | src | clock | VDD | clock | src | set | m; the clock
-    # fingers are narrower than the set and reset devices, so the Activ steps between
-    # them, 0.24 past the set gates and 0.14 short of the clock gates
-    set_w, clock_w = SENSEAMP_SET_W, SENSEAMP_CLOCK_W
-    zero_x, src_l, src_r, m_x = 0.50, 1.01, WIDTH - 1.01, WIDTH - 0.50
-    step = 1.06
-    d.box("Activ", 0.35, latch_bottom, step, latch_top)
-    d.box("Activ", WIDTH - step, latch_bottom, WIDTH - 0.35, latch_top)
-    d.box("Activ", step, latch_bottom, WIDTH - step, latch_bottom + clock_w)
-    clock = ((1.20, 1.33), (WIDTH - 1.33, WIDTH - 1.20))
-    bar = (latch_bottom - 0.20, latch_bottom - 0.07)
-    for x1, x2 in clock:
-        d.box("GatPoly", x1, bar[0], x2, latch_bottom + clock_w + 0.18)
-    drain_y = senseamp_strip(d, zero_x, latch_bottom, set_w)[0]
-    senseamp_strip(d, m_x, latch_bottom, set_w)
-    src_y = senseamp_strip(d, src_l, latch_bottom, clock_w)[0]
-    senseamp_strip(d, src_r, latch_bottom, clock_w)
-    senseamp_strip(d, x0, latch_bottom, clock_w, high=latch_top + 0.2)
+    # VDD rail over the well ties: the lower band's middle and the latch's sources
+    d.box("Metal1", 0, rail2[0], WIDTH, rail2[1])
+    senseamp_strip(d, x0, p2_bottom, w, low=rail2[0] + 0.05)
+    senseamp_stack(d, lane_right, tie_y)
 
-    # src joined on Metal2; the vias sit inboard of the contacts to clear the lanes
-    src_via = (src_l + 0.04, src_r - 0.04)
-    for x in src_via:
-        senseamp_via(d, x, src_y, across=False)
-    d.box("Metal1", src_l - 0.08, src_y, src_via[0] + 0.105, latch_top - 0.08)
-    d.box("Metal1", src_via[1] - 0.105, src_y, src_r + 0.08, latch_top - 0.08)
-    d.box("Metal2", src_via[0], src_y - 0.1, src_via[1], src_y + 0.1)
-    zero_lane, m_lane = 0.635, WIDTH - 0.635
-    senseamp_via(d, zero_lane, drain_y, across=False)
-    senseamp_via(d, m_lane, drain_y, across=False)
-    d.box("Metal1", zero_x - 0.08, drain_y - 0.145, zero_lane, drain_y + 0.145)
-    d.box("Metal1", m_lane, drain_y - 0.145, m_x + 0.08, drain_y + 0.145)
+    # Cross-coupling on two Metal1 tracks that never meet: each cross gate has a pad
+    # toward the middle, set's on the upper track and rst's on the lower one.
+    set_gate = n_cross[0] + 0.18
+    rst_gate = WIDTH - set_gate
+    for x, y, inward in ((set_gate, set_y, 1), (rst_gate, rst_y, -1)):
+        edge = x - inward * 0.18
+        d.box("GatPoly", edge, y - 0.15, edge + inward * 0.33, y + 0.15)
+        d.contact(x, y)
+    d.box("Metal1", n_out - 0.08, rst_y - 0.08, rst_gate + 0.13, rst_y + 0.08)
+    d.box("Metal1", cross_out - 0.08, rst_y - 0.08, cross_out + 0.08, cross_head + 0.13)
+    d.box("Metal1", n_out - 0.08, n_head - 0.13, n_out + 0.08, rst_y + 0.08)
+    d.box("Metal1", set_gate - 0.13, set_y - 0.08, WIDTH - n_out + 0.08, set_y + 0.08)
+    d.box("Metal1", WIDTH - cross_out - 0.08, set_y - 0.08, WIDTH - cross_out + 0.08, cross_head + 0.13)
+    d.box("Metal1", WIDTH - n_out - 0.08, n_head - 0.13, WIDTH - n_out + 0.08, set_y + 0.08)
+    senseamp_via(d, x0, rst_y)
 
-    # clock gates joined under the latch, saeb taken on the pad at the left end
-    saeb_x, saeb_y = 1.155, latch_bottom - 0.23
-    d.box("GatPoly", saeb_x, bar[0], clock[1][1], bar[1])
-    d.box("GatPoly", saeb_x - 0.15, saeb_y - 0.15, saeb_x + 0.15, bar[1])
-    d.contact(saeb_x, saeb_y)
-    d.via1(saeb_x, saeb_y)
-    d.box("Metal1", saeb_x - 0.105, saeb_y - 0.145, saeb_x + 0.105, saeb_y + 0.145)
+    # lower well; pSD with a notch at each side for the n+ well ties (pSD.i and pSD.d1)
+    d.box("NWell", 0, cross_bottom - 0.48, WIDTH, p2_top + 0.45)
+    notch = (input_top + 0.31, well_tie[1] + 0.03)
+    notch_x = input_vdd + 0.15 + 0.03
+    d.box("pSD", 0, notch[1], WIDTH, p2_top + 0.45)
+    d.box("pSD", notch_x, notch[0], WIDTH - notch_x, notch[1])
+    d.box("pSD", 0, cross_bottom - 0.30, WIDTH, notch[0])
 
-    # XPi, a column with its gate across: saeb on top, VDD below
-    pi_x = (0.335, 0.335 + SENSEAMP_PI_W)
-    pi_top = latch_bottom - 0.25
-    pi_mid = sum(pi_x) / 2
-    pi_saeb = pi_top - 0.15
-    pi_gate = (pi_saeb - 0.19 - SENSEAMP_SMALL_L, pi_saeb - 0.19)
-    pi_vdd = pi_gate[0] - 0.19
-    pi_bottom = pi_vdd - 0.15
-    d.box("Activ", pi_x[0], pi_bottom, pi_x[1], pi_top)
-    d.contact(pi_mid, pi_saeb)
-    d.contact(pi_mid, pi_vdd)
-    sae_edge = (0.09, 0.22)
-    d.box("GatPoly", sae_edge[0], pi_gate[0], pi_x[1] + 0.18, pi_gate[1])
-    d.box("Metal1", pi_mid - 0.13, pi_saeb - 0.08, saeb_x + 0.105, pi_saeb + 0.08)
-    d.box("Metal1", saeb_x - 0.105, pi_saeb - 0.08, saeb_x + 0.105, saeb_y)
-
-    # VDD rail under the latch
-    rail3 = (pi_vdd - 0.47, pi_vdd + 0.13)
-    d.box("Metal1", 0, rail3[0], WIDTH, rail3[1])
-    rail3_y = sum(rail3) / 2
-    d.box("Metal1", x0 - 0.08, rail3[1] - 0.05, x0 + 0.08, latch_bottom + 0.2)
-    strap_low = senseamp_stack(d, lane_right, rail3_y)
-
-    # keeper columns: m poly left, zero poly right; each n gate keeps 0.22 from its heads
-    m_c, zero_c = 1.09, 1.83
-    kvdd = (m_c + zero_c) / 2
-    kz = m_c - SENSEAMP_KEEPER_NL / 2 - 0.22
-    kq = zero_c + SENSEAMP_KEEPER_NL / 2 + 0.22
-    pz = (m_c - SENSEAMP_KEEPER_PL / 2, m_c + SENSEAMP_KEEPER_PL / 2)
-    pq = (zero_c - SENSEAMP_KEEPER_PL / 2, zero_c + SENSEAMP_KEEPER_PL / 2)
-    nz = (m_c - SENSEAMP_KEEPER_NL / 2, m_c + SENSEAMP_KEEPER_NL / 2)
-    nq = (zero_c - SENSEAMP_KEEPER_NL / 2, zero_c + SENSEAMP_KEEPER_NL / 2)
-    # zero poly branches up to XPo and down to XNo, 0.07 clear of their Activ
-    riser_up = (zero_c - 0.10, zero_c + 0.03)
-    riser_down = (nq[1] - SENSEAMP_SMALL_L, nq[1])
-
-    # XPo beside XPi on the same rows, its gate a branch of the zero poly
-    po_x = (riser_up[1] + 0.07, riser_up[1] + 0.07 + SENSEAMP_PO_W)
-    po_mid = sum(po_x) / 2
-    po_contacts = [po_mid + o for o in senseamp_contacts(SENSEAMP_PO_W)]
-    d.box("Activ", po_x[0], pi_bottom, po_x[1], pi_top)
-    for x in po_contacts:
-        d.contact(x, pi_saeb)
-        d.contact(x, pi_vdd)
-    d.box("GatPoly", riser_up[0], pi_gate[0], po_x[1] + 0.18, pi_gate[1])
-    q_lane = 1.99                  # between saeb and m, 0.21 clear of XNi's drain pad
-    d.box("Metal1", q_lane, pi_saeb - 0.08, po_contacts[-1] + 0.13, pi_saeb + 0.08)
-    senseamp_via(d, q_lane, pi_saeb)
-
-    # well tie under XPo, tied up to the rail
-    tie_x = (WIDTH - 0.58, WIDTH - 0.24)
-    tie_y = (pi_bottom - 0.21 - 0.42, pi_bottom - 0.21)
-    d.box("Activ", tie_x[0], tie_y[0], tie_x[1], tie_y[1])
-    d.contact(sum(tie_x) / 2, sum(tie_y) / 2)
-    d.box("Metal1", sum(tie_x) / 2 - 0.13, sum(tie_y) / 2 - 0.13, sum(tie_x) / 2 + 0.13, rail3[0] + 0.05)
-
-    # keepers: XPz, XPq over XNz, XNq on the same poly; the latch's spare 0.9 um of
-    # height is split above and below them
-    kp_top = rail3[0] - 0.80
-    kp_mid = kp_top - 0.15
-    senseamp_narrow_row(d, kp_top, (kz, kvdd, kq),
-                        ((kz + 0.15, kvdd - 0.15, SENSEAMP_PZ_W), (kvdd + 0.15, kq - 0.15, SENSEAMP_PQ_W)))
-    d.box("Metal1", kvdd - 0.08, kp_mid - 0.13, kvdd + 0.08, rail3[0] + 0.05)
-    m_head = kp_top - 0.3 - 0.27
-    zero_head = m_head - 0.40
-    kn_top = zero_head - 0.27
-    kn_mid = kn_top - 0.15
-    kn_bottom = kn_top - 0.3
-    senseamp_narrow_row(d, kn_top, (kz, kvdd, kq),
-                        ((kz + 0.15, kvdd - 0.15, SENSEAMP_NZ_W), (kvdd + 0.15, kq - 0.15, SENSEAMP_NQ_W)))
-    for (px1, px2), (nx1, nx2), head in ((pz, nz, m_head), (pq, nq, zero_head)):
-        d.box("GatPoly", px1, head, px2, kp_top + 0.18)
-        d.box("GatPoly", nx1, kn_bottom - 0.18, nx2, head)
-        d.poly_contact((px1 + px2) / 2, head, metal=False)
-    d.box("GatPoly", riser_up[0], kp_top, riser_up[1], pi_gate[1])
-
-    # keeper wiring: m track above zero track, each with its lane
-    d.box("Metal1", zero_lane, kp_mid - 0.145, kz + 0.13, kp_mid + 0.145)
-    senseamp_via(d, zero_lane, kp_mid, across=False)
-    d.box("Metal1", kq - 0.08, m_head, kq + 0.08, kp_mid + 0.13)
-    d.box("Metal1", m_c - 0.13, m_head - 0.105, m_lane + 0.145, m_head + 0.105)
-    d.via1(m_lane, m_head)
-    d.box("Metal2", m_lane - 0.1, m_head - 0.145, m_lane + 0.1, m_head + 0.145)
-    d.box("Metal1", zero_lane - 0.145, zero_head - 0.105, zero_c + 0.13, zero_head + 0.105)
-    d.via1(zero_lane, zero_head)
-    d.box("Metal2", zero_lane - 0.1, zero_head - 0.145, zero_lane + 0.1, zero_head + 0.145)
-    d.box("Metal1", kz - 0.08, kn_mid - 0.13, kz + 0.08, zero_head)
-    d.box("Metal1", kq - 0.13, kn_mid - 0.08, m_lane, kn_mid + 0.08)
-    senseamp_via(d, m_lane, kn_mid)
-    d.box("Metal2", zero_lane - 0.1, zero_head - 0.145, zero_lane + 0.1, drain_y)
-    d.box("Metal2", m_lane - 0.1, kn_mid - 0.145, m_lane + 0.1, drain_y)
-
-    # lower well and implant; the implant stops short of the well tie
-    well2_bottom = (kp_top - 0.3 + kn_top) / 2
-    d.box("NWell", 0, well2_bottom, WIDTH, p2_top + 0.45)
-    d.box("pSD", 0, tie_y[1] + 0.03, WIDTH, p2_top + 0.45)
-    d.box("pSD", kz - 0.15 - 0.18, well2_bottom, kq + 0.15 + 0.18, tie_y[0] - 0.03)
-
-    # ground rail and substrate tie
-    vss = (kn_bottom - 0.46 - 0.26, kn_bottom - 0.46)
+    # ground rail
+    vss = (n_bottom - 0.32, n_bottom - 0.06)
     vss_y = sum(vss) / 2
     d.box("Metal1", 0, vss[0], WIDTH, vss[1])
     d.label("Metal1.text", "VSS", 0.3, vss_y)
-    d.box("Metal1", kvdd - 0.08, vss[1] - 0.05, kvdd + 0.08, kn_mid + 0.13)
-    sub_x = (WIDTH - 0.54, WIDTH - 0.24)
-    sub_psd = vss_y - 0.33
-    d.box("Activ", sub_x[0], vss_y - 0.21, sub_x[1], vss_y + 0.21)
-    d.contact(sum(sub_x) / 2, vss_y)
-    d.box("pSD", sub_x[0] - 0.07, sub_psd, WIDTH - 0.155, vss_y + 0.27)
+    d.box("Metal1", x0 - 0.08, vss[1] - 0.05, x0 + 0.08, n_head + 0.13)
 
-    # XNtail and XNi on SAE: tail | tail gate | VSS | XNi | saeb
+    # XNtail on SAE (tail | gate | VSS); XNo on rst (VSS | gate | Q) to its right, with
+    # the substrate tie abutted to its source (pSD.e) under the middle
     s_top = vss[0] - 0.25
     tail_c, vss_c = 0.50, 1.01
     nt = (tail_c + 0.19, tail_c + 0.19 + SENSEAMP_SMALL_L)
-    ni = (vss_c + 0.22, vss_c + 0.22 + SENSEAMP_SMALL_L)
-    ns_c = ni[1] + 0.22
     d.box("Activ", tail_c - 0.15, s_top - SENSEAMP_TAIL_W, vss_c + 0.15, s_top)
-    d.box("Activ", vss_c + 0.15, s_top - SENSEAMP_NI_W, ns_c - 0.15, s_top)
-    d.box("Activ", ns_c - 0.15, s_top - 0.3, ns_c + 0.15, s_top)
     rows = senseamp_strip(d, tail_c, s_top - SENSEAMP_TAIL_W, SENSEAMP_TAIL_W)
     senseamp_strip(d, vss_c, s_top - SENSEAMP_TAIL_W, SENSEAMP_TAIL_W, high=vss[0] + 0.05)
-    d.contact(ns_c, s_top - 0.15)
     d.box("Metal1", lane_left - 0.105, rows[1] - 0.145, tail_c + 0.08, rows[1] + 0.145)
     tail_low = senseamp_stack(d, lane_left, rows[1])
-    senseamp_via(d, ns_c, s_top - 0.15, across=False)
-    d.box("Metal1", ns_c - 0.105, s_top - 0.6, ns_c + 0.105, s_top - 0.15)
-    d.box("Metal2", saeb_x - 0.145, saeb_y - 0.1, x0 + 0.1, saeb_y + 0.1)
-    d.box("Metal2", x0 - 0.1, s_top - 0.25, x0 + 0.1, saeb_y + 0.1)
-    d.box("Metal2", x0 - 0.1, s_top - 0.25, ns_c + 0.1, s_top - 0.05)
 
-    # SAE: both gates and the XPi gate down the left edge, contacted on the SAE line
+    q_c = 2.405                      # Q contacts of XNo and XPo, one Metal2 lane
+    po = (q_c - 0.19 - SENSEAMP_PO_L, q_c - 0.19)
+    po_vdd = po[0] - 0.19
+    no = (sum(po) / 2 - SENSEAMP_SMALL_L / 2, sum(po) / 2 + SENSEAMP_SMALL_L / 2)
+    no_vss = no[0] - 0.19
+    no_bottom = s_top - SENSEAMP_NO_W
+    no_y = s_top - SENSEAMP_NO_W / 2
+    sub_psd = (vss_c + 0.15 + 0.18, no_vss - 0.08 - 0.09)
+    d.box("Activ", x0 - 0.15, no_bottom, q_c + 0.15, s_top)
+    d.box("pSD", sub_psd[0], vss[0] - 0.72, sub_psd[1], vss[0])
+    for x in (x0, no_vss, q_c):
+        d.contact(x, no_y)
+    d.box("Metal1", x0 - 0.08, no_y - 0.13, no_vss + 0.08, vss[0] + 0.05)
+    senseamp_via(d, q_c, no_y)
+    d.box("Metal1", q_c - 0.145, s_top - 0.36, q_c + 0.145, s_top - 0.04)
+
+    # rst down from its track on Metal2 to a pad under XNo, on the gate poly of XNo and XPo
+    rst_pad = no_bottom - 0.22
+    d.box("GatPoly", x0 - 0.15, rst_pad - 0.15, no[1], rst_pad + 0.15)
+    d.contact(x0, rst_pad)
+    senseamp_via(d, x0, rst_pad)
+    d.box("Metal1", vss_c + 0.08 + 0.19, rst_pad - 0.14, x0 + 0.145, rst_pad + 0.105)   # M1.a area
+    d.box("Metal2", x0 - 0.1, rst_pad, x0 + 0.1, rst_y)
+
+    # SAE: the tail gate, contacted on the SAE line
     sae_y = s_top - SENSEAMP_TAIL_W - 0.30
-    for x1, x2 in (nt, ni):
-        d.box("GatPoly", x1, sae_y, x2, s_top + 0.18)
-        d.poly_contact((x1 + x2) / 2, sae_y, metal=False)
-    d.box("GatPoly", sae_edge[0], pi_gate[0], sae_edge[1], sae_y + 0.065)
-    d.box("GatPoly", sae_edge[0], sae_y - 0.065, sum(nt) / 2, sae_y + 0.065)
+    d.box("GatPoly", nt[0], sae_y, nt[1], s_top + 0.18)
+    d.poly_contact(sum(nt) / 2, sae_y, metal=False)
     d.box("Metal1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
     d.label("Metal1.text", "SAE", 0.3, sae_y)
 
-    # XNo right of XNi, below the substrate tie's implant, its gate a branch of the zero
-    # poly: VSS on top, Q below
-    no_x = (riser_down[1] + 0.07, riser_down[1] + 0.07 + SENSEAMP_NO_W)
-    no_c = sum(no_x) / 2
-    no_top = sub_psd - 0.18
-    no_vss = no_top - 0.15
-    no_gate = (no_vss - 0.19 - SENSEAMP_SMALL_L, no_vss - 0.19)
-    no_q = no_gate[0] - 0.19
-    d.box("Activ", no_x[0], no_q - 0.15, no_x[1], no_top)
-    d.contact(no_c, no_vss)
-    d.contact(no_c, no_q)
-    d.box("GatPoly", riser_down[0], no_gate[0], no_x[1] + 0.18, no_gate[1])
-    d.box("GatPoly", riser_down[0], no_gate[0], riser_down[1], kn_bottom - 0.18)
-    d.box("Metal1", no_c - 0.08, no_vss - 0.13, no_c + 0.08, vss[0] + 0.05)
-    senseamp_via(d, no_c, no_q, across=False)
-    d.box("Metal1", no_c - 0.2, no_q - 0.145, no_c + 0.2, no_q + 0.145)
+    # XPo in its own well under the SAE line: VDD | gate | Q, VDD rail and well tie below
+    well3_top = s_top - SENSEAMP_TAIL_W - 0.31
+    po_top = well3_top - 0.31
+    po_bottom = po_top - SENSEAMP_PO_W
+    d.box("Activ", po_vdd - 0.15, po_bottom, q_c + 0.15, po_top)
+    d.box("GatPoly", no[0], po_top + 0.18, no[1], s_top + 0.18)
+    d.box("GatPoly", po[0], po_bottom - 0.18, po[1], po_top + 0.18)
+    rail3 = (po_bottom - 0.45, po_bottom - 0.15)
+    rail3_y = sum(rail3) / 2
+    d.box("Metal1", 0, rail3[0], WIDTH, rail3[1])
+    senseamp_strip(d, po_vdd, po_bottom, SENSEAMP_PO_W, low=rail3[1] - 0.05)
+    q_rows = senseamp_strip(d, q_c, po_bottom, SENSEAMP_PO_W)
+    senseamp_via(d, q_c, q_rows[1])
+    tie3 = (0.40, 0.82)              # left, clear of XPo's implant
+    d.box("Activ", tie3[0], rail3[0], tie3[1], rail3[1])
+    d.contact(sum(tie3) / 2, rail3_y)
+    d.box("NWell", 0, rail3[0] - 0.24, WIDTH, well3_top)
+    d.box("pSD", po_vdd - 0.33, po_bottom - 0.30, q_c + 0.33, po_top + 0.30)
+    strap_low = senseamp_stack(d, lane_right, rail3_y)
 
-    # Q: down its lane from XPo past XNo, then to the pin at the bottom edge
-    bottom = sae_y - 0.13 - 0.3
-    d.box("Metal2", q_lane - 0.1, no_q - 0.1, q_lane + 0.1, pi_saeb)
-    d.box("Metal2", x0 - 0.1, no_q - 0.1, no_c + 0.1, no_q + 0.1)
-    d.box("Metal2", q_lane - 0.1, no_q - 0.145, no_c + 0.1, no_q + 0.145)
-    d.box("Metal2", x0 - 0.1, bottom, x0 + 0.1, no_q + 0.1)
+    # Q: down its lane past the SAE line, then to the pin at the bottom edge
+    bottom = -SENSEAMP_HEIGHT
+    assert rail3[0] - 0.24 - 0.31 >= bottom - 1e-9, "senseamp taller than SENSEAMP_HEIGHT"
+    d.box("Metal2", q_c - 0.1, rail3_y - 0.1, q_c + 0.1, no_y)
+    d.box("Metal2", x0 - 0.1, rail3_y - 0.1, q_c + 0.1, rail3_y + 0.1)
+    d.box("Metal2", x0 - 0.1, bottom, x0 + 0.1, rail3_y + 0.1)
     d.label("Metal2.text", "Q", x0, bottom + 0.2)
 
     # straps on Metal3 along the edges: VDD right, tail left, and a VDD stub over the
