@@ -57,7 +57,7 @@ Rs_blb blb_src blb 2k
 
 * Every trial starts from Q = 0, because the previous result moves the offset
 * by a few mV.
-.ic v(q)=0 v(xsa.zero)={vdd}
+.ic v(q)=0 v(xsa.rst)={vdd} v(xsa.set)=0
 
 * cell states, from tools/array_state.py --cells 0-15:0 --pattern checkerboard
 * (pairs alternate their bit, so both bitlines see the same cell leakage)

@@ -46,8 +46,8 @@ Rs_blb0 blb_src blb0 2k
 Rs_bl1 bl_src bl1 2k
 Rs_blb1 blb_src blb1 2k
 
-.ic v(q0)=0 v(xsa0.zero)={vdd}
-.ic v(q1)={vdd} v(xsa1.zero)=0
+.ic v(q0)=0 v(xsa0.rst)={vdd} v(xsa0.set)=0
+.ic v(q1)={vdd} v(xsa1.rst)=0 v(xsa1.set)={vdd}
 .save v(q0) v(q1)
 
 .control

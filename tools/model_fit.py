@@ -470,7 +470,7 @@ def column_stage(run, vdd, timing, c_bl, c_wl):
     body += column_sources(timing, vdd)
     body += [f".include {run.bench('bench/model/stage_column.sp')}",
              f".include {run.bench('bench/stim/column_checkerboard.ic')}",
-             ".ic v(q)={vdd} v(xsa.zero)=0",
+             ".ic v(q)={vdd} v(xsa.rst)=0 v(xsa.set)={vdd}",
              f".tran 10p {stop * 1e9:.3f}n 0 200p",
              ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              f"wrdata {name}.txt v(sae) v(q)", "quit", ".endc"]
