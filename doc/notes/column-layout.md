@@ -6,43 +6,41 @@ layout/column.py draws the three column cells with klayout.db, each one bit-cell
 |---|---|---|
 | wdriver | 3.04 x 4.76 um | pull-downs as two fingers a side, mirrored about the middle, each bitline's drain shared by its two fingers; sizes are constants at the top of its drawing code |
 | precharge | 3.04 x 4.42 um | mirror image about the middle; each 0.8 um isolation device is two 0.4 um fingers with SL between them |
-| senseamp | 3.04 x 15.14 um | input pair and pMOS loads as cross-quads (A B over B A), in two bands that share their gate poly, with the output latch's set devices under the lower band and the Q driver beside XPi and XNi |
+| senseamp | 3.04 x 15.14 um | input pair and pMOS loads as cross-quads (A B over B A), in two bands that share their gate poly; under them the output latch's two NAND2 gates as mirror images, then XNtail and XNo, the SAE line, and XPo in its own well at the bottom |
 
 Every cell is DRC clean in the kit's deck and matches its schematic in LVS (signoff/column.toml, with the array).
 
 ## Sense nodes
 
-A cross-coupled row needs one crossing, so within a row SL and SLB are point images of each other rather than mirror images. SL takes the outer tracks on the input pair and SLB on the loads, and two small pads balance the couplings of nets that move while the latch decides. A pad of the tail node beside SLB and one of VDD beside SL are each set by one constant. Without them the first compact drawing had an offset of +9.3 mV with no mismatch, because the tail coupled 0.33 fF to SL and 0.17 fF to SLB. The offset moves by about 3 mV for each percent of difference between the two nodes.
+A cross-coupled row needs one crossing, so within a row SL and SLB are point images of each other rather than mirror images. SL takes the outer tracks on the input pair and SLB on the loads, and two small pads balance the couplings of nets that move while the latch decides. A pad of the tail node beside SLB (SENSEAMP_TAIL_MIRROR, 0.33 um) and one of VDD beside SL (SENSEAMP_VDD_MIRROR, 0.72 um, the least Metal2 area allows) are each set by one constant. Without them the first compact drawing had an offset of +9.3 mV with no mismatch, because the tail coupled 0.33 fF to SL and 0.17 fF to SLB. The pads were not changed for the NAND latch.
 
-The sense_node_cap bench (signoff/column.toml) gives each node's total capacitance, wire, junction and gate, with the precharge's isolation gates on it. It measures each node with a small-signal source while the other is held, with the output latch in each state, and averages the two states. The latch's set and reset devices load SL and SLB differently in each state, and the offset mean averages over the same two states.
+The sense_node_cap bench (signoff/column.toml) gives each node's total capacitance, wire, junction and gate, with the precharge's isolation gates on it. It measures each node with a small-signal source while the other is held, with the output latch in each state, and averages the two states. Q is driven and does not feed the latch, so the bench picks each state with 100 kohm from a source on the latch's node rst and a nodeset on rst and set, and every run checks Q, rst and set at its operating point. With the hold alone the operating point sat at the latch's balance point (rst 0.45 V, set 0.51 V at tt).
+
+The NAND whose output is low loads its sense node more, so each state alone is unbalanced by about 2.5 % the other way; the schematic cell gives 4.0 % in each state and 0 for the mean. The offset follows: each previous Q moves it by about 7 mV, and the two states cancel in the mean.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| SL / SLB total capacitance | 11.75 / 11.74 fF | 11.78 / 11.77 fF | 11.73 / 11.72 fF |
-| Relative difference (row, at most 1 %) | 0.091 % | 0.089 % | 0.093 % |
-| Offset with no mismatch from Q = 0 / Q = 1 | -0.70 / +0.86 mV | -0.70 / +0.55 mV | -0.70 / +1.02 mV |
-| Offset mean (row, within 1.5 mV) | +0.08 mV | -0.08 mV | +0.16 mV |
+| SL / SLB, Q = 0 | 12.32 / 12.63 fF | 12.34 / 12.63 fF | 12.30 / 12.63 fF |
+| SL / SLB, Q = 1 | 12.62 / 12.32 fF | 12.63 / 12.34 fF | 12.63 / 12.30 fF |
+| Relative difference, mean of the states (row, at most 1 %) | 0.019 % | 0.020 % | 0.019 % |
+| Offset with no mismatch from Q = 0 / Q = 1 | +7.27 / -7.58 mV | +5.86 / -6.33 mV | +8.20 / -8.52 mV |
+| Offset mean (row, within 1.5 mV) | -0.16 mV | -0.23 mV | -0.16 mV |
 
-These are from `signoff run signoff/column.toml` on the cells of commit 5f0b4fc, where the output latch sits on an internal node m and an inverter (XPo, XNo) drives Q from zero.
+These are from `signoff run signoff/column.toml` on the cells of commit 8b5f7db. On the schematic cell the offset from Q = 0 and Q = 1 is +12.58 and -12.58 mV at tt.
 
-On that schematic the two states give -1.64 and +1.64 mV at tt (mean 0). As first drawn, the cell's mean was -0.94 mV at tt (-1.02 at ss): the smaller latch loads SL and SLB less, so the pads set for the old latch over-corrected. The tail pad went from 0.4 to 0.33 um and the VDD pad from 0.9 to 0.72 um, which is the least Metal2 area allows (0.5 um nulled the offset alone but broke M2.d). Extra couplings on the new nodes, such as 0.83 fF from Q to m and 0.86 fF from Q to saeb along the Q lane, moved the offset by less than the bench's 0.08 mV step when they were moved to ground in a copy of the netlist; the imbalance of SL and SLB themselves was the cause.
+## Output latch
 
-With the Q driver, the bench's 1 kohm hold on Q no longer picks the latch's state, since Q does not feed the latch: the operating point is the latch's balance point (m = zero = 0.51 V at tt) with Q low and with Q high, and the row reads the cell at that point. Holding each state with a .nodeset on m and zero instead (scratch copy of the tt run) gives 0.41 % with m low and 0.23 % with m high, 0.09 % for their mean, so the row's figure stands, but the bench no longer measures the two states that its comment names.
+The latch is two NAND2 gates on the sense nodes: the NAND on SL (XPr, XNr, output rst) on the left and the NAND on SLB (XPs, XNs, output set) on the right, drawn as mirror images about the middle so that SL and SLB carry the same gates. The lower band's gates run along a jog to the NAND inputs.
 
-## Output latch with its Q driver: mismatch and leakage
+p+ diffusion must stay 0.31 um inside the cell's sides (NW.c, with the well running to the edge), which leaves 2.42 um, and the four pMOS at L = 0.2 um need 2.62 um in one row. They take two rows: an input row (VDD, input gate, output) with one piece a side, and a cross row (output, cross gate, shared VDD, cross gate, output). The nMOS row lies under them with output, input gate, series node, cross gate and a shared VSS in each half. Each cross gate runs straight from the cross row into the nMOS row; each input gate steps out past the ends of the cross row. set and rst are joined on two Metal1 tracks between the cross row and the nMOS row, set's above rst's, each ending on a poly pad of the other NAND's cross gate; the tracks never meet, so the cross-coupling needs no second metal.
 
-On the drawn cell of commit 5f0b4fc, `signoff sim signoff/dattwin.toml offset --corner tt --samples 30` gives an offset sigma of 4.75 mV (mean -0.72 mV, -8.75 to +10.25 mV); the old cell gave about 5.2 mV.
+The lower well's n+ ties sit at both sides above the input row, in notches of the pSD, which must stay 0.30 um from every pMOS gate (pSD.i). rst goes down on Metal2 from its track to a poly pad under XNo, on the gate shared by XNo and XPo. XNo stands beside XNtail, with the substrate tie abutted to its source. XPo has its own well under the SAE line, with a VDD rail and its well tie, and its Q drain joins XNo's on a Metal2 lane that turns to the Q pin at the middle. The cell is still 15.14 um tall; the bottom well stops 0.44 um above the bottom edge, 0.13 um more than the frame needs.
 
-`signoff sim signoff/dattwin.toml leakage --corner ff` gives 2.67 nA per stored bit against the row's 2.5 nA (2.29 with the old latch): the sense amplifiers draw 93.4 nA, 5.84 nA each, where the old ones drew about 2.7 nA. The drawing adds nothing to it (the schematic cell leaks 5.79 nA in the same state). At ff and 70 C the kit's lv nMOS leaks more at a longer channel: 0.15/0.3 um leaks 1.99 nA off, 0.15/0.13 um 0.29 nA, so the off keeper of XNq and XNz costs about 1.7 nA. XPo (0.8/0.13 um) leaks 2.15 nA when Q is low. One sense amplifier of the schematic, each latch state (Q low / Q high), with the per-bit figure that its change would give:
+## Mismatch and leakage
 
-| Sizes | Sense amplifier | Per bit, estimated |
-|---|---|---|
-| as drawn | 5.79 / 4.03 nA | 2.67 nA (measured) |
-| XNq, XNz at l = 0.13 um | 3.89 / 2.13 nA | 2.44 nA |
-| XPo at l = 0.2 um | 4.14 / 4.05 nA | 2.47 nA |
-| both | 2.23 / 2.15 nA | 2.23 nA |
+`signoff sim signoff/dattwin.toml offset --corner tt --samples 30` on the extracted cell gives an offset sigma of 5.59 mV, within the row's 12 mV; the old cell gave about 5.2 mV. The samples run from -1.75 to +19.25 mV with a mean of +7.57 mV, because the bench always starts from Q = 0.
 
-None of these is adopted: they are the schematic's sizes, and the macro's cycle and energy benches were run on the sizes as they are.
+`signoff sim signoff/dattwin.toml leakage --corner ff` gives 2.19 nA per stored bit against the row's 2.5 nA. The sixteen sense amplifiers draw 29.2 nA, 1.82 nA each. The ratioed latch drawn before this one drew 5.84 nA each and missed the row at 2.67 nA per bit.
 
 ## Extracted wire
 
@@ -50,16 +48,16 @@ Each cell's extraction, summed over every capacitor on the net (Magic's netlist,
 
 | Cell | Net and capacitance |
 |---|---|
-| senseamp | SL 3.25, SLB 3.25, Q 2.37, tail 2.20, m 2.15, saeb 2.12, zero 1.90, SAE 1.37, src 0.68 fF |
+| senseamp | SL 3.53, SLB 3.54, tail 1.98, rst 1.62, Q 0.90, set 0.84, SAE 0.61 fF |
 | precharge | BL 0.71, BLB 0.71, SL 0.44, SLB 0.44, PCHB 1.60, ISOB 1.33 fF |
 | wdriver | BL 0.90, BLB 0.99, DL 1.03, WEN 1.21, foot 1.00, dlb 0.67 fF |
 
-## Read energy
+## Wells and read energy
 
-The first drawn sense amplifier was 21.16 um tall. The frame kept the n-well 0.35 um from the cell's sides, which with the kit's 0.31 um well enclosure left p+ diffusion only 1.72 um of the width, so the output latch's pMOS needed rows of their own, and SL and SLB ran about 18 um down to the set devices' gates. With it the read energy at tt, 1.2 V rose from 2.85 to 3.086 pJ, over the specification's 3 pJ, and 0.20 pJ of the rise came from that cell alone (the same bench with a schematic sense amplifier gave 2.885 pJ). The frame now lets wells run the full width and join the neighbouring columns' wells, and the cell was drawn again with the set devices right under the cross-coupled pair. Its switching nets lost a third to a half of their wire, and the read energy is 2.981 pJ (`signoff sim signoff/dattwin.toml energy --corner tt`), 19 fJ under the limit. The 0.6 um gap under the middle tie column, where the wells of columns 7 and 8 stop, is less than the kit's 0.62 um well spacing, so the macro's top level must fill it with n-well.
+The frame lets wells run the full width and join the neighbouring columns' wells, so that pMOS can sit close under the sense nodes. An earlier cell that kept its well 0.35 um from the sides needed 21.16 um and raised the read energy by 0.20 pJ. The 0.6 um gap under the middle tie column, where the wells of columns 7 and 8 stop, is less than the kit's 0.62 um well spacing, so the macro's top level must fill it with n-well. The read energy has not been run on this cell.
 
 ## Problems met
 
 - The first sense amplifier's LVS stopped with "magic had not finished after 3 minutes". A Metal1 jog drawn the wrong way round was the cause, found by running Magic on the cell by hand and removing shapes.
-- In the redrawn output latch the clock fingers (0.5 um) are narrower than the set and reset devices (0.6 um). A step in the Activ at the src contact left 0.19 um of diffusion past the set and reset gates, under Act.c's 0.23 um; the step now sits 0.24 um past those gates and 0.14 um short of the clock gates. XPo's Activ stops 0.31 um from the cell's edge for NW.c, which fixes where the zero poly can rise beside it.
-- In the first sense_node_cap bench the operating point did not keep the output latch at Q = 1 at ff, from a nodeset or from 10 kohm to a source, and `alterparam q_start = $q_level * vdd_cs` set 1 V rather than VDD, because alterparam takes only the first word. The level is now computed with let before alterparam, and 1 kohm from a source on Q picks the state. The latch's own on-devices hold Q as firmly at the bench's 10 MHz.
+- ngspice ignores an .ic on a node that does not exist without a word, so the offset benches' lines on the old latch's node zero would have left the previous Q unset. They now name rst and set.
+- In the sense_node_cap bench, `<` inside a `let` expression is read as an input redirection; the checks use `gt`.
