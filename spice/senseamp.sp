@@ -12,12 +12,12 @@ XNtail tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u    $ speed against leakage
 * Both sense nodes sit high outside a read, so the latch holds without a clock.
 XPs1 set SLB VDD VDD sg13_lv_pmos w=0.3u l=0.2u      $ sense node load, matched; L 0.2 for leakage
 XPs2 set rst VDD VDD sg13_lv_pmos w=0.3u l=0.2u      $ L 0.2 for leakage
-XNs1 set SLB ns VSS sg13_lv_nmos w=0.5u l=0.13u      $ sense node load, matched
-XNs2 ns rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u      $ short, longer lv nMOS leaks more
+XNs1 ns SLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u      $ sense node load, matched
+XNs2 set rst ns VSS sg13_lv_nmos w=0.5u l=0.13u      $ short, longer lv nMOS leaks more
 XPr1 rst SL VDD VDD sg13_lv_pmos w=0.3u l=0.2u       $ sense node load, matched; L 0.2 for leakage
 XPr2 rst set VDD VDD sg13_lv_pmos w=0.3u l=0.2u      $ L 0.2 for leakage
-XNr1 rst SL nr VSS sg13_lv_nmos w=0.5u l=0.13u       $ sense node load, matched
-XNr2 nr set VSS VSS sg13_lv_nmos w=0.5u l=0.13u      $ short, longer lv nMOS leaks more
+XNr1 nr SL VSS VSS sg13_lv_nmos w=0.5u l=0.13u       $ sense node load, matched
+XNr2 rst set nr VSS sg13_lv_nmos w=0.5u l=0.13u      $ short, longer lv nMOS leaks more
 
 * Q driver
 XPo Q rst VDD VDD sg13_lv_pmos w=1u l=0.2u           $ drives 10 fF and a gate; L 0.2 for leakage
