@@ -357,9 +357,12 @@ def draw_senseamp(layout):
     # (NW.c), too narrow for the four pMOS in one row, so they take two rows:
     #   input row: VDD | input | output, one piece a side
     #   cross row: output | cross gate | VDD (shared) | cross gate | output
-    #   nMOS row:  output | input | series node | cross gate | VSS (shared) | ...
-    # The cross gates run straight down into the nMOS row; each input gate steps out
-    # past the cross row's ends.
+    #   nMOS row:  VSS | input | series node | cross gate | output, one piece a side
+    # The input nMOS sits at the foot of the stack, on VSS, so that its channel and its
+    # load on the sense node do not depend on the latch state. VSS is at the cell's
+    # sides and the two outputs face each other 0.30 apart in the middle. Each input
+    # gate steps out past the cross row's ends and runs straight down; each cross gate
+    # jogs outward under the cross row to its nMOS.
     side = (lambda x: x, lambda x: WIDTH - x)
     pl, nl = SENSEAMP_NAND_PL, SENSEAMP_SMALL_L
     input_vdd = 0.46
@@ -368,8 +371,9 @@ def draw_senseamp(layout):
     cross_gate = (x0 - 0.19 - pl, x0 - 0.19)
     cross_out = cross_gate[0] - 0.19
     n_input = (cross_out - 0.15 - 0.07 - nl, cross_out - 0.15 - 0.07)
-    n_cross = (sum(cross_gate) / 2 - nl / 2, sum(cross_gate) / 2 + nl / 2)
-    n_out = n_input[0] - 0.19
+    n_cross = (n_input[1] + 0.18, n_input[1] + 0.18 + nl)
+    n_vss = n_input[0] - 0.19
+    n_out = n_cross[1] + 0.19
     above = (input_gate[1] - nl, input_gate[1])      # input poly above its row
 
     # y: lower band, jog, VDD rail over the well ties, input row, cross row, the two
@@ -401,23 +405,23 @@ def draw_senseamp(layout):
         d.box("GatPoly", f(input_gate[0]), input_bottom - 0.18, f(input_gate[1]), input_top + 0.18)
         d.box("GatPoly", f(n_input[0]), n_bottom - 0.18, f(n_input[1]), input_bottom - 0.07)
         d.box("GatPoly", f(cross_gate[0]), cross_bottom - 0.18, f(cross_gate[1]), cross_top + 0.18)
-        d.box("GatPoly", f(n_cross[0]), n_bottom - 0.18, f(n_cross[1]), cross_bottom - 0.18)
+        d.box("GatPoly", f(n_cross[0]), set_y - 0.15, f(cross_gate[1]), set_y + 0.15)
+        d.box("GatPoly", f(n_cross[0]), n_bottom - 0.18, f(n_cross[1]), set_y)
 
         # diffusion and contacts
         d.box("Activ", f(input_vdd - 0.15), input_bottom, f(input_out + 0.15), input_top)
         for x, y in ((input_vdd, input_head), (input_out, input_head), (cross_out, cross_head),
-                     (n_out, n_head), (input_vdd, tie_y)):
+                     (n_vss, n_head), (n_out, n_head), (input_vdd, tie_y)):
             d.contact(f(x), y)
         d.box("Activ", f(input_vdd - 0.15), well_tie[0], f(input_vdd + 0.15), well_tie[1])
+        d.box("Activ", f(n_vss - 0.15), n_bottom, f(n_out + 0.15), n_top)
 
         # Metal1: VDD up to the rail, each output's input and cross drains together
         d.box("Metal1", f(input_vdd - 0.08), input_head - 0.13, f(input_vdd + 0.08), rail2[0] + 0.05)
         d.box("Metal1", f(input_out - 0.08), cross_head - 0.13, f(input_out + 0.08), input_head + 0.13)
         d.box("Metal1", f(cross_out - 0.08), cross_head - 0.13, f(input_out + 0.08), cross_head + 0.13)
     d.box("Activ", cross_out - 0.15, cross_bottom, WIDTH - cross_out + 0.15, cross_top)
-    d.box("Activ", n_out - 0.15, n_bottom, WIDTH - n_out + 0.15, n_top)
     d.contact(x0, cross_head)
-    d.contact(x0, n_head)
     d.box("Metal1", x0 - 0.08, cross_head - 0.13, x0 + 0.08, rail2[0] + 0.05)
 
     # SL and SLB lines from the top edge
@@ -431,21 +435,26 @@ def draw_senseamp(layout):
     senseamp_strip(d, x0, p2_bottom, w, low=rail2[0] + 0.05)
     senseamp_stack(d, lane_right, tie_y)
 
-    # Cross-coupling on two Metal1 tracks that never meet: each cross gate has a pad
-    # toward the middle, set's on the upper track and rst's on the lower one.
-    set_gate = n_cross[0] + 0.18
-    rst_gate = WIDTH - set_gate
-    for x, y, inward in ((set_gate, set_y, 1), (rst_gate, rst_y, -1)):
-        edge = x - inward * 0.18
-        d.box("GatPoly", edge, y - 0.15, edge + inward * 0.33, y + 0.15)
-        d.contact(x, y)
-    d.box("Metal1", n_out - 0.08, rst_y - 0.08, rst_gate + 0.13, rst_y + 0.08)
+    # Cross-coupling on two Metal1 tracks that never meet: set's upper track from a pad
+    # on the left cross gate out to the set drains, rst's lower track from the rst
+    # drains to a pad on the right cross gate. That pad reaches in toward the middle so
+    # that the lower track ends 0.18 short of set's line from its nMOS drain. rst goes
+    # down to XNo on Metal2 from its nMOS drain.
+    set_gate = cross_gate[1] + 0.015
+    rst_gate = WIDTH - n_out - 0.08 - 0.18 - 0.13
+    d.box("GatPoly", set_gate - 0.18, set_y - 0.15, set_gate + 0.15, set_y + 0.15)
+    d.box("GatPoly", rst_gate - 0.15, rst_y - 0.15, WIDTH - n_cross[0], rst_y + 0.15)
+    d.contact(set_gate, set_y)
+    d.contact(rst_gate, rst_y)
+    d.box("Metal1", cross_out - 0.08, rst_y - 0.08, rst_gate + 0.13, rst_y + 0.08)
     d.box("Metal1", cross_out - 0.08, rst_y - 0.08, cross_out + 0.08, cross_head + 0.13)
     d.box("Metal1", n_out - 0.08, n_head - 0.13, n_out + 0.08, rst_y + 0.08)
-    d.box("Metal1", set_gate - 0.13, set_y - 0.08, WIDTH - n_out + 0.08, set_y + 0.08)
+    d.box("Metal1", set_gate - 0.13, set_y - 0.08, WIDTH - cross_out + 0.08, set_y + 0.08)
     d.box("Metal1", WIDTH - cross_out - 0.08, set_y - 0.08, WIDTH - cross_out + 0.08, cross_head + 0.13)
     d.box("Metal1", WIDTH - n_out - 0.08, n_head - 0.13, WIDTH - n_out + 0.08, set_y + 0.08)
-    senseamp_via(d, x0, rst_y)
+    senseamp_via(d, n_out, rst_y)
+    d.box("Metal1", cross_out - 0.08, rst_y - 0.105, n_out, rst_y + 0.105)   # no M1.b notch
+    d.box("Metal2", n_out - 0.1, rst_y - 0.145, x0 + 0.1, rst_y + 0.145)
 
     # lower well; pSD with a notch at each side for the n+ well ties (pSD.i and pSD.d1)
     d.box("NWell", 0, cross_bottom - 0.48, WIDTH, p2_top + 0.45)
@@ -460,7 +469,8 @@ def draw_senseamp(layout):
     vss_y = sum(vss) / 2
     d.box("Metal1", 0, vss[0], WIDTH, vss[1])
     d.label("Metal1.text", "VSS", 0.3, vss_y)
-    d.box("Metal1", x0 - 0.08, vss[1] - 0.05, x0 + 0.08, n_head + 0.13)
+    for x in (n_vss, WIDTH - n_vss):
+        d.box("Metal1", x - 0.08, vss[1] - 0.05, x + 0.08, n_head + 0.13)
 
     # XNtail on SAE (tail | gate | VSS); XNo on rst (VSS | gate | Q) to its right, with
     # the substrate tie abutted to its source (pSD.e) under the middle
