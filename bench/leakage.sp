@@ -106,6 +106,25 @@ Xctl low low low low low low low low low low low low low low low low low low low
 + wr wlen pchb isob sae wen vdd_ctrl 0 ctrl
 
 .save v(vdd) i(varray) i(vprecharge) i(vsenseamp) i(vwdriver) i(vrowdec) i(vctrl)
+* output latches alternate Q = 0 and Q = 1 across the columns; the latch has a
+* balanced operating point, so each is set here and checked afterwards
+.ic v(xsa0.rst)={vdd} v(xsa0.set)=0
+.ic v(xsa1.rst)=0 v(xsa1.set)={vdd}
+.ic v(xsa2.rst)={vdd} v(xsa2.set)=0
+.ic v(xsa3.rst)=0 v(xsa3.set)={vdd}
+.ic v(xsa4.rst)={vdd} v(xsa4.set)=0
+.ic v(xsa5.rst)=0 v(xsa5.set)={vdd}
+.ic v(xsa6.rst)={vdd} v(xsa6.set)=0
+.ic v(xsa7.rst)=0 v(xsa7.set)={vdd}
+.ic v(xsa8.rst)={vdd} v(xsa8.set)=0
+.ic v(xsa9.rst)=0 v(xsa9.set)={vdd}
+.ic v(xsa10.rst)={vdd} v(xsa10.set)=0
+.ic v(xsa11.rst)=0 v(xsa11.set)={vdd}
+.ic v(xsa12.rst)={vdd} v(xsa12.set)=0
+.ic v(xsa13.rst)=0 v(xsa13.set)={vdd}
+.ic v(xsa14.rst)={vdd} v(xsa14.set)=0
+.ic v(xsa15.rst)=0 v(xsa15.set)={vdd}
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xarr.xr0c0.q) v(xarr.qb0_0) v(xarr.xr0c1.q) v(xarr.qb0_1) v(xarr.xr0c2.q) v(xarr.qb0_2) v(xarr.xr0c3.q) v(xarr.qb0_3)
 .save v(xarr.xr0c4.q) v(xarr.qb0_4) v(xarr.xr0c5.q) v(xarr.qb0_5) v(xarr.xr0c6.q) v(xarr.qb0_6) v(xarr.xr0c7.q) v(xarr.qb0_7)
 .save v(xarr.xr0c8.q) v(xarr.qb0_8) v(xarr.xr0c9.q) v(xarr.qb0_9) v(xarr.xr0c10.q) v(xarr.qb0_10) v(xarr.xr0c11.q) v(xarr.qb0_11)
@@ -178,6 +197,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata leakage.txt v(vdd) i(varray) i(vprecharge) i(vsenseamp) i(vwdriver) i(vrowdec) i(vctrl)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xarr.xr0c0.q) v(xarr.qb0_0) v(xarr.xr0c1.q) v(xarr.qb0_1) v(xarr.xr0c2.q) v(xarr.qb0_2) v(xarr.xr0c3.q) v(xarr.qb0_3)
 + v(xarr.xr0c4.q) v(xarr.qb0_4) v(xarr.xr0c5.q) v(xarr.qb0_5) v(xarr.xr0c6.q) v(xarr.qb0_6) v(xarr.xr0c7.q) v(xarr.qb0_7)
 + v(xarr.xr0c8.q) v(xarr.qb0_8) v(xarr.xr0c9.q) v(xarr.qb0_9) v(xarr.xr0c10.q) v(xarr.qb0_10) v(xarr.xr0c11.q) v(xarr.qb0_11)

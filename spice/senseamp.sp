@@ -10,6 +10,9 @@ XNtail tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u    $ speed against leakage
 
 * set-reset latch of two NAND2 gates on the sense nodes: SLB low sets, SL low resets
 * Both sense nodes sit high outside a read, so the latch holds without a clock.
+* The sense nodes drive the foot of each nMOS stack, so that their load does not
+* depend on the latch's state. With them on top, the previous Q moved the offset by
+* about 12 mV either way.
 XPs1 set SLB VDD VDD sg13_lv_pmos w=0.3u l=0.2u      $ sense node load, matched; L 0.2 for leakage
 XPs2 set rst VDD VDD sg13_lv_pmos w=0.3u l=0.2u      $ L 0.2 for leakage
 XNs1 ns SLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u      $ sense node load, matched

@@ -416,6 +416,9 @@ class Leakage(unittest.TestCase):
             if name == flip:
                 level = 1 - level
             table[f"v({name})"] = [VDD * level] * len(time)
+        for bit in range(16):
+            level = bit % 2 if f"q{bit}" != flip else 1 - bit % 2
+            table[f"v(q{bit})"] = [VDD * level] * len(time)
         return table
 
     def test_known_leakage_per_bit(self):
@@ -427,6 +430,10 @@ class Leakage(unittest.TestCase):
     def test_split_pair_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.leakage_figures(self.leakage_table(flip="xarr.qb5_3"))
+
+    def test_output_latch_out_of_its_state_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.leakage_figures(self.leakage_table(flip="q6"))
 
     def test_missing_node_fails(self):
         table = self.leakage_table()

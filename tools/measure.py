@@ -381,7 +381,7 @@ def leakage_per_bit(table, currents, bits, start, end):
 
 
 def pair_agreement(table, levels):
-    """Array nodes whose final voltage is not the logic level that the initial state set."""
+    """Nodes whose final voltage is not the logic level that the initial state set."""
     time = column(table, "time")
     vdd = column(table, "v(vdd)")[-1]
     wrong = []
@@ -396,6 +396,8 @@ STORED_BITS = 128   # 16 columns x 8 pairs in the 14T modes
 LEAKAGE_PROBES = {"array": ["i(varray)"],
                   "columns": ["i(vprecharge)", "i(vsenseamp)", "i(vwdriver)"],
                   "periphery": ["i(vrowdec)", "i(vctrl)"]}
+# the leakage bench sets column N's output latch to Q = N mod 2
+LEAKAGE_Q_LEVELS = [(f"q{bit}", bit % 2) for bit in range(16)]
 ENERGY_PROBES = {"ctrl": "i(v.xdut.vp_ctrl)", "rowdec": "i(v.xdut.vp_rowdec)",
                  "array": "i(v.xdut.vp_array)", "column": "i(v.xdut.vp_column)"}
 
@@ -406,6 +408,10 @@ def leakage_figures(table):
                                                            array_state.words_for("checkerboard")))
     if wrong:
         raise MeasureError(f"{len(wrong)} array nodes left their initial state, first {wrong[0]}")
+    wrong = pair_agreement(table, LEAKAGE_Q_LEVELS)
+    if wrong:
+        raise MeasureError(f"{len(wrong)} output latches left their initial state, first "
+                           f"{wrong[0]}")
     time = column(table, "time")
     start, end = time[-1] / 2, time[-1]
     figures = []
