@@ -77,15 +77,16 @@ XIRD TAPI TAP VDD VSS sg13g2_buf_1 $ ISOB rises with SAE
 XIRN ISOR TAPI ACTG VDD VSS sg13g2_nand2_1 $ read term
 XISO ISOB ISOW ISOR VDD VSS sg13g2_nand2_2 $ 40 fF isolation line
 
-* wordline enable, ended by the early tap on a read and by the delayed tap on a write
+* wordline enable, ended ahead of the early tap on a read and by the delayed tap on a write
 * On a normal or dependable read the wordline falls just before SAE rises, so
 * the split stops growing at the sense point and the bitline swings only a few
 * hundred mV. Open isolation gates keep the split on the sense nodes. A
-* high-speed read senses one buffer earlier, so its wordline falls 60 to
-* 100 ps after SAE, which costs energy in that mode only.
+* high-speed read senses at the early tap and its wordline falls shortly after
+* SAE. Ending it earlier still would make WLEN shorter than the row decoder
+* passes at ss.
 XWNB WONB WON VDD VSS sg13g2_inv_1 $ small load
 XTD TAPD TAP VDD VSS sg13g2_dlygate4sd1_1 $ write wordline width
-XEND WEND TE TAPD WR VDD VSS sg13g2_mux2_1 $ read or write end
+XEND WEND TEA TAPD WR VDD VSS sg13g2_mux2_1 $ read or write end
 * Two NOR2 cells drive WLEN into the row decoder's eight pair gates. With one, WLEN
 * rose too slowly at ss to pass its pulse through the decoder.
 XWL WLEN WEND WONB VDD VSS sg13g2_nor2_2 $ eight pair gates
