@@ -2,21 +2,21 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.4823;
-localparam real CLK_SAE_LATE_VT = 0.3361;
-localparam real CLK_SAE_LATE_A = 1.946;
-localparam real CLK_SAE_EARLY_K = 0.5149;
-localparam real CLK_SAE_EARLY_VT = 0.2831;
-localparam real CLK_SAE_EARLY_A = 2.069;
-localparam real SAE_Q_NORMAL_K = 0.1534;
-localparam real SAE_Q_NORMAL_VT = 0.5807;
-localparam real SAE_Q_NORMAL_A = 1.408;
-localparam real SAE_Q_HS_K = 0.1901;
-localparam real SAE_Q_HS_VT = 0.4115;
-localparam real SAE_Q_HS_A = 1.844;
-localparam real SAE_Q_DEP_K = 0.1567;
-localparam real SAE_Q_DEP_VT = 0.5616;
-localparam real SAE_Q_DEP_A = 1.46;
+localparam real CLK_SAE_LATE_K = 0.4315;
+localparam real CLK_SAE_LATE_VT = 0.393;
+localparam real CLK_SAE_LATE_A = 1.835;
+localparam real CLK_SAE_EARLY_K = 0.4651;
+localparam real CLK_SAE_EARLY_VT = 0.33;
+localparam real CLK_SAE_EARLY_A = 1.981;
+localparam real SAE_Q_NORMAL_K = 0.1543;
+localparam real SAE_Q_NORMAL_VT = 0.5673;
+localparam real SAE_Q_NORMAL_A = 1.455;
+localparam real SAE_Q_HS_K = 0.2503;
+localparam real SAE_Q_HS_VT = 0.2754;
+localparam real SAE_Q_HS_A = 2.112;
+localparam real SAE_Q_DEP_K = 0.1571;
+localparam real SAE_Q_DEP_VT = 0.5528;
+localparam real SAE_Q_DEP_A = 1.498;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
 // read normal: mu held at 0.25 V, where the mean is within 3 sigma of zero; the line through 0.25 and 0.35 V reaches zero at 0.1364 V
 localparam real READ_NORMAL_MU = 0.25;

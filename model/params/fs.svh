@@ -2,21 +2,21 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.4536;
-localparam real CLK_SAE_LATE_VT = 0.4595;
-localparam real CLK_SAE_LATE_A = 1.845;
-localparam real CLK_SAE_EARLY_K = 0.5002;
-localparam real CLK_SAE_EARLY_VT = 0.3865;
-localparam real CLK_SAE_EARLY_A = 2.013;
-localparam real SAE_Q_NORMAL_K = 0.3383;
-localparam real SAE_Q_NORMAL_VT = 0.2395;
-localparam real SAE_Q_NORMAL_A = 2.405;
-localparam real SAE_Q_HS_K = 0.1709;
-localparam real SAE_Q_HS_VT = 0.5854;
-localparam real SAE_Q_HS_A = 1.558;
-localparam real SAE_Q_DEP_K = 0.4178;
-localparam real SAE_Q_DEP_VT = 0.1566;
-localparam real SAE_Q_DEP_A = 2.621;
+localparam real CLK_SAE_LATE_K = 0.5681;
+localparam real CLK_SAE_LATE_VT = 0.345;
+localparam real CLK_SAE_LATE_A = 2.11;
+localparam real CLK_SAE_EARLY_K = 0.4756;
+localparam real CLK_SAE_EARLY_VT = 0.4109;
+localparam real CLK_SAE_EARLY_A = 1.957;
+localparam real SAE_Q_NORMAL_K = 0.2729;
+localparam real SAE_Q_NORMAL_VT = 0.3357;
+localparam real SAE_Q_NORMAL_A = 2.146;
+localparam real SAE_Q_HS_K = 0.1751;
+localparam real SAE_Q_HS_VT = 0.572;
+localparam real SAE_Q_HS_A = 1.576;
+localparam real SAE_Q_DEP_K = 0.2866;
+localparam real SAE_Q_DEP_VT = 0.3143;
+localparam real SAE_Q_DEP_A = 2.198;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
 // read normal: mu held at 0.35 V, where the mean is within 3 sigma of zero; the line through 0.35 and 0.45 V reaches zero at 0.2418 V
 localparam real READ_NORMAL_MU = 0.35;

@@ -2,21 +2,21 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.425;
-localparam real CLK_SAE_LATE_VT = 0.4479;
-localparam real CLK_SAE_LATE_A = 1.99;
-localparam real CLK_SAE_EARLY_K = 0.4336;
-localparam real CLK_SAE_EARLY_VT = 0.4149;
-localparam real CLK_SAE_EARLY_A = 2.082;
-localparam real SAE_Q_NORMAL_K = 0.1393;
-localparam real SAE_Q_NORMAL_VT = 0.692;
-localparam real SAE_Q_NORMAL_A = 1.33;
-localparam real SAE_Q_HS_K = 0.1453;
-localparam real SAE_Q_HS_VT = 0.6063;
-localparam real SAE_Q_HS_A = 1.576;
-localparam real SAE_Q_DEP_K = 0.1336;
-localparam real SAE_Q_DEP_VT = 0.7301;
-localparam real SAE_Q_DEP_A = 1.229;
+localparam real CLK_SAE_LATE_K = 0.3526;
+localparam real CLK_SAE_LATE_VT = 0.56;
+localparam real CLK_SAE_LATE_A = 1.684;
+localparam real CLK_SAE_EARLY_K = 0.354;
+localparam real CLK_SAE_EARLY_VT = 0.5273;
+localparam real CLK_SAE_EARLY_A = 1.779;
+localparam real SAE_Q_NORMAL_K = 0.1523;
+localparam real SAE_Q_NORMAL_VT = 0.6143;
+localparam real SAE_Q_NORMAL_A = 1.519;
+localparam real SAE_Q_HS_K = 0.1359;
+localparam real SAE_Q_HS_VT = 0.6476;
+localparam real SAE_Q_HS_A = 1.492;
+localparam real SAE_Q_DEP_K = 0.1408;
+localparam real SAE_Q_DEP_VT = 0.6689;
+localparam real SAE_Q_DEP_A = 1.391;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
 // read normal: mu held at 0.15 V, where 1 of 10 samples flip when read; the line through 0.15 and 0.25 V reaches zero at 0.1253 V
 localparam real READ_NORMAL_MU = 0.15;

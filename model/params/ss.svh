@@ -2,21 +2,21 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.3443;
-localparam real CLK_SAE_LATE_VT = 0.6746;
-localparam real CLK_SAE_LATE_A = 1.523;
-localparam real CLK_SAE_EARLY_K = 0.3711;
-localparam real CLK_SAE_EARLY_VT = 0.5845;
-localparam real CLK_SAE_EARLY_A = 1.782;
-localparam real SAE_Q_NORMAL_K = 0.1721;
-localparam real SAE_Q_NORMAL_VT = 0.6188;
-localparam real SAE_Q_NORMAL_A = 1.644;
-localparam real SAE_Q_HS_K = 0.175;
-localparam real SAE_Q_HS_VT = 0.5703;
-localparam real SAE_Q_HS_A = 1.828;
-localparam real SAE_Q_DEP_K = 0.1674;
-localparam real SAE_Q_DEP_VT = 0.6214;
-localparam real SAE_Q_DEP_A = 1.668;
+localparam real CLK_SAE_LATE_K = 0.3571;
+localparam real CLK_SAE_LATE_VT = 0.6443;
+localparam real CLK_SAE_LATE_A = 1.6;
+localparam real CLK_SAE_EARLY_K = 0.3407;
+localparam real CLK_SAE_EARLY_VT = 0.6371;
+localparam real CLK_SAE_EARLY_A = 1.645;
+localparam real SAE_Q_NORMAL_K = 0.208;
+localparam real SAE_Q_NORMAL_VT = 0.4903;
+localparam real SAE_Q_NORMAL_A = 2.072;
+localparam real SAE_Q_HS_K = 0.1924;
+localparam real SAE_Q_HS_VT = 0.5192;
+localparam real SAE_Q_HS_A = 1.963;
+localparam real SAE_Q_DEP_K = 0.2066;
+localparam real SAE_Q_DEP_VT = 0.491;
+localparam real SAE_Q_DEP_A = 2.051;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
 // read normal: mu held at 0.15 V, where 1 of 10 samples flip when read; the line through 0.15 and 0.25 V reaches zero at 0.0951 V
 localparam real READ_NORMAL_MU = 0.15;

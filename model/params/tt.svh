@@ -2,21 +2,21 @@
 // Access stages, t_ns = k * V / (V - vt)^a, fitted at 1.08, 1.2 and 1.32 V
 localparam real FIT_VDD_LOW = 1.08;
 localparam real FIT_VDD_HIGH = 1.32;
-localparam real CLK_SAE_LATE_K = 0.3345;
-localparam real CLK_SAE_LATE_VT = 0.6411;
-localparam real CLK_SAE_LATE_A = 1.419;
-localparam real CLK_SAE_EARLY_K = 0.3234;
-localparam real CLK_SAE_EARLY_VT = 0.634;
-localparam real CLK_SAE_EARLY_A = 1.437;
-localparam real SAE_Q_NORMAL_K = 0.1895;
-localparam real SAE_Q_NORMAL_VT = 0.484;
-localparam real SAE_Q_NORMAL_A = 1.868;
-localparam real SAE_Q_HS_K = 0.165;
-localparam real SAE_Q_HS_VT = 0.5555;
-localparam real SAE_Q_HS_A = 1.683;
-localparam real SAE_Q_DEP_K = 0.166;
-localparam real SAE_Q_DEP_VT = 0.5708;
-localparam real SAE_Q_DEP_A = 1.628;
+localparam real CLK_SAE_LATE_K = 0.3992;
+localparam real CLK_SAE_LATE_VT = 0.5117;
+localparam real CLK_SAE_LATE_A = 1.744;
+localparam real CLK_SAE_EARLY_K = 0.3822;
+localparam real CLK_SAE_EARLY_VT = 0.5115;
+localparam real CLK_SAE_EARLY_A = 1.745;
+localparam real SAE_Q_NORMAL_K = 0.1529;
+localparam real SAE_Q_NORMAL_VT = 0.6354;
+localparam real SAE_Q_NORMAL_A = 1.464;
+localparam real SAE_Q_HS_K = 0.1516;
+localparam real SAE_Q_HS_VT = 0.6146;
+localparam real SAE_Q_HS_A = 1.534;
+localparam real SAE_Q_DEP_K = 0.146;
+localparam real SAE_Q_DEP_VT = 0.6835;
+localparam real SAE_Q_DEP_A = 1.335;
 // Minimum operating voltage of a cell, normal with mean mu and sigma s, V
 // read normal: mu held at 0.25 V, where the mean is within 3 sigma of zero; the line through 0.25 and 0.35 V reaches zero at 0.1279 V
 localparam real READ_NORMAL_MU = 0.25;
