@@ -277,9 +277,10 @@ low severity and none elsewhere.
        the isolated bitline about 150 mV further, about 0.06 pJ a read. The data is not at
        risk, since the cells pull the bitline that the latch pulls low.
      - low
-     - None in the circuit, since the read energy is specified in normal mode. The comment in
-       ctrl and the energy note state the high-speed timing.
-     - energy (normal mode); cycle and checkerboard in high-speed mode, every corner
+     - A high-speed read measured 3.38 pJ against 3 pJ. Ending its wordline a stage earlier
+       narrowed WLEN below what the decoder passes. Pair enables and a set-reset output latch
+       cut every mode instead.
+     - read_energy in every mode; cycle and checkerboard in high-speed mode, every corner
    * - T2
      - The split is now frozen when the wordline falls. The smallest split is at sf, 1.08 V:
        about 375 mV on the bitline and 275 mV on the sense nodes. A cell at -6 sigma of read
@@ -449,3 +450,67 @@ the kit's rules and sheet values. Nothing of high severity was found.
        1 % (0.1 % drawn).
      - sense_node_mismatch_pct in signoff/column.toml; tests/test_bench_searches.py (1 fF on
        either node is read as 1 fF on that node alone)
+
+Read energy in every mode
+-------------------------
+
+The row decoder's pair enables, the sense amplifier's set-reset output latch and the earlier
+end of a read's wordline were given, as a description with their measured figures, to two
+reviewers who had the specification and the plan and, for the latch, its netlist. They worked
+them with scratch runs on the kit. Nothing of high severity was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - N1
+     - The first output latch with an inverter on Q had keepers at L = 0.3 um, which leak
+       about five times more than at 0.13 um at ff, 70 C. Standby leakage rose to about
+       2.4 nA per bit and more.
+     - medium
+     - Built: that latch was dropped. The NAND2 latch's pMOS and Q driver pMOS have L = 0.2 um,
+       its nMOS 0.13 um. 2.21 nA per bit on the drawn cells.
+     - standby_leakage
+   * - N2
+     - About 70 more transistors cost about 2 to 3 % on every whole-macro run.
+     - medium
+     - Accepted: the macro has 3,162 transistors against the plan's 3,200. CI's CPU time is in
+       the README.
+     - `make count`; CI's measured time
+   * - N3
+     - The figures given came from the schematic sense amplifier and no run combined the two
+       changes.
+     - low
+     - Built: every figure in the design note comes from the drawn cells with both changes.
+     - read_energy, function
+   * - N4
+     - The ratioed latch with an inverter on Q made SAE to Q 140 ps longer at ss.
+     - low
+     - Dropped with that latch. The read access is 2.16 ns at ss, 70 C.
+     - read_access
+   * - N5
+     - The NAND2 latch follows the sense nodes at all times. If ISOB reopened about 1 ns
+       before PCHB fell after a write, a sense node tied to the written 0 V bitline would trip
+       the latch at sf, 1.32 V, 70 C, and Q would change on a write.
+     - medium
+     - None needed: at the end of a write ISOB falls just after PCHB (the sense nodes stayed
+       above 1.07 V in the cycle bench at fs, 1.08 V), and at its start ISOB rises with WEN.
+     - cycle: Q unchanged across writes, every corner and mode; make crossings
+   * - N6
+     - The latch's operating point is its balance point, so a bench that starts from the
+       operating point sees 38 uA a column until it settles, in a random state.
+     - low
+     - Built: the leakage bench sets every output latch by .ic and checks it at the end; the
+       offset benches set the previous Q the same way.
+     - standby_leakage; sa_offset_mean_mv
+   * - N7
+     - The previous Q moved the offset by about 3.7 mV either way at ss.
+     - low
+     - Built: the sense input sits at the foot of each NAND's stack, where its load does not
+       depend on the state: -0.70 and +0.23 mV at ss on the drawn cell.
+     - sa_offset_mean_mv

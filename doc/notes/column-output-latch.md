@@ -20,3 +20,5 @@ These figures come from the offset bench at tt without mismatch, run once as com
 A latch with one clock pMOS per side, placed between the input pMOS and the latch node, and opened late by a weak nMOS (0.15 um by 1 um) in the SAE inverter, brought the two figures to within 0.3 mV of each other. It costs one transistor, which puts the column at 25 transistors, one over its share of the macro's transistor budget, and it added about 0.4 ns to the read, where the sense amplifier is already behind its budget. The same latch without the delay was worse (9 to 23 mV between the two states, depending on sizes), because the clock then opens while the latch is deciding. These comparisons were scratch runs of an earlier offset bench with capacitors in place of the cells.
 
 The committed design keeps the 24-transistor latch. The offset bench starts every trial from Q = 0, so its sigma is unaffected and its mean carries about -3 mV of this effect. The read margin at the late tap (at least 150 mV of split) covers the extra 3 mV. This stays open until the read path's timing is settled.
+
+The latch described here was replaced by a set-reset latch of two NAND2 gates with an inverter on Q (design note "Read energy in every mode: the high-speed read over 3 pJ").
