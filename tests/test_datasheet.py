@@ -404,6 +404,43 @@ class Energy(unittest.TestCase):
                     datasheet.read_energies(folder)
 
 
+class Leakage(unittest.TestCase):
+    LOG = ("leak_per_bit_na = {bit}\nleak_array_na = 128\nleak_columns_na = 192\n"
+           "leak_periphery_na = 960\n")
+
+    def leakage_run(self, folder, text, name="ff_temp_70"):
+        run = os.path.join(folder, "spec", "leakage", name)
+        os.makedirs(run)
+        with open(os.path.join(run, "post.log"), "w") as handle:
+            handle.write(text)
+
+    def test_whole_macro_beside_the_row(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.leakage_run(folder, self.LOG.format(bit="2.5"))
+            values = datasheet.read_leakage(folder)
+            text = datasheet.leakage_section(values, "extracted", "run")
+            self.assertIn("| array and columns (the row) | 320 nA | 2.50 nA |", text)
+            self.assertIn("| row decoder and control | 960 nA | 7.50 nA |", text)
+            self.assertIn("| whole macro | 1,280 nA | 10.00 nA |", text)
+            self.assertIn("4.0 times", text)
+
+    def test_row_that_disagrees_with_its_groups_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.leakage_run(folder, self.LOG.format(bit="5.0"))
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.leakage_section(datasheet.read_leakage(folder), "extracted", "run")
+
+    def test_missing_or_garbled_leakage_fails(self):
+        for text, name in ((self.LOG.format(bit="x"), "ff_temp_70"),
+                           ("leak_per_bit_na = 2.5\n", "ff_temp_70"),
+                           (self.LOG.format(bit="2.5"), "tt_temp_70"), (None, None)):
+            with tempfile.TemporaryDirectory() as folder:
+                if text is not None:
+                    self.leakage_run(folder, text, name)
+                with self.assertRaises(datasheet.DatasheetError):
+                    datasheet.read_leakage(folder)
+
+
 class Wording(unittest.TestCase):
     def test_places(self):
         self.assertEqual(datasheet.place_text("tt temp=70 vdd=1.08, 3sigma of 30 samples"),

@@ -987,6 +987,58 @@ def energy_section(energies, tag, source):
     return "\n".join(lines + energy_table(energies))
 
 
+# standby current beside the stored bits
+
+LEAKAGE_RUN = re.compile(r"^ff_temp_70(\.0)?$")
+LEAKAGE_FIGURE = re.compile(r"^(leak_(?:per_bit|array|columns|periphery)_na) = (\S+)$")
+LEAKAGE_FIGURES = ("leak_per_bit_na", "leak_array_na", "leak_columns_na", "leak_periphery_na")
+STORED_BITS = 128
+
+
+def read_leakage(folder):
+    """The leakage bench's figures at ff, 70 C, from its run folder's post.log."""
+    spec = os.path.join(folder, "spec", "leakage")
+    runs = [name for name in sorted(os.listdir(spec))] if os.path.isdir(spec) else []
+    runs = [name for name in runs if LEAKAGE_RUN.match(name)]
+    if len(runs) != 1:
+        raise DatasheetError(f"{spec}: expected one leakage run at ff, 70 C, found {len(runs)}")
+    log = os.path.join(spec, runs[0], "post.log")
+    if not os.path.isfile(log):
+        raise DatasheetError(f"no {log}")
+    values = {}
+    with open(log) as handle:
+        for line in handle:
+            found = LEAKAGE_FIGURE.match(line.strip())
+            if found:
+                try:
+                    values[found.group(1)] = float(found.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{log}: cannot read '{line.strip()}'") from None
+    if set(values) != set(LEAKAGE_FIGURES):
+        raise DatasheetError(f"{log}: the leakage of every block group is not there")
+    return values
+
+
+def leakage_section(values, tag, source):
+    stored = values["leak_array_na"] + values["leak_columns_na"]
+    if abs(stored / STORED_BITS - values["leak_per_bit_na"]) > 0.01:
+        raise DatasheetError("the leakage per stored bit does not match its block groups")
+    whole = stored + values["leak_periphery_na"]
+    lines = [f"Standby current at ff, 1.32 V, 70 C, dependable mode with every pair tied "
+             f"({source}; tag: {tag}). The standby_leakage row counts the array and the 16 "
+             f"columns, as the plan defines it. The row decoder and the control draw their own "
+             f"current beside them, so the whole macro draws {whole / stored:.1f} times what the "
+             f"row gives per stored bit.", "",
+             "| Part | Current | Per stored bit |", "|---|---|---|"]
+    parts = (("array", values["leak_array_na"]), ("16 columns", values["leak_columns_na"]),
+             ("array and columns (the row)", stored),
+             ("row decoder and control", values["leak_periphery_na"]),
+             ("whole macro", whole))
+    for name, current in parts:
+        lines.append(f"| {name} | {current:,.0f} nA | {current / STORED_BITS:.2f} nA |")
+    return "\n".join(lines)
+
+
 # pictures
 
 def png_text(path):
@@ -1080,6 +1132,8 @@ def build(root, signoff, record_path, params_folder, images, out, template=TEMPL
         "runs": " ".join(runs),
         "results": results_table(results, origins),
         "corners": corners_section(root, record_path),
+        "leakage": leakage_section(read_leakage(os.path.join(signoff, "dattwin")),
+                                   tags["dattwin"]["leakage"], origin_text(origins["dattwin"])),
         "energy": energy_section(read_energies(os.path.join(signoff, "dattwin")),
                                  tags["dattwin"]["energy"], origin_text(origins["dattwin"])),
         "model": model_section(params, corner_supplies(configs["dattwin"]),

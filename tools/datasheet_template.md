@@ -30,6 +30,11 @@ layout with its extracted wiring.
 | Q0-Q15 | out | Read data, held through later writes until the next read completes. |
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C. |
 
+The access times and read energies below hold with each Q loaded by one sg13g2_inv_1 input
+and 10 fF. A heavier load adds its own charge to every read in which a Q rises, and slows Q's
+edge. In the energy figures eight of the sixteen outputs rise on each read, so every fF more on
+each Q adds about 12 fJ to a read at 1.2 V.
+
 ## Modes
 
 | Mode | CTRL | HSM | Words | Address | Rows read | Rows written |
@@ -88,6 +93,8 @@ is every row here, and the Netlist column gives what the bench simulated.
 @@results@@
 
 @@energy@@
+
+@@leakage@@
 
 ## Corners, mismatch and crossings
 
