@@ -19,7 +19,13 @@ were made on commit 8bd8304, whose `make extract` merged the drawing's parallel 
 halves in the column cells into single devices with two fingers. That merge was taken out
 again in 096a49f, because it saved 0.7 % of a run and moved the access time at tt by 6 ps
 (1.3134 against 1.3196 ns). Those records were not run again on 096a49f. The offset record
-was, and it is on the netlists that CI simulates.
+was.
+
+The row decoder's pair enables, the sense amplifier's set-reset output latch and the earlier end
+of a read's wordline came after those runs. Of the records below only the crossings were run
+again on them. The checkerboard at every corner, the 300-sample mismatch runs (the offset is the
+sense amplifier's) and the runs below the supply range are of the circuits before that change,
+and were not run again.
 
 ## Checkerboard at every corner
 
@@ -75,24 +81,24 @@ the output latch's pull with the previous Q at 0.
 
 ## Crossings
 
-`make -j2 crossings` on commit 8bd8304 (extracted, with the merged column devices above): the
-cycle bench in all three modes and the snm, wtp, offset and bitline benches, nominal (no
-mismatch), at each supply and temperature end that the locked corners leave out. Every case
-passed, so no crossing became a row of its own.
+`make -j2 crossings` on commit f910d84 (extracted; the pair-enable row decoder and the sense
+amplifier's set-reset output latch): the cycle bench in all three modes and the snm, wtp, offset
+and bitline benches, nominal (no mismatch), at each supply and temperature end that the locked
+corners leave out. Every case passed, so no crossing became a row of its own.
 
 | Crossing | Why | cycle errors, modes 0 / 1 / 2 | snm | wtp | offset | bitline speedup |
 |---|---|---|---|---|---|---|
-| ff, 1.08 V, 70 C | fast and hot at low supply | 0 / 0 / 0 | 189.4 mV | 475.3 mV | -1.75 mV | 52.2 % |
-| ff, 1.32 V, 0 C | the fastest races: one-shot reset pulse, early tap against the wordline, flag set pulse | 0 / 0 / 0 | 231.4 mV | 595.0 mV | -2.75 mV | 52.3 % |
-| sf, 1.08 V, 70 C | sf at the other temperature end | 0 / 0 / 0 | 242.4 mV | 387.5 mV | -1.75 mV | 52.4 % |
-| fs, 1.08 V, 0 C | fs at the other temperature end | 0 / 0 / 0 | 221.4 mV | 438.0 mV | -1.75 mV | 49.8 % |
+| ff, 1.08 V, 70 C | fast and hot at low supply | 0 / 0 / 0 | 189.4 mV | 475.3 mV | -0.75 mV | 48.2 % |
+| ff, 1.32 V, 0 C | the fastest races: one-shot reset pulse, early tap against the wordline, flag set pulse | 0 / 0 / 0 | 231.4 mV | 595.0 mV | -1.25 mV | 45.7 % |
+| sf, 1.08 V, 70 C | sf at the other temperature end | 0 / 0 / 0 | 242.4 mV | 387.5 mV | -0.75 mV | 50.0 % |
+| fs, 1.08 V, 0 C | fs at the other temperature end | 0 / 0 / 0 | 221.4 mV | 438.0 mV | -0.75 mV | 45.4 % |
 
 The snm and wtp figures are those of the schematic record to the 0.1 mV, since those benches
-hold no drawn block. Against the schematic record the offset moved by 0.28 to 0.53 mV, about
-one step of the search, and the bitline speedup fell by 0.2 to 1.0 points, the drawn column's
-load on the bitline. The snm and wtp benches set their own supply and temperature through --at here, so
-their crossing figures are nominal cells at the crossing's supply and temperature, not the
-locked rows' 1.08 V with mismatch.
+hold no drawn block. The bitline speedup is 2 to 7 points lower than on commit 8bd8304, whose
+row decoder raised WLB 6.5 ps before WLA in a high-speed read (design note "Read energy in every
+mode: the high-speed read over 3 pJ"). The snm and wtp benches set their own supply and
+temperature through --at here, so their crossing figures are nominal cells at the crossing's
+supply and temperature, not the locked rows' 1.08 V with mismatch.
 
 ## Below the supply range
 
