@@ -49,6 +49,15 @@ def png_with_text(path, chunks):
         handle.write(data)
 
 
+def write_runs(folder, bench, log, logs):
+    """Run folders of a bench under spec/, each holding one log."""
+    for name, text in logs.items():
+        run = os.path.join(folder, "spec", bench, name)
+        os.makedirs(run)
+        with open(os.path.join(run, log), "w") as handle:
+            handle.write(text)
+
+
 class Case(unittest.TestCase):
     """A copy of a case's run folder that a test may damage."""
 
@@ -337,19 +346,12 @@ class Model(unittest.TestCase):
         params = datasheet.read_params(os.path.join(ROOT, "model", "params"))
         self.assertEqual(set(params), set(datasheet.CORNERS))
 
-    def error_runs(self, folder, logs):
-        for name, text in logs.items():
-            run = os.path.join(folder, "spec", "model", name)
-            os.makedirs(run)
-            with open(os.path.join(run, "command.log"), "w") as handle:
-                handle.write(text)
-
     LOG = ("access_error_pct = 2.5\nsigned_error_normal_pct = -2.5\n"
            "signed_error_hs_pct = 1.25\nsigned_error_dep_pct = {dep}\n")
 
     def test_signed_errors_per_corner_and_sample(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.error_runs(folder, {"ss_sample_2": self.LOG.format(dep="-0.5"),
+            write_runs(folder, "model", "command.log", {"ss_sample_2": self.LOG.format(dep="-0.5"),
                                      "tt_sample_1": self.LOG.format(dep="3")})
             errors = datasheet.model_errors(folder)
             self.assertEqual(errors[("ss", 2)], {"normal": -2.5, "hs": 1.25, "dep": -0.5})
@@ -361,7 +363,7 @@ class Model(unittest.TestCase):
         for logs in ({"tt_sample_1": "access_error_pct = 2.5\n"},
                      {"tt_sample_1": self.LOG.format(dep="x")}, {}):
             with tempfile.TemporaryDirectory() as folder:
-                self.error_runs(folder, logs)
+                write_runs(folder, "model", "command.log", logs)
                 os.makedirs(os.path.join(folder, "spec", "model"), exist_ok=True)
                 with self.assertRaises(datasheet.DatasheetError):
                     datasheet.model_errors(folder)
@@ -371,18 +373,12 @@ class Energy(unittest.TestCase):
     LOG = ("errors = 0\nenergy_pj = {total}\nenergy_ctrl_pj = 1.25\nenergy_rowdec_pj = 0.5\n"
            "energy_array_pj = 1e-05\nenergy_column_pj = 1.0\n")
 
-    def energy_runs(self, folder, logs):
-        for name, text in logs.items():
-            run = os.path.join(folder, "spec", "energy", name)
-            os.makedirs(run)
-            with open(os.path.join(run, "post.log"), "w") as handle:
-                handle.write(text)
-
     def test_energy_per_mode(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.energy_runs(folder, {"tt_mode_0.0_vdd_1.2": self.LOG.format(total="2.75"),
-                                      "tt_mode_1.0_vdd_1.2": self.LOG.format(total="2.875"),
-                                      "tt_mode_2.0_vdd_1.2": self.LOG.format(total="2.5")})
+            write_runs(folder, "energy", "post.log",
+                       {"tt_mode_0.0_vdd_1.2": self.LOG.format(total="2.75"),
+                        "tt_mode_1_vdd_1.2": self.LOG.format(total="2.875"),
+                        "tt_mode_2.0_vdd_1.2": self.LOG.format(total="2.5")})
             energies = datasheet.read_energies(folder)
             self.assertEqual(energies["high-speed"]["energy_pj"], 2.875)
             table = datasheet.energy_table(energies)
@@ -398,7 +394,7 @@ class Energy(unittest.TestCase):
                      {"tt_mode_0.0_vdd_1.2": good, "tt_mode_1.0_vdd_1.2": good,
                       "tt_mode_2.0_vdd_1.2": "energy_pj = 2.5\n"}, {}):
             with tempfile.TemporaryDirectory() as folder:
-                self.energy_runs(folder, logs)
+                write_runs(folder, "energy", "post.log", logs)
                 os.makedirs(os.path.join(folder, "spec", "energy"), exist_ok=True)
                 with self.assertRaises(datasheet.DatasheetError):
                     datasheet.read_energies(folder)
@@ -408,15 +404,10 @@ class Leakage(unittest.TestCase):
     LOG = ("leak_per_bit_na = {bit}\nleak_array_na = 128\nleak_columns_na = 192\n"
            "leak_periphery_na = 960\n")
 
-    def leakage_run(self, folder, text, name="ff_temp_70"):
-        run = os.path.join(folder, "spec", "leakage", name)
-        os.makedirs(run)
-        with open(os.path.join(run, "post.log"), "w") as handle:
-            handle.write(text)
-
     def test_whole_macro_beside_the_row(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.leakage_run(folder, self.LOG.format(bit="2.5"))
+            write_runs(folder, "leakage", "post.log",
+                       {"ff_temp_70": self.LOG.format(bit="2.5")})
             values = datasheet.read_leakage(folder)
             text = datasheet.leakage_section(values, "extracted", "run")
             self.assertIn("| array and columns (the row) | 320 nA | 2.50 nA |", text)
@@ -426,7 +417,8 @@ class Leakage(unittest.TestCase):
 
     def test_row_that_disagrees_with_its_groups_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.leakage_run(folder, self.LOG.format(bit="5.0"))
+            write_runs(folder, "leakage", "post.log",
+                       {"ff_temp_70": self.LOG.format(bit="5.0")})
             with self.assertRaises(datasheet.DatasheetError):
                 datasheet.leakage_section(datasheet.read_leakage(folder), "extracted", "run")
 
@@ -436,7 +428,7 @@ class Leakage(unittest.TestCase):
                            (self.LOG.format(bit="2.5"), "tt_temp_70"), (None, None)):
             with tempfile.TemporaryDirectory() as folder:
                 if text is not None:
-                    self.leakage_run(folder, text, name)
+                    write_runs(folder, "leakage", "post.log", {name: text})
                 with self.assertRaises(datasheet.DatasheetError):
                     datasheet.read_leakage(folder)
 

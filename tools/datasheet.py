@@ -863,6 +863,24 @@ def params_origin(root, folder, origin):
     return text
 
 
+def log_figures(log, pattern, names, what):
+    """The figures of a run's log whose lines match pattern (name, value), all of names."""
+    if not os.path.isfile(log):
+        raise DatasheetError(f"no {log}")
+    values = {}
+    with open(log) as handle:
+        for line in handle:
+            found = pattern.match(line.strip())
+            if found:
+                try:
+                    values[found.group(1)] = float(found.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{log}: cannot read '{line.strip()}'") from None
+    if set(values) != set(names):
+        raise DatasheetError(f"{log}: {what} is not there")
+    return values
+
+
 SIGNED_ERROR = re.compile(r"^signed_error_(normal|hs|dep)_pct = (\S+)$")
 MODEL_RUN = re.compile(r"^(tt|ss|ff|sf|fs)_sample_(\d+)$")
 
@@ -877,20 +895,8 @@ def model_errors(folder):
         match = MODEL_RUN.match(name)
         if not match:
             continue
-        log = os.path.join(spec, name, "command.log")
-        if not os.path.isfile(log):
-            raise DatasheetError(f"no {log}")
-        values = {}
-        with open(log) as handle:
-            for line in handle:
-                found = SIGNED_ERROR.match(line.strip())
-                if found:
-                    try:
-                        values[found.group(1)] = float(found.group(2))
-                    except ValueError:
-                        raise DatasheetError(f"{log}: cannot read '{line.strip()}'") from None
-        if set(values) != set(MODES):
-            raise DatasheetError(f"{log}: the signed error of every mode is not there")
+        values = log_figures(os.path.join(spec, name, "command.log"), SIGNED_ERROR, MODES,
+                             "the signed error of every mode")
         errors[(match.group(1), int(match.group(2)))] = values
     if not errors:
         raise DatasheetError(f"no model bench runs in {spec}")
@@ -935,7 +941,7 @@ def model_section(params, supplies, source, errors=None, errors_source=""):
 
 # read energy per mode
 
-ENERGY_RUN = re.compile(r"^tt_mode_([012])\.0(_vdd_[0-9.]+)?$")
+ENERGY_RUN = re.compile(r"^tt_mode_([012])(\.0)?(_vdd_[0-9.]+)?$")
 ENERGY_FIGURE = re.compile(r"^(energy(?:_ctrl|_rowdec|_column)?_pj) = (\S+)$")
 ENERGY_FIGURES = ("energy_pj", "energy_ctrl_pj", "energy_rowdec_pj", "energy_column_pj")
 
@@ -950,21 +956,9 @@ def read_energies(folder):
         match = ENERGY_RUN.match(name)
         if not match:
             continue
-        log = os.path.join(spec, name, "post.log")
-        if not os.path.isfile(log):
-            raise DatasheetError(f"no {log}")
-        values = {}
-        with open(log) as handle:
-            for line in handle:
-                found = ENERGY_FIGURE.match(line.strip())
-                if found:
-                    try:
-                        values[found.group(1)] = float(found.group(2))
-                    except ValueError:
-                        raise DatasheetError(f"{log}: cannot read '{line.strip()}'") from None
-        if set(values) != set(ENERGY_FIGURES):
-            raise DatasheetError(f"{log}: the energy and its block groups are not all there")
-        energies[MODE_NUMBERS[match.group(1)]] = values
+        energies[MODE_NUMBERS[match.group(1)]] = log_figures(
+            os.path.join(spec, name, "post.log"), ENERGY_FIGURE, ENERGY_FIGURES,
+            "the energy of every block group")
     if set(energies) != set(MODE_NUMBERS.values()):
         raise DatasheetError(f"{spec}: the energy bench did not run in every mode")
     return energies
@@ -998,25 +992,12 @@ STORED_BITS = 128
 def read_leakage(folder):
     """The leakage bench's figures at ff, 70 C, from its run folder's post.log."""
     spec = os.path.join(folder, "spec", "leakage")
-    runs = [name for name in sorted(os.listdir(spec))] if os.path.isdir(spec) else []
+    runs = sorted(os.listdir(spec)) if os.path.isdir(spec) else []
     runs = [name for name in runs if LEAKAGE_RUN.match(name)]
     if len(runs) != 1:
         raise DatasheetError(f"{spec}: expected one leakage run at ff, 70 C, found {len(runs)}")
-    log = os.path.join(spec, runs[0], "post.log")
-    if not os.path.isfile(log):
-        raise DatasheetError(f"no {log}")
-    values = {}
-    with open(log) as handle:
-        for line in handle:
-            found = LEAKAGE_FIGURE.match(line.strip())
-            if found:
-                try:
-                    values[found.group(1)] = float(found.group(2))
-                except ValueError:
-                    raise DatasheetError(f"{log}: cannot read '{line.strip()}'") from None
-    if set(values) != set(LEAKAGE_FIGURES):
-        raise DatasheetError(f"{log}: the leakage of every block group is not there")
-    return values
+    return log_figures(os.path.join(spec, runs[0], "post.log"), LEAKAGE_FIGURE, LEAKAGE_FIGURES,
+                       "the leakage of every block group")
 
 
 def leakage_section(values, tag, source):
