@@ -113,6 +113,15 @@ class Results(Case):
                                                     "changed": []}})
         self.assertIn("| 9.29 % | no corner |", table)
 
+    def test_note_goes_to_its_own_row(self):
+        results = list(self.results().values())
+        origins = {"dattwin": {"commit": "abc1234", "label": "dattwin", "changed": []}}
+        table = datasheet.results_table(results, origins, {"read_access": ", NOTE"})
+        (row,) = [line for line in table.splitlines() if "NOTE" in line]
+        self.assertTrue(row.startswith("| `read_access`: "))
+        self.assertIn(", NOTE |", row)
+        self.assertEqual(table.count("NOTE"), 1)
+
     def test_worst_in_either_order(self):
         lines = self.lines("values.csv")
         self.rewrite("values.csv", [lines[0]] + list(reversed(lines[1:])))
@@ -414,6 +423,16 @@ class Leakage(unittest.TestCase):
             self.assertIn("| row decoder and control | 960 nA | 7.50 nA |", text)
             self.assertIn("| whole macro | 1,280 nA | 10.00 nA |", text)
             self.assertIn("4.0 times", text)
+
+    def test_scope_note_of_the_row(self):
+        values = {"leak_per_bit_na": 2.5, "leak_array_na": 128.0, "leak_columns_na": 192.0,
+                  "leak_periphery_na": 960.0}
+        note = datasheet.leakage_note(values)
+        self.assertIn("the array and the 16 columns", note)
+        self.assertIn("draw 960 nA more", note)
+        self.assertIn("1.28 uA (10.0 nA per stored bit)", note)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.leakage_note(dict(values, leak_per_bit_na=5.0))
 
     def test_row_that_disagrees_with_its_groups_fails(self):
         with tempfile.TemporaryDirectory() as folder:
