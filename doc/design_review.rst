@@ -143,6 +143,13 @@ Budgets
      - medium
      - Input pair L of at least 0.5 um and pMOS pair W x L of at least 0.3 um2.
      - offset at all five corners, 30 samples each
+   * - B6
+     - Read as the macro's, the standby row (array and columns) gives 0.28 uA for 128 bits;
+       the macro draws 1.58 uA. The energy and access figures assume one inverter and 10 fF
+       on each Q.
+     - medium
+     - README and datasheet give the row's scope, the whole macro's current and the Q load.
+     - leakage: ``leak_periphery_na``; the benches' Q loads
 
 Second round
 ------------

@@ -39,40 +39,42 @@ on and the run that made it.
 
 ## Results
 
-The rows below come from one CI run, `.ci/run` on a clean clone of commit a7a65c6 with an empty
-HOME, on an 8-core machine: 40.6 minutes of wall time and 272 CPU minutes (16,168 s user and
-135 s system), over the plan's budget of 170 CPU minutes (see "CPU time of CI" below). A 2-core
-machine would take about 140 minutes, an estimate from the CPU time (no 2-core run was made),
-which is over the 120 minutes that CI may take there. The datasheet (doc/datasheet.md) gives the
-same rows, generated from this run. A second clean-clone run, of a532409 (documents, pictures
-and the datasheet changed since a7a65c6), passed with the same verdicts in 34.2 minutes of wall
-time and 222 CPU minutes (13,202 s user and 121 s system), with the normal-mode checkerboard at
-15.0 minutes of analysis. The Netlist
-column says what was simulated. "Extracted" means the capacitance-only extraction of every
-drawn block in the bench (the array and the column cells), with the row decoder and the
-control as schematics, and "schematic" means that no drawn block is in the bench.
+The rows below come from one CI run, `.ci/run` on a clean clone of commit 0fb84e7 with an empty
+HOME, on an 8-core machine: 54.9 minutes of wall time and 373 CPU minutes (22,201 s user and
+161 s system in `make test`), over the plan's budget of 170 CPU minutes (see "CPU time of CI"
+below). A 2-core machine would take about 190 minutes, an estimate from the CPU time (no 2-core
+run was made), which is over the 120 minutes that CI may take there. The datasheet
+(doc/datasheet.md) gives the same rows, generated from this run. The Netlist column says what
+was simulated. "Extracted" means the capacitance-only extraction of every drawn block in the
+bench (the array and the column cells), with the row decoder and the control as schematics,
+and "schematic" means that no drawn block is in the bench.
 
 | Row | Limit | Worst measured | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt: checkerboard and inverse, errors, modes 0, 1, 2 | 0 | 0 in every mode | tt | extracted | met |
 | function: back-to-back cycles, errors, modes 0, 1, 2 | 0 | 0 | all 15 corner and mode runs | extracted | met |
-| read_access: CLK to last Q, normal mode | 5 ns | 2.16 ns | ss, 0 C | extracted | met |
-| hs_bitline_speedup, on a slice of schematic cells with drawn column cells | 30 % | 50.0 % | tt, 0 C | extracted (column cells) | met |
-| hs_bitline_speedup_stretch | 45 % | 50.0 % | tt, 0 C | extracted (column cells) | met (stretch) |
-| hs_bitline_speedup of the drawn array (signoff/array7t.toml) | 30 % | 45.1 % | ff, 0 C | extracted | met |
+| read_access: CLK to last Q, normal mode | 5 ns | 2.16 ns | ss, 70 C | extracted | met |
+| hs_bitline_speedup, on a slice of schematic cells with drawn column cells | 30 % | 45.3 % | tt, 0 C | extracted (column cells) | met |
+| hs_bitline_speedup_stretch | 45 % | 45.3 % | tt, 0 C | extracted (column cells) | met (stretch) |
+| hs_bitline_speedup of the drawn array (signoff/array7t.toml) | 30 % | 45.2 % | ff, 0 C | extracted | met |
 | dep_read_snm, mean - 3 sigma of 30 samples | 70 mV | 142.8 mV | ff, 1.08 V, 70 C | schematic | met |
 | hs_write_margin, mean - 3 sigma of 30 samples | 100 mV | 279.0 mV | sf, 1.08 V, 0 C | schematic | met |
-| sa_offset_sigma, 30 samples | 12 mV | 5.20 mV | ss | extracted (column cells) | met |
+| sa_offset_sigma, 30 samples | 12 mV | 5.90 mV | ff | extracted (column cells) | met |
 | dep_column_flips, 30 samples (stretch) | 0 | 0 | tt, 0.95 V, 70 C | extracted (column cells) | met (stretch) |
-| standby_leakage per stored bit | 2.5 nA | 2.29 nA | ff, 1.32 V, 70 C | extracted | met |
-| read_energy per 16-bit read | 3 pJ | 2.98 pJ | tt, 1.2 V | extracted | met |
-| model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 3.31 % (the model fast) | fs, sample 1 | model against extracted | met |
+| standby_leakage per stored bit, counting the array and the 16 columns (the row decoder and the control draw 1,299 nA more, so the whole macro draws 1.58 uA, 12.4 nA per stored bit) | 2.5 nA | 2.21 nA | ff, 1.32 V, 70 C | extracted | met |
+| read_energy per 16-bit read, every mode (normal 2.73, high-speed 2.82, dependable 2.53 pJ) | 3 pJ | 2.82 pJ | tt, 1.2 V, high-speed mode | extracted | met |
+| model_agreement: model access time against the whole macro, normal mode, 2 samples | 15 % | 3.16 % (the model fast) | fs, sample 1 | model against extracted | met |
 | model_alone (the project's own row): failed checks of the model's bench | 0 | 0 | Icarus, tt parameters | model | met |
 | bist_bench: failed checks of the self-test's bench around the model | 0 | 0 (26 cases) | Icarus, tt parameters | model | met |
 | bist_reset: unknown outputs after reset | 0 | 0 | Icarus | model (the sequencer's RTL alone) | met |
 | flow_violations: routing DRC and antenna violations | 0 | 0 | routed sequencer | extracted (the sequencer's routed wiring) | met |
 | flow_setup_slack, worst of slow and fast, 5 % derate | 0 ns | 1.77 ns | slow, 1.08 V, 125 C | extracted (the sequencer's routed wiring) | met |
 | flow_hold_slack, worst of slow and fast, 5 % derate | 0 ns | 0.17 ns | fast, 1.32 V, -40 C | extracted (the sequencer's routed wiring) | met |
+
+The standby_leakage row counts what the plan defines it to count, the array and the 16
+columns. A user who needs the macro's standby current takes the whole macro's 1.58 uA, not
+128 times 2.21 nA. The read energy and the access times hold with each Q loaded by one
+sg13g2_inv_1 input and 10 fF (see "Pins and timing").
 
 signoff/column.toml holds each column cell to one row of the project's own, on the extracted
 cells (with the drawn array for the write driver and the precharge), at tt, ss and ff. Its
@@ -82,8 +84,8 @@ limits come from the plan's budgets, not from the specification.
 |---|---|---|---|---|
 | write_pull_ps: WEN at 50 % to BL below 10 % of VDD, a cell fighting, all 16 columns written | 150 ps | 256 ps (tt 153, ff 102) | ss | missed, pending |
 | eq_residual_mv: BL against BLB 1 ns after PCHB falls after a full-swing write | 5 mV | 0.36 mV | ss | met |
-| sa_offset_mean_mv: offset with no mismatch, mean of both previous-Q states | 1.5 mV | -0.31 mV | ss | met |
-| sense_node_mismatch_pct: SL against SLB total capacitance (wire, junction and gate) | 1 % | 0.096 % | ff | met |
+| sa_offset_mean_mv: offset with no mismatch, mean of both previous-Q states | 1.5 mV | -0.31 mV | tt | met |
+| sense_node_mismatch_pct: SL against SLB total capacitance (wire, junction and gate) | 1 % | 0.013 % | ff | met |
 
 The write pull misses because ctrl's two NOR2 cells take about 300 ps to raise WEN across the
 16 drivers at ss, and because each driver's shared foot must be discharged before its bitline
@@ -106,34 +108,38 @@ ISOB, SAE and the wordline enable from ideal sources that replay the control sta
 waveforms, which carry the macro's own loads and slopes. Every other bench drives its inputs through kit buffers with real edges and
 loads each block with its next stage.
 
-The read energy was 3.18 pJ in the first cut. On a read the wordline now ends at the early
-sense tap, so it falls about when SAE rises and the bitline swings about 0.5 V instead of
-nearly all of VDD. The design note "Read energy: three attempts on the specification's 3 pJ"
-gives the three attempts and what is left towards the plan's 2.6 pJ. The drawn column raised it
-from 2.85 to 2.98 pJ, 19 fJ under the limit. A first drawing of the sense amplifier had put it
-at 3.09 pJ (design note "Drawn column: precharge, sense amplifier and write driver"). The full checkerboard at
-every corner, the 300-sample mismatch runs, the supply and temperature crossings and the cycle
-bench at 0.9 and 0.8 V are in "Dattwin corners, mismatch and crossings" (doc/corners.md), on
-the drawn array and column, with the earlier schematic record beside them. Every checkerboard
-and crossing passed. At 0.8 V, under the supply range, five of the fifteen cycle runs stopped in
-the simulator (design note "Cycle bench: the stop at 0.8 V").
+A read's wordline ends at the tap ahead of the early sense tap, so it falls at SAE in normal
+mode and 45 ps after it in high-speed mode, and the bitline swings about 0.5 V instead of
+nearly all of VDD. The row decoder gates WLEN into one enable per pair, so a read switches the
+enable of one pair's two drivers in every mode, and the sense amplifier's output latch is a
+set-reset pair of NAND2 gates on the sense nodes with an inverter on Q. The high-speed read is
+the highest at 2.82 pJ, because its bitline still swings further (lowest 0.24 V at tt). The
+design notes "Read energy: three attempts on the specification's 3 pJ" and "Read energy in
+every mode: the high-speed read over 3 pJ" give the attempts.
 
-Figures printed beside the rows. The first four are from the CI run of ff203b1 on the schematic,
-the two model rows from the CI run of a7a65c6, and the rest from the CI run of d1dbd71, whose
-circuits a7a65c6 keeps.
+The full checkerboard at every corner, the 300-sample mismatch runs, the supply and temperature
+crossings and the cycle bench at 0.9 and 0.8 V are in "Dattwin corners, mismatch and crossings"
+(doc/corners.md), on the drawn array and column. Of these only the crossings were run again on
+the pair enables, the set-reset output latch and the earlier wordline end (commit f910d84), and
+every case passed. The checkerboard at every corner, the 300-sample mismatch runs and the runs
+below the supply range are of the circuits before that change and were not run again; every
+checkerboard passed there, and at 0.8 V, under the supply range, five of the fifteen cycle runs
+stopped in the simulator (design note "Cycle bench: the stop at 0.8 V").
+
+Figures printed beside the rows, from the CI run of 0fb84e7 unless the row says otherwise.
 
 | Figure | Value | Where |
 |---|---|---|
-| Wordline edge, VDD/2 to 90 %, high-speed read | 14.7 to 24.6 ps | ff 0 C to ss 70 C |
-| Bitline delay to 100 mV, normal / high-speed | 48.2 / 24.2 ps at tt, 92.3 / 44.9 ps at ss | 0 C |
-| Split at SAE, normal read, column 0 | 376 to 382 mV on the bitline, 274 to 275 mV on the sense nodes | sf, 1.08 V, 0 C (a scratch copy of the energy bench, not a CI run) |
-| Transistors in the macro | 3,104 (array 1,792, columns 384, rowdec 286, ctrl 642) against the plan's 3,200 | `make count` |
-| Read access at tt | 1.32 to 1.36 ns | 0 and 70 C, extracted |
-| Energy per read by block group | columns 1.40, ctrl 1.17, rowdec 0.42 pJ | tt, extracted |
-| Standby current beside the stored bits: array / columns / periphery (rowdec and ctrl) | 136 / 156 / 1,007 nA | ff, 70 C, extracted |
+| Wordline edge, VDD/2 to 90 %, high-speed read | 13.0 to 20.9 ps | ff 70 C to ss 70 C |
+| Bitline delay to 100 mV, normal / high-speed | 49.0 / 26.8 ps at tt, 94.0 / 48.3 ps at ss | 0 C |
+| Split at SAE, normal read, column 0 | 334 mV on the bitline, 254 mV on the sense nodes | sf, 1.08 V, 0 C (a scratch copy of the energy bench on the circuits of 5cc5bae, not a CI run) |
+| Transistors in the macro | 3,162 (array 1,792, columns 400, rowdec 324, ctrl 646) against the plan's 3,200 | `make count` |
+| Read access at tt | 1.33 to 1.38 ns | 0 and 70 C, extracted |
+| Energy per read by block group: columns, ctrl, rowdec | normal 1.06, 1.18, 0.49 pJ; high-speed 1.22, 1.19, 0.41 pJ; dependable 1.06, 1.18, 0.29 pJ | tt, 1.2 V, extracted |
+| Standby current: array / columns / row decoder and control / whole macro | 136 / 146 / 1,299 / 1,581 nA | ff, 1.32 V, 70 C, extracted |
 | Bitline delay of the drawn array, normal / high-speed, column 15 | 52.6 / 28.7 ps | tt, 0 C, signoff/array7t.toml |
-| Model access error, signed, every mode | -3.9 to +1.3 %: sample 1 is 1.8 to 3.9 % fast at every corner, sample 2 from 1.5 % fast to 1.3 % slow (the model was 4.5 to 11 % fast before its column stage replayed the control's edges) | model bench, every corner; the datasheet gives each |
-| Model access time / whole macro, normal mode | 2.16 / 2.22 ns at ss 1.08 V, 1.34 / 1.37 ns at tt 1.2 V, 0.93 / 0.96 ns at ff 1.32 V | model bench, sample 1 |
+| Model access error, signed, every mode | -3.7 to +0.1 %: sample 1 is 1.0 to 3.7 % fast at every corner, sample 2 from 1.6 % fast to 0.1 % slow | model bench, every corner; the datasheet gives each |
+| Model access time / whole macro, normal mode | 2.13 / 2.19 ns at ss 1.08 V, 1.34 / 1.38 ns at tt 1.2 V, 0.96 / 0.98 ns at ff 1.32 V | model bench, sample 1 |
 | Read SNM with both wordlines on (the high-speed read case), lowest of 150 samples | 125.4 mV, against 150.4 mV for the dependable read | snm bench, 1.08 V, 70 C |
 
 ## Layout
@@ -190,54 +196,48 @@ it.
 
 ## CPU time of CI
 
-Each bench's CPU time in the CI runs of ff203b1 (schematic array), 45abd48 (extracted array),
-51e3759 (with the model), 69820e7 (with the self-test and its flow), d1dbd71 (with the
-wordline strap and the drawn column) and a7a65c6 (this issue: the model's replayed column
-stage and held mu, the shorter offset search). The runs take one thread each, so a run's wall
-time is its CPU time. The first three columns give the "Total analysis time" of each run's log
-where the bench prints it. The others give each run folder's time from its deck to its last
-log, which also counts the netlist's parsing and the benches that print no analysis time.
+Each bench's CPU time in the CI runs of a7a65c6 (the model's replayed column stage and held mu,
+the shorter offset search) and 0fb84e7 (the pair-enable decoder, the set-reset output latch,
+the earlier wordline end of a read and the energy bench in every mode). The runs take one
+thread each, so a run's wall time is its CPU time. Each figure is the run folders' time from
+the deck to the last log, which also counts the netlist's parsing and the benches that print
+no analysis time.
 
-| Bench | Runs | Schematic array (ff203b1) | Extracted array (45abd48) | With the model (51e3759) | With the self-test (69820e7) | With the drawn column (d1dbd71) | This issue (a7a65c6) | Longest single run, a7a65c6 |
-|---|---|---|---|---|---|---|---|---|
-| pattern | 3 | 35.2 min | 35.4 min | 33.1 min | 31.0 min | 41.9 min | 50.4 min | 20.0 min (normal mode) |
-| cycle | 15 | 35.2 min | 36.4 min (TMAX 500 ps) | 32.9 min | 32.3 min | 40.8 min | 51.1 min | 4.0 min |
-| access | 10 | 17.2 min | 15.4 min | 14.9 min | 14.8 min | 21.8 min | 24.8 min | 2.6 min |
-| energy | 1 | 2.2 min | 1.9 min | 1.7 min | 1.9 min | 2.4 min | 3.4 min | |
-| array_bitline (signoff/array7t.toml) | 6 | | 5.4 min | 4.6 min | 5.4 min | 6.5 min | 7.5 min | |
-| signoff/column.toml (column_write, sa_offset_mean, sense_node_cap) | 9 | | | | | 3.2 min | 3.2 min | |
-| make model (5 corners, 2 runs each) | 10 | | | 7.8 min | 7.8 min | 9.0 min | 15.5 min | |
-| model bench (5 corners, 2 samples) | 10 | | | 25.5 min | 27.0 min | 35.0 min | 44.5 min | 4.9 min |
-| offset | 5 x 30 samples | | | not timed one by one | 13.2 min | 17.0 min | 18.2 min | |
-| snm, wtp, column, bitline, leakage | | | | not timed one by one | 6.2, 3.2, 2.8, 3.2 and 0.4 min | 7.2, 4.0, 3.9, 5.4 and 0.5 min | 10.0, 6.1, 4.7, 5.7 and 0.5 min | |
-| flow (the sequencer's OpenROAD flow) | 1 | | | | 1.2 min | 1.2 min | 1.8 min | |
-| bist (the self-test's bench and reset test in Icarus) | 1 | | | | 2 s | 2 s | 2 s | |
-| faults (wordline, pass gate with its make model, March skip), wall time | | | | 136 s | 130 s | 166 s | 199 s | |
-| whole CI | | 126 CPU min | 132 CPU min | 166 CPU min | 163 CPU min | 220 CPU min | 272 CPU min | |
+| Bench | Runs | a7a65c6 | 0fb84e7 | Longest single run, 0fb84e7 |
+|---|---|---|---|---|
+| pattern | 3 | 50.4 min | 66.3 min | 26.7 min (normal mode; 26.5 min of analysis) |
+| cycle | 15 | 51.1 min | 67.0 min | 5.5 min |
+| access | 10 | 24.8 min | 34.4 min | 4.0 min |
+| energy | 1, then 3 (one a mode) | 3.4 min | 13.7 min | 4.7 min |
+| array_bitline (signoff/array7t.toml) | 6 | 7.5 min | 9.0 min | 1.6 min |
+| signoff/column.toml (column_write, sa_offset_mean, sense_node_cap) | 9 | 3.2 min | 3.9 min | 1.2 min |
+| make model (5 corners, 2 runs each) | 10 | 15.5 min | 19.9 min | 2.6 min |
+| model bench (5 corners, 2 samples) | 10 | 44.5 min | 63.3 min | 6.6 min |
+| offset | 5 x 30 samples | 18.2 min | 23.3 min | |
+| snm, wtp, column, bitline, leakage | | 10.0, 6.1, 4.7, 5.7 and 0.5 min | 12.1, 6.1, 6.3, 6.1 and 1.0 min | |
+| flow (the sequencer's OpenROAD flow) | 1 | 1.8 min | 2.3 min | |
+| bist (the self-test's bench and reset test in Icarus) | 1 | 2 s | under 1 s | |
+| faults (wordline, pass gate with its make model, March skip), wall time | | 199 s | 308 s | |
+| whole CI | | 272 CPU min | 373 CPU min | |
 
-The second clean-clone run, of a532409 (documents only changed), took 222 CPU minutes and 34.2
-minutes of wall time, with the checkerboard at 15.0 minutes of analysis, so the same work cost
-50 CPU minutes less an hour later. The run of a7a65c6 is over the plan's 170 CPU minutes by 102, and its normal-mode checkerboard
-took 20.0 minutes, over the plan's 15 for one run. Both stand in signoff/pending. Most of the
-rise since d1dbd71 is the machine's speed that day: the snm and wtp benches, which did not
-change, took 39 and 52 % longer, and the cycle bench's normal-mode run at tt took 164.8 s of
-analysis inside CI against 127.6 s in the CI run of 0598bd2, and 127.3 s when the same deck
-ran alone on the idle machine after this run. What this issue added is the model's: the
-column stage replays every control edge as eleven points and takes about 11 s a supply against
-4 s before, and the held mu's search runs up to about 30 more cell decks a corner, so make model
-rose from 9.0 to 15.5 minutes and the model bench by about 1 minute a run, part of that the machine. The offset search
-saved about a quarter of each sample (6.19 against 8.29 s of user time for one sample, the two
-copies run side by side on the busy machine), which the slower machine hid. A clean-clone run of 0598bd2 (the circuits of d1dbd71) took 204 CPU
-minutes on a faster day.
+The run of 0fb84e7 is over the plan's 170 CPU minutes by 203, and its normal-mode checkerboard
+took 26.7 minutes, over the plan's 15 for one run. Both stand in signoff/pending. Most of the
+rise is the machine's speed that day: the snm bench, which did not change, took 21 % longer,
+and the cycle bench's normal-mode run at tt, alone on the idle machine after CI, took 221.7 s
+of analysis on the circuits of 0fb84e7, against 127.3 s for the circuits of a7a65c6 on the day
+of that run. Run side by side, six at once on the same machine after that, the same bench took
+235.6 s on the circuits of a7a65c6 and 250.4 s on those of 0fb84e7, so the new circuits cost
+about 6 %. The energy bench's two new modes added
+about 10 minutes.
 
-The design note "CI: the CPU budget with the drawn column" gives the trials of this issue:
-the shorter offset search (kept), the column cells' parallel transistor halves merged into
-devices with two fingers (0.7 % of a run, and it moved the access time by 6 ps, so it was
-taken out again) and the solver settings (under 3 %). Where the time goes, about five Newton
-iterations a time point at about 24 ms each, with the matrix load 84 % of a whole-macro run,
-leaves the number of active cycles and the device count as the levers, and each bench already
-runs only the cycles, corners, modes and samples that its rows name. The design notes "Whole-
-macro benches: time points in the idle part of a cycle" and "Extracted array: CPU time of the
+The design note "CI: the CPU budget with the drawn column" gives the trials of the budget: the
+shorter offset search (kept), the column cells' parallel transistor halves merged into devices
+with two fingers (0.7 % of a run, and it moved the access time by 6 ps, so it was taken out
+again) and the solver settings (under 3 %). Where the time goes, about five Newton iterations a
+time point at about 24 ms each, with the matrix load 84 % of a whole-macro run, leaves the
+number of active cycles and the device count as the levers, and each bench already runs only
+the cycles, corners, modes and samples that its rows name. The design notes "Whole-macro
+benches: time points in the idle part of a cycle" and "Extracted array: CPU time of the
 whole-macro benches" give the earlier trials behind each setting.
 
 ## Sign-off
@@ -307,6 +307,11 @@ Data written in a 14T mode reads back from both rows in normal mode.
 | Q0-Q15 | out | Read data, held through later writes until the next read completes. |
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C. |
 
+The access times and read energies hold with each Q loaded by one sg13g2_inv_1 input and
+10 fF, as the whole-macro benches load it. A heavier load adds its own charge to every read in
+which a Q rises, and slows Q's edge. Eight of the sixteen outputs rise on each read of the
+energy bench, so every fF more on each Q adds about 12 fJ to a read at 1.2 V.
+
 | Rule | Value |
 |---|---|
 | Clock period | 10 ns or more |
@@ -339,7 +344,7 @@ Access time per mode is the sum of two stages, each t = k V / (V - vt)^a in ns: 
 from the control block with the loads of its outputs (late tap in normal and dependable
 mode, early tap in high-speed mode, which also gives t_hold), and SAE to Q from one column of
 16 cells with the extracted bitline and wordline loads. The column stage is driven by the
-control stage's own recorded PCHB, ISOB and SAE and the row decoder's wordline enable (ENA),
+control stage's own recorded PCHB, ISOB and SAE and the row decoder's enable of pair 0 (EN),
 edge shapes included, so that the two stages cover the macro's path from the CLK pin's buffer
 to the Q pin's load. Until this was done the column stage took WLEN straight into its wordline
 drivers and SAE from a sharp kit buffer, and the model was 4.5 to 11 % fast at every corner
@@ -460,10 +465,11 @@ flow/constraint.sdc the port budgets.
 | MEM_A, MEM_WE, MEM_D to the macro | set up 1 ns before the rising edge; MEM_D held until CLK falls |
 | DONE, PASS, FAIL_COUNT to the SoC | 2 ns of setup |
 
-The flow places 321 cells (228 after synthesis) in a 100 um core. In the CI run of 69820e7 it
-gave 0 violations, a setup slack of 1.77 ns (slow corner, RST_N's recovery at a falling-edge
-register) and a hold slack of 0.17 ns (fast corner), and its run folder took 1.2 minutes. The SoC must hold D until CLK falls on the functional path as well, which the
-flow's 2 ns input budget does not check.
+In the CI run of 0fb84e7 the flow gave 0 violations, a setup slack of 1.77 ns (slow corner)
+and a hold slack of 0.17 ns (fast corner), and its run folder took 2.3 minutes. In the CI run
+of 69820e7, with the same sequencer, it placed 321 cells (228 after synthesis) in a 100 um core,
+and the setup path was RST_N's recovery at a falling-edge register. The SoC must hold D until
+CLK falls on the functional path as well, which the flow's 2 ns input budget does not check.
 
 ## Layout of the repository
 

@@ -30,6 +30,11 @@ layout with its extracted wiring.
 | Q0-Q15 | out | Read data, held through later writes until the next read completes. |
 | VDD, VSS | supply | 1.08 to 1.32 V, 0 to 70 C. |
 
+The access times and read energies below hold with each Q loaded by one sg13g2_inv_1 input
+and 10 fF. A heavier load adds its own charge to every read in which a Q rises, and slows Q's
+edge. In the energy figures eight of the sixteen outputs rise on each read, so every fF more on
+each Q adds about 12 fJ to a read at 1.2 V.
+
 ## Modes
 
 | Mode | CTRL | HSM | Words | Address | Rows read | Rows written |
@@ -80,36 +85,54 @@ for it belongs to the shortened-wordline screen of later work.
 
 ## Results
 
-The rows of signoff/dattwin.toml come from the dattwin sign-off run of a7a65c6, 2026-12-24, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of a7a65c6, 2026-12-24, whose verdict was PASS. The rows of signoff/column.toml come from the column sign-off run of a7a65c6, 2026-12-24, whose verdict was OPEN.
+The rows of signoff/dattwin.toml come from the dattwin sign-off run of 0fb84e7, 2026-12-25, whose verdict was PASS. The rows of signoff/array7t.toml come from the array7t sign-off run of 0fb84e7, 2026-12-25, whose verdict was PASS. The rows of signoff/column.toml come from the column sign-off run of 0fb84e7, 2026-12-25, whose verdict was OPEN.
 
 signoff prints a row as "met on the schematic" while any block in its bench is undrawn, which
 is every row here, and the Netlist column gives what the bench simulated.
 
 | Row | Limit | Worst | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, a7a65c6 |
-| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, a7a65c6 |
-| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.1563 ns | ss, 0 C | extracted | met on the schematic | dattwin, a7a65c6 |
-| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 49.989 % | tt, 0 C | extracted | met on the schematic | dattwin, a7a65c6 |
-| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 49.989 % | tt, 0 C | extracted | met on the schematic (stretch) | dattwin, a7a65c6 |
-| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, a7a65c6 |
-| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, a7a65c6 |
-| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.2042 mV | ss (sigma of 30 samples) | extracted | met on the schematic | dattwin, a7a65c6 |
-| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | extracted | met on the schematic (stretch) | dattwin, a7a65c6 |
-| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C | 2.5 nA or less | 2.2851 nA | ff, 70 C | extracted | met on the schematic | dattwin, a7a65c6 |
-| `read_energy`: energy per 16-bit read, typical, 1.2 V | 3 pJ or less | 2.9811 pJ | tt, 1.2 V | extracted | met on the schematic | dattwin, a7a65c6 |
-| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 3.307 % | fs, sample 1 | model | met on the schematic | dattwin, a7a65c6 |
-| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, a7a65c6 |
-| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, a7a65c6 |
-| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, a7a65c6 |
-| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, a7a65c6 |
-| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, a7a65c6 |
-| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, a7a65c6 |
-| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.118 % | ff, 0 C | extracted | met | array7t, a7a65c6 |
-| `write_pull_ps`: write driver: WEN at 50 % to BL below 10 % of VDD, one wordline on and its cell fighting (signoff/column.toml) | 150 ps or less | 256.16 ps | ss | extracted | missed; pending: 256 ps at ss (tt 153, ff 102) against 150, with ctrl's two NOR2 cells driving WEN into 16 drawn columns; three attempts in the design note "Column write driver: the write pull misses its 150 ps at ss" (175, 128 with a sharp WEN, 146 to 150 with a NAND2 and a size-8 or size-16 inverter on WEN); in the macro the bitline is below 10 % 50 ps before the wordline rises at ss | column, a7a65c6 |
-| `eq_residual_mv`: precharge: BL against BLB 1 ns after PCHB falls after a full-swing write (signoff/column.toml) | 5 mV or less | 0.355 mV | ss | extracted | met | column, a7a65c6 |
-| `sa_offset_mean_mv`: sense amplifier offset with no mismatch, mean of both previous-Q states (signoff/column.toml) | -1.5 mV or more, 1.5 mV or less | -0.3125 mV | ss | extracted | met | column, a7a65c6 |
-| `sense_node_mismatch_pct`: sense amplifier: SL against SLB total capacitance, relative difference (signoff/column.toml) | 1 % or less | 0.095696 % | ff | extracted | met | column, a7a65c6 |
+| `function_tt`: checkerboard and inverse written and read, errors, every mode, typical | 0 | 0 | the same in all 3 runs | extracted | met on the schematic | dattwin, 0fb84e7 |
+| `function`: back-to-back writes and reads of both rows of two pairs at the minimum cycle, errors, every mode | 0 | 0 | the same in all 15 runs | extracted | met on the schematic | dattwin, 0fb84e7 |
+| `read_access`: read access time, CLK to valid Q, normal mode, extracted array | 5 ns or less | 2.156 ns | ss, 70 C | extracted | met on the schematic | dattwin, 0fb84e7 |
+| `hs_bitline_speedup`: high-speed-mode bitline delay (later WL at VDD/2 to 100 mV split), shorter than normal mode on the same column | 30 % or more | 45.341 % | tt, 0 C | extracted | met on the schematic | dattwin, 0fb84e7 |
+| `hs_bitline_speedup_stretch`: high-speed-mode bitline delay, shorter than normal mode (stretch) | 45 % or more | 45.341 % | tt, 0 C | extracted | met on the schematic (stretch) | dattwin, 0fb84e7 |
+| `dep_read_snm`: dependable-mode read SNM under mismatch, mean - 3 sigma, 1.08 V, 70 C | 70 mV or more | 142.84 mV | ff, 1.08 V, 70 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 0fb84e7 |
+| `hs_write_margin`: high-speed-mode bitline write-trip voltage under mismatch, mean - 3 sigma, 1.08 V, 0 C | 100 mV or more | 279.05 mV | sf, 1.08 V, 0 C (mean - 3 sigma of 30 samples) | schematic | met on the schematic | dattwin, 0fb84e7 |
+| `sa_offset_sigma`: sense amplifier input offset sigma, schematic | 12 mV or less | 5.8996 mV | ff (sigma of 30 samples) | extracted | met on the schematic | dattwin, 0fb84e7 |
+| `dep_column_flips`: dependable-mode column under mismatch at 0.95 V and 70 C, read flips (stretch) | 0 | 0 | the same in all 30 runs | extracted | met on the schematic (stretch) | dattwin, 0fb84e7 |
+| `standby_leakage`: standby leakage per stored bit, dependable mode, fast corner, 70 C, counting the array and the 16 columns; the row decoder and the control draw 1,299 nA more, so the whole macro draws 1.58 uA (12.4 nA per stored bit) | 2.5 nA or less | 2.2053 nA | ff, 70 C | extracted | met on the schematic | dattwin, 0fb84e7 |
+| `read_energy`: energy per 16-bit read, typical, 1.2 V, every mode | 3 pJ or less | 2.8159 pJ | tt, 1.2 V, high-speed mode | extracted | met on the schematic | dattwin, 0fb84e7 |
+| `model_agreement`: model access time against the extracted transistors, error | 15 % or less | 3.158 % | fs, sample 1 | model | met on the schematic | dattwin, 0fb84e7 |
+| `bist_bench`: self-checking bench of the March C- sequencer around the model, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 0fb84e7 |
+| `bist_reset`: reset test in Icarus, unknown outputs after reset | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 0fb84e7 |
+| `flow_violations`: stock OpenROAD flow, routing and DRC violations | 0 | 0 | worst of the slow and fast Liberty corners | extracted | met | dattwin, 0fb84e7 |
+| `flow_setup_slack`: setup slack, worst of slow and fast corners, 5% derate | 0 ns or more | 1.7706 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 0fb84e7 |
+| `flow_hold_slack`: hold slack, worst of slow and fast corners, 5% derate | 0 ns or more | 0.1697 ns | worst of the slow and fast Liberty corners | extracted | met | dattwin, 0fb84e7 |
+| `model_alone`: bench of the model alone in Icarus, failed checks | 0 | 0 | Icarus, tt parameters | model | met | dattwin, 0fb84e7 |
+| `hs_bitline_speedup`: high-speed bitline delay of the extracted array (later WL at VDD/2 to 100 mV split), shorter than normal mode (signoff/array7t.toml) | 30 % or more | 45.171 % | ff, 0 C | extracted | met | array7t, 0fb84e7 |
+| `write_pull_ps`: write driver: WEN at 50 % to BL below 10 % of VDD, one wordline on and its cell fighting (signoff/column.toml) | 150 ps or less | 256.16 ps | ss | extracted | missed; pending: 256 ps at ss (tt 153, ff 102) against 150, with ctrl's two NOR2 cells driving WEN into 16 drawn columns; three attempts in the design note "Column write driver: the write pull misses its 150 ps at ss" (175, 128 with a sharp WEN, 146 to 150 with a NAND2 and a size-8 or size-16 inverter on WEN); in the macro the bitline is below 10 % 50 ps before the wordline rises at ss | column, 0fb84e7 |
+| `eq_residual_mv`: precharge: BL against BLB 1 ns after PCHB falls after a full-swing write (signoff/column.toml) | 5 mV or less | 0.355 mV | ss | extracted | met | column, 0fb84e7 |
+| `sa_offset_mean_mv`: sense amplifier offset with no mismatch, mean of both previous-Q states (signoff/column.toml) | -1.5 mV or more, 1.5 mV or less | -0.3125 mV | tt | extracted | met | column, 0fb84e7 |
+| `sense_node_mismatch_pct`: sense amplifier: SL against SLB total capacitance, relative difference (signoff/column.toml) | 1 % or less | 0.012754 % | ff | extracted | met | column, 0fb84e7 |
+
+Energy per 16-bit read at tt, 1.2 V, 27 C in each mode, the mean of four reads of a word and its inverse in which every Q bit and every address bit toggles, each Q loaded by one sg13g2_inv_1 input and 10 fF, with the share of each block group's supply (dattwin sign-off run of 0fb84e7, 2026-12-25; tag: extracted):
+
+| Mode | Energy per read | Control | Row decoder | Columns |
+|---|---|---|---|---|
+| normal | 2.73 pJ | 1.18 pJ | 0.49 pJ | 1.06 pJ |
+| high-speed | 2.82 pJ | 1.19 pJ | 0.41 pJ | 1.22 pJ |
+| dependable | 2.53 pJ | 1.18 pJ | 0.29 pJ | 1.06 pJ |
+
+Standby current at ff, 1.32 V, 70 C, dependable mode with every pair tied (dattwin sign-off run of 0fb84e7, 2026-12-25; tag: extracted). The standby_leakage row counts the array and the 16 columns, as the plan defines it. The row decoder and the control draw their own current beside them, so the whole macro draws 5.6 times what the row gives per stored bit.
+
+| Part | Current | Per stored bit |
+|---|---|---|
+| array | 136 nA | 1.07 nA |
+| 16 columns | 146 nA | 1.14 nA |
+| array and columns (the row) | 282 nA | 2.21 nA |
+| row decoder and control | 1,299 nA | 10.15 nA |
+| whole macro | 1,581 nA | 12.35 nA |
 
 ## Corners, mismatch and crossings
 
@@ -133,7 +156,7 @@ The cell and sense-amplifier margins at 300 mismatch samples per corner, worst c
 | `hs_write_margin` | 1.08 V, 0 C, schematic cell | 281.7 mV (mean - 3 sigma) | ss | 100 mV or more |
 | `sa_offset_sigma` | drawn sense amplifier and precharge | 5.29 mV (sigma) | ss | 12 mV or less |
 
-The shortest bench of each block also passed, nominal, at the supply and temperature ends that the locked corners leave out (ff, 1.08 V, 70 C; ff, 1.32 V, 0 C; sf, 1.08 V, 70 C; fs, 1.08 V, 0 C; netlist: extracted; `make crossings` on commit 8bd8304 (2026-12-24), and the record gives no run date). "Dattwin corners, mismatch and crossings" has every figure.
+The shortest bench of each block also passed, nominal, at the supply and temperature ends that the locked corners leave out (ff, 1.08 V, 70 C; ff, 1.32 V, 0 C; sf, 1.08 V, 70 C; fs, 1.08 V, 0 C; netlist: extracted; `make crossings` on commit f910d84 (2026-12-25), and the record gives no run date). "Dattwin corners, mismatch and crossings" has every figure.
 
 ## Model
 
@@ -142,17 +165,17 @@ time per mode is the sum of two alpha-power stages, CLK to SAE and SAE to Q, fit
 1.2 and 1.32 V at every corner. Its bit-error rate follows 0.5 erfc((V - mu) / (s sqrt 2)),
 with mu and s fitted to the cell's margins under mismatch near their failure.
 
-The parameters are model/params as last committed in 8e217f3 (2026-12-24). The rebuilt check of the dattwin sign-off run of a7a65c6, 2026-12-24 held these files equal to make model's output.
+The parameters are model/params as last committed in f910d84 (2026-12-25). The rebuilt check of the dattwin sign-off run of 0fb84e7, 2026-12-25 held these files equal to make model's output.
 
 Read access time of the model, CLK to the last Q, at each corner's own supply (tag: model):
 
 | Corner | Supply | Normal | High-speed | Dependable |
 |---|---|---|---|---|
-| tt | 1.2 V | 1.34 ns | 1.29 ns | 1.33 ns |
-| ss | 1.08 V | 2.16 ns | 2.08 ns | 2.15 ns |
-| ff | 1.32 V | 0.93 ns | 0.90 ns | 0.93 ns |
-| sf | 1.08 V | 1.69 ns | 1.62 ns | 1.68 ns |
-| fs | 1.08 V | 1.73 ns | 1.67 ns | 1.73 ns |
+| tt | 1.2 V | 1.34 ns | 1.29 ns | 1.34 ns |
+| ss | 1.08 V | 2.13 ns | 2.05 ns | 2.12 ns |
+| ff | 1.32 V | 0.96 ns | 0.93 ns | 0.96 ns |
+| sf | 1.08 V | 1.67 ns | 1.61 ns | 1.67 ns |
+| fs | 1.08 V | 1.73 ns | 1.68 ns | 1.73 ns |
 
 Lowest supply at which the model's bit-error rate per cell and access is 1e-12 or less, worst corner (tag: model):
 
@@ -161,24 +184,24 @@ Lowest supply at which the model's bit-error rate per cell and access is 1e-12 o
 | read | 0.660 V (fs) | 0.464 V (fs) | 0.506 V (fs) |
 | write | 0.792 V (ss) | 0.792 V (ss) | 0.792 V (ss) |
 
-The model bench's signed error of the model's access time against the whole macro's, per corner and mismatch sample (dattwin sign-off run of a7a65c6, 2026-12-24); negative means the model is fast (tag: model):
+The model bench's signed error of the model's access time against the whole macro's, per corner and mismatch sample (dattwin sign-off run of 0fb84e7, 2026-12-25); negative means the model is fast (tag: model):
 
 | Corner | Sample | Normal | High-speed | Dependable |
 |---|---|---|---|---|
-| tt | 1 | -2.68 % | -3.24 % | -2.37 % |
-| tt | 2 | +0.39 % | -0.01 % | -0.96 % |
-| ss | 1 | -2.72 % | -3.92 % | -2.39 % |
-| ss | 2 | +0.23 % | -0.22 % | -1.48 % |
-| ff | 1 | -2.86 % | -2.91 % | -2.77 % |
-| ff | 2 | -0.67 % | -0.89 % | -1.04 % |
-| sf | 1 | -1.81 % | -3.21 % | -2.50 % |
-| sf | 2 | +1.28 % | -0.20 % | +0.05 % |
-| fs | 1 | -3.31 % | -3.78 % | -2.48 % |
-| fs | 2 | +0.56 % | -0.47 % | -1.04 % |
+| tt | 1 | -2.49 % | -1.97 % | -3.21 % |
+| tt | 2 | -0.65 % | -1.08 % | +0.10 % |
+| ss | 1 | -2.74 % | -2.93 % | -3.68 % |
+| ss | 2 | -1.09 % | -0.76 % | -0.37 % |
+| ff | 1 | -2.00 % | -0.96 % | -2.62 % |
+| ff | 2 | -0.58 % | -1.05 % | -0.20 % |
+| sf | 1 | -2.86 % | -2.27 % | -3.60 % |
+| sf | 2 | -1.55 % | -1.37 % | -0.74 % |
+| fs | 1 | -3.16 % | -2.53 % | -3.59 % |
+| fs | 2 | -0.74 % | -0.79 % | +0.02 % |
 
 ## Curves
 
-**Read access time against supply per mode: model lines, with the transistor stage runs of make model and the whole macro of the model bench as points** (tag: model; run: make model-plots; its run is not recorded in the picture, which was last committed in 2d13260 (2026-12-24))
+**Read access time against supply per mode: model lines, with the transistor stage runs of make model and the whole macro of the model bench as points** (tag: model; run: make model-plots; its run is not recorded in the picture, which was last committed in 705b240 (2026-12-25))
 
 ![model_access.png](img/model_access.png)
 
@@ -205,7 +228,7 @@ ties and its wordline pads is 51.8 x 52.3 um. Each wordline has a Metal3 strap t
 poly at both ends and in the middle tie column, which puts the Elmore delay from its port to
 the worst pass gate at 2.4 ps. The column cells are one bit-cell pitch wide: write driver
 3.04 x 4.76 um, precharge 3.04 x 4.42 um and sense amplifier 3.04 x 15.14 um.
-LVS measures the drawn array at 2,712.3 um2 (array7t sign-off run of a7a65c6, 2026-12-24).
+LVS measures the drawn array at 2,712.3 um2 (array7t sign-off run of 0fb84e7, 2026-12-25).
 
 **One pair of rows, two cells, as drawn** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in 903a32b (2026-12-24))
 
@@ -215,6 +238,6 @@ LVS measures the drawn array at 2,712.3 um2 (array7t sign-off run of a7a65c6, 20
 
 ![array7t.png](img/array7t.png)
 
-**Four columns' write driver, precharge and sense amplifier as drawn, top to bottom** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in d1dbd71 (2026-12-24))
+**Four columns' write driver, precharge and sense amplifier as drawn, top to bottom** (tag: drawn layout; run: make layout-png; its run is not recorded in the picture, which was last committed in 075f323 (2026-12-25))
 
 ![column.png](img/column.png)

@@ -43,3 +43,25 @@ against 9.0. A second clean-clone run an hour later, of a532409 (documents only 
 minutes and 34.2 minutes, with the checkerboard at 15.0 minutes of analysis. Neither the 170
 CPU minutes nor the 15 minutes for one run is met, and both stand in signoff/pending with these
 attempts.
+
+## The run of 0fb84e7
+
+The clean-clone CI run of 0fb84e7 (pair-enable decoder, set-reset output latch, earlier
+wordline end, energy bench in every mode) took 373 CPU minutes (22,201 s user and 161 s system)
+and 54.9 minutes on 8 cores, with the normal-mode checkerboard at 26.7 minutes. To tell the
+circuits from the machine, the cycle bench at tt in normal mode (`signoff sim
+signoff/dattwin.toml cycle --corner tt --at mode=0 -j 1`) ran on six commits at once on the
+same machine after CI:
+
+| Commit | Circuits | Analysis time |
+|---|---|---|
+| a7a65c6 | before the change | 235.6 s |
+| 2ec1c58 | pair enables, larger wordline drivers | 241.5 s |
+| c0da6cd | WLEN on two NOR2 cells | 235.8 s |
+| bc0d7aa | set-reset output latch | 232.9 s |
+| 3c20f59 | leakage bench's latch states (same circuits) | 240.5 s |
+| 5cc5bae | wordline ends at TEA (the circuits of 0fb84e7) | 250.4 s |
+
+Every run read 0 errors. The circuits cost about 6 %; the same deck of 0fb84e7 alone on the idle
+machine took 221.7 s, against 127.3 s for a7a65c6 alone on the day of its run, so most of the
+rise is the machine. The energy bench's two new modes add about 10 CPU minutes.
