@@ -567,9 +567,9 @@ def results_table(results, origins, notes=None):
         about = spec.get("about", "")
         name = f"`{result['name']}`: {about[0].lower() + about[1:]}" if about else \
             f"`{result['name']}`"
-        if result["config"] == CONFIGS[0] and result["name"] in notes:
-            name += notes[result["name"]]
-        if result["config"] != CONFIGS[0]:
+        if result["config"] == CONFIGS[0]:
+            name += notes.get(result["name"], "")
+        else:
             name += f" (signoff/{result['config']}.toml)"
         if result.get("worst") is None:
             lines.append(f"| {name} | {limit_text(result)} | none | | | "
