@@ -227,8 +227,7 @@ and the cycle bench's normal-mode run at tt, alone on the idle machine after CI,
 of analysis on the circuits of 0fb84e7, against 127.3 s for the circuits of a7a65c6 on the day
 of that run. Run side by side, six at once on the same machine after that, the same bench took
 235.6 s on the circuits of a7a65c6 and 250.4 s on those of 0fb84e7, so the new circuits cost
-about 6 %. The energy bench's two new modes added
-about 10 minutes.
+about 6 %. The energy bench's two new modes added about 10 minutes.
 
 The design note "CI: the CPU budget with the drawn column" gives the trials of the budget: the
 shorter offset search (kept), the column cells' parallel transistor halves merged into devices
